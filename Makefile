@@ -1,0 +1,41 @@
+# otl12t library and otlibcheck
+
+PYTHON ?= python3
+CELLS := inv_1 tap_1 conb_1
+CELL_NAMES := $(addprefix otl12t__,$(CELLS))
+SIGNOFF_CONFIG := signoff/otl12t.toml
+
+# prints a stage's wall time after its recipe
+stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all cells lef extract signoff library test pytest pending clean
+
+all: library
+
+cells:
+	@$(call stage,set -e; mkdir -p build/gds build/lef; \
+	  $(PYTHON) library/lefwriter.py build/lef/unit12t.lef; \
+	  for cell in $(CELL_NAMES); do $(PYTHON) library/cells/$$cell.py; done,cells)
+
+lef: cells
+	cp build/lef/unit12t.lef $(addprefix build/lef/,$(addsuffix .lef,$(CELL_NAMES))) lef/
+
+extract: cells
+	@$(call stage,signoff extract $(SIGNOFF_CONFIG) $(CELL_NAMES),extract)
+
+signoff: cells
+	@$(call stage,signoff run $(SIGNOFF_CONFIG),signoff)
+
+library: lef signoff
+
+pytest: cells
+	@$(call stage,$(PYTHON) -m pytest -q tests,pytest)
+
+pending:
+	@echo "signoff/pending (open items):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+
+test: cells extract pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+// otl12t__tap_1: well ties, no logic
+`timescale 1ns / 1ps
+module otl12t__tap_1 ();
+endmodule

@@ -1,0 +1,186 @@
+"""Device geometry for the otl12t PCells: MOS strips, inverter pairs and taps."""
+
+from dataclasses import dataclass, field
+
+# kit rules used by the generators (um)
+LICON = 0.17
+LICON_SPACE = 0.17
+DIFF_LICON_ENCLOSURE = 0.06
+LICON_TO_GATE = 0.06
+POLY_ENDCAP = 0.13
+POLY_LICON_ENCLOSURE = 0.05
+POLY_LICON_ENCLOSURE_END = 0.08
+POLY_LICON_TO_DIFF = 0.19
+NPC_ENCLOSURE = 0.1
+LI_LICON_ENCLOSURE = 0.08
+POLY_SPACE = 0.21
+TAP_LICON_ENCLOSURE = 0.12
+LVTN_GATE_ENCLOSURE = 0.18
+LVT_LEAST_WIDTH = 0.42
+
+CONTACT_REGION = DIFF_LICON_ENCLOSURE + LICON + LICON_TO_GATE
+PLAIN_REGION = POLY_SPACE
+
+FLAVOURS = {
+    "nfet_01v8": ("n", False),
+    "nfet_01v8_lvt": ("n", True),
+    "pfet_01v8": ("p", False),
+}
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+@dataclass
+class Box:
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    def moved(self, dx, dy):
+        return Box(snap(self.left + dx), snap(self.bottom + dy), snap(self.right + dx), snap(self.top + dy))
+
+    @property
+    def centre(self):
+        return (snap((self.left + self.right) / 2), snap((self.bottom + self.top) / 2))
+
+
+@dataclass
+class Drawing:
+    shapes: list = field(default_factory=list)
+    anchors: dict = field(default_factory=dict)
+
+    def add(self, layer, left, bottom, right, top):
+        box = Box(snap(left), snap(bottom), snap(right), snap(top))
+        self.shapes.append((layer, box))
+        return box
+
+    def extend(self, other, dx=0.0, dy=0.0, prefix=""):
+        for layer, box in other.shapes:
+            self.shapes.append((layer, box.moved(dx, dy)))
+        for name, value in other.anchors.items():
+            self.anchors[prefix + name] = value.moved(dx, dy) if isinstance(value, Box) else value
+
+
+class DeviceError(ValueError):
+    pass
+
+
+def contact_rows(height):
+    """Licon count and first offset for a contact column in a stretch of diffusion."""
+    count = int((height - 2 * DIFF_LICON_ENCLOSURE + LICON_SPACE) // (LICON + LICON_SPACE) + 1e-9)
+    if count < 1:
+        raise DeviceError(f"diffusion {height} um is too narrow for a contact")
+    span = count * LICON + (count - 1) * LICON_SPACE
+    return count, snap((height - span) / 2)
+
+
+def mos_strip(width, gates, contacts, flavour="nfet_01v8"):
+    """One diffusion strip with vertical gates.
+
+    gates is a list of gate lengths from left to right, contacts a list of
+    len(gates) + 1 flags saying which source/drain regions take a licon
+    column. The strip's lower-left corner is at the origin.
+    """
+    if flavour not in FLAVOURS:
+        raise DeviceError(f"unknown device {flavour}")
+    if len(contacts) != len(gates) + 1:
+        raise DeviceError("contacts must have one flag more than gates")
+    kind, low_vt = FLAVOURS[flavour]
+    if low_vt and width < LVT_LEAST_WIDTH - 1e-9:
+        raise DeviceError(f"{flavour} must be at least {LVT_LEAST_WIDTH} um wide, not {width}")
+    if width < 0.15 - 1e-9:
+        raise DeviceError(f"width {width} is under the 0.15 um diffusion rule")
+    for length in gates:
+        if length < 0.15 - 1e-9:
+            raise DeviceError(f"gate length {length} is under 0.15 um")
+
+    drawing = Drawing()
+    x = 0.0
+    count, offset = contact_rows(width) if any(contacts) else (0, 0.0)
+    for index, contacted in enumerate(contacts):
+        region = CONTACT_REGION if contacted else PLAIN_REGION
+        # end regions give the licon its diffusion enclosure on the outside
+        if contacted:
+            licon_left = x + (DIFF_LICON_ENCLOSURE if index == 0 else LICON_TO_GATE)
+            for row in range(count):
+                bottom = offset + row * (LICON + LICON_SPACE)
+                drawing.add("licon", licon_left, bottom, licon_left + LICON, bottom + LICON)
+            strip = drawing.add("li1", licon_left, offset - LI_LICON_ENCLOSURE, licon_left + LICON,
+                                offset + count * LICON + (count - 1) * LICON_SPACE + LI_LICON_ENCLOSURE)
+            drawing.anchors[f"sd{index}"] = strip
+        x += region
+        if index < len(gates):
+            gate = drawing.add("poly", x, -POLY_ENDCAP, x + gates[index], width + POLY_ENDCAP)
+            drawing.anchors[f"g{index}"] = gate
+            if low_vt:
+                drawing.add("lvtn", x - LVTN_GATE_ENCLOSURE, -LVTN_GATE_ENCLOSURE,
+                            x + gates[index] + LVTN_GATE_ENCLOSURE, width + LVTN_GATE_ENCLOSURE)
+            x += gates[index]
+    drawing.anchors["diff"] = drawing.add("diff", 0, 0, x, width)
+    drawing.anchors["kind"] = kind
+    return drawing
+
+
+def poly_contact(x_centre, y_centre):
+    """Poly pad, licon and npc around a contact centred on a point."""
+    drawing = Drawing()
+    half = LICON / 2
+    drawing.anchors["licon"] = drawing.add("licon", x_centre - half, y_centre - half, x_centre + half,
+                                           y_centre + half)
+    drawing.anchors["pad"] = drawing.add("poly", x_centre - half - POLY_LICON_ENCLOSURE,
+                                         y_centre - half - POLY_LICON_ENCLOSURE_END,
+                                         x_centre + half + POLY_LICON_ENCLOSURE,
+                                         y_centre + half + POLY_LICON_ENCLOSURE_END)
+    drawing.anchors["npc"] = drawing.add("npc", x_centre - half - NPC_ENCLOSURE, y_centre - half - NPC_ENCLOSURE,
+                                         x_centre + half + NPC_ENCLOSURE, y_centre + half + NPC_ENCLOSURE)
+    drawing.anchors["li1"] = drawing.add("li1", x_centre - half - LI_LICON_ENCLOSURE, y_centre - half,
+                                         x_centre + half + LI_LICON_ENCLOSURE, y_centre + half)
+    return drawing
+
+
+def inverter(wn, wp, length, yn, yp, contact_y, contact_dx, nflavour="nfet_01v8",
+             pflavour="pfet_01v8"):
+    """An NMOS and a PMOS with one common vertical gate and a gate contact.
+
+    The NMOS diffusion starts at yn and the PMOS at yp, both at x = 0. The
+    poly contact is centred contact_dx from the gate's centre (negative is
+    left) at height contact_y, between the two devices.
+    """
+    nmos = mos_strip(wn, [length], [True, True], nflavour)
+    pmos = mos_strip(wp, [length], [True, True], pflavour)
+    if nmos.anchors["kind"] != "n" or pmos.anchors["kind"] != "p":
+        raise DeviceError("an inverter takes an nfet below and a pfet above")
+    if yn + wn + POLY_LICON_TO_DIFF + LICON / 2 > contact_y + 1e-9:
+        raise DeviceError("gate contact too close to the NMOS diffusion")
+    if contact_y + LICON / 2 + POLY_LICON_TO_DIFF > yp + 1e-9:
+        raise DeviceError("gate contact too close to the PMOS diffusion")
+
+    drawing = Drawing()
+    drawing.extend(nmos, 0, yn, "n.")
+    drawing.extend(pmos, 0, yp, "p.")
+    gate = drawing.anchors["n.g0"]
+    spine = drawing.add("poly", gate.left, yn + wn, gate.right, yp)
+    centre_x = snap((gate.left + gate.right) / 2 + contact_dx)
+    contact = poly_contact(centre_x, contact_y)
+    drawing.extend(contact, prefix="gate.")
+    pad = drawing.anchors["gate.pad"]
+    # bridge between the pad and the gate spine
+    drawing.add("poly", min(pad.left, spine.left), pad.bottom, max(pad.right, spine.right), pad.top)
+    return drawing
+
+
+def tap_column(ptap_bottom, ptap_top, ntap_bottom, ntap_top, x_left=0.0, width=LICON):
+    """A p-tap and an n-tap column, each with one licon and li1 to its rail side."""
+    drawing = Drawing()
+    for name, bottom, top in (("ptap", ptap_bottom, ptap_top), ("ntap", ntap_bottom, ntap_top)):
+        if top - bottom < LICON + 2 * TAP_LICON_ENCLOSURE - 1e-9:
+            raise DeviceError(f"{name} {top - bottom} um is too short for a contact")
+        drawing.anchors[name] = drawing.add("tap", x_left, bottom, x_left + width, top)
+        centre = snap((bottom + top) / 2)
+        licon_left = snap(x_left + (width - LICON) / 2)
+        drawing.add("licon", licon_left, centre - LICON / 2, licon_left + LICON, centre + LICON / 2)
+        drawing.anchors[name + ".licon_y"] = centre
+    return drawing
