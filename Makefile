@@ -8,11 +8,19 @@ SIGNOFF_CONFIG := signoff/otl12t.toml
 # prints a stage's wall time after its recipe
 stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract signoff library test pytest pending clean
+.PHONY: all setup cells lef extract signoff library test pytest pending clean
 
 all: library
 
-cells:
+# Python package and test extra; klayout comes from PyPI
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
+
+cells: setup
 	@$(call stage,set -e; mkdir -p build/gds build/lef; \
 	  $(PYTHON) library/lefwriter.py build/lef/unit12t.lef; \
 	  for cell in $(CELL_NAMES); do $(PYTHON) library/cells/$$cell.py; done,cells)

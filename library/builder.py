@@ -139,19 +139,21 @@ class CellBuilder:
         t = self.template
         rails = t["rails"]
         frame = db.DBox(0, 0, self.width, self.height)
-        rail_band = db.Region()
+        rail_bands = {"met1": db.Region(), "li1": db.Region()}
         for y in (0.0, self.height):
-            half = rails["met1_width"] / 2
-            rail_band.insert(db.DBox(0, y - half, self.width, y + half).to_itype(DBU))
+            for metal, key in (("met1", "met1_width"), ("li1", "li1_width")):
+                half = rails[key] / 2
+                rail_bands[metal].insert(db.DBox(0, y - half, self.width, y + half).to_itype(DBU))
         for layer in MARGIN_LAYERS:
             margin = t.margin(layer)
             inner = db.Region(frame.enlarged(-margin, -margin).to_itype(DBU))
             shapes = self._region(layer)
-            if layer in ("li1", "mcon", "met1"):
-                # rail metal and its vias lie on the edge by design
-                shapes = shapes - shapes.interacting(rail_band).inside(rail_band)
-                if layer == "li1":
-                    shapes = shapes - rail_band
+            # rail metal and its vias lie on the edge by design
+            if layer in ("mcon", "met1"):
+                band = rail_bands["met1"]
+                shapes = shapes - shapes.interacting(band).inside(band)
+            elif layer == "li1":
+                shapes = shapes - rail_bands["li1"]
             outside = shapes - inner
             if not outside.is_empty():
                 box = outside.bbox().to_dtype(DBU)

@@ -157,7 +157,7 @@ def _check(path, data):
             raise TemplateError(path, f"pad_along_x track {index!r} is not a pin track")
 
     y_w = data["wells"]["y_w"]
-    if not 0.84 <= site["height"] - y_w:
+    if site["height"] - y_w < 0.84 - 1e-9:
         raise TemplateError(path, f"wells.y_w = {y_w} leaves an nwell narrower than 0.84 um")
     if not 0 < y_w < site["height"]:
         raise TemplateError(path, f"wells.y_w = {y_w} lies outside the row")

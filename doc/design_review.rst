@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it with the
+kit's numbers and short ngspice and KLayout probes. A second set of cases came
+later from a reading of the plan and the specification alone, with nothing
+simulated (S1 to S5 below). Each finding that held is listed here with its
+severity, the fix, and the test or run that covers it. "Not yet covered"
+means the part is not built, and the item stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - With psdm above y_w and nsdm below in every cell, tap_1's n-tap lies
+       under psdm and its p-tap under nsdm, so both ties read as the wrong
+       type and VPB floats.
+     - high
+     - A second edge profile for taps: the implant is swapped in an island
+       over each tie, and the island's implant butts the neighbour's band at
+       the side edge. Diffusion keeps 0.135 um from side edges.
+     - signoff drc and abutment on tap_1 beside every cell (passing in CI);
+       the well_tie bench. The otlibcheck test of tap_1 against inv_1 with a
+       5 nm implant gap is not yet covered.
+   * - DR2
+     - PIN shapes taken only from li1 leave VPWR and VGND with no shape, so
+       the rails fall into OBS and follow-pins land on an obstruction.
+     - high
+     - PIN shapes come from the pin purpose on li1 and met1. Rails are
+       full-width met1 ports with USE POWER or GROUND and SHAPE ABUTMENT,
+       VPB and VNB are well pins.
+     - signoff lef on every cell (passing in CI); tests/test_lefwriter.py.
+       The routed block is not yet covered.
+   * - DR3
+     - In a study window with no tap, Magic's full rules flag nwell.4, LU.2
+       and LU.3 around clean pairs.
+     - high
+     - Each pair under test is flanked by tap_1 and fill, and only markers
+       within 1.27 um of the junction under test count.
+     - Not yet covered (abutment study).
+   * - DR4
+     - Mirrored poly contacts on edge tracks put two npc shapes 0.09 um
+       apart (npc.2 asks 0.27 um) while an audit without npc calls the pair
+       clean.
+     - medium
+     - npc joins the abutment rule set, and the template keeps npc
+       0.135 um from every edge.
+     - The generator refuses npc inside the margin. Study cases are not yet
+       covered.
+   * - DR5
+     - A state that holds a pass node high draws 1.7 uA after 1 ns and 9 nA
+       at DC, and the next edge is 58 ps after a 2 ns hold but 63 ps from DC.
+     - medium
+     - Leakage from the DC operating point, and each state held as long as
+       in signoff's own decks.
+     - Not yet covered (characteriser).
+   * - DR6
+     - Pin A of xor2_1 moved 5 nm in x fails a check that demands an mcon
+       centred on a crossing, while OpenROAD still routes it.
+     - high
+     - pin_access accepts any legal landing. On-track placement is the grid
+       check's rule.
+     - Not yet covered (pin_access, grid).
+   * - DR7
+     - lvtn 0.10 um above the bottom edge passes side margins alone, and two
+       such cells sharing VGND put their lvtn 0.20 um apart (lvtn.2 asks
+       0.38 um).
+     - medium
+     - Every layer but the rails, the n-well and the implant bands keeps
+       half its spacing rule from all four edges.
+     - The generator refuses a shape inside a margin (tests/test_builder.py);
+       signoff abutment, rows above and below (passing in CI). The audit
+       check is not yet covered.
+   * - DR8
+     - A gate 5 nm too close to a neighbour's lvtn is clean in both the
+       kit's KLayout deck and Magic, which check lvtn differently, and a
+       short is a DRC error in neither.
+     - medium
+     - Each case names its rule and the tools that implement it, and is
+       scored only against those. Shorts are scored against Magic's
+       extraction.
+     - Not yet covered (abutment study).
+   * - DR9
+     - About 60 tables of 7 x 7 points per corner take 20 to 28 minutes on
+       2 cores, past the CI budget.
+     - high
+     - One deck per cell and corner, 5 x 5 tables, slews capped at
+       max_transition, an explicit time step, and every CI stage prints its
+       time.
+     - Stage times are printed by every CI run. The characteriser is not
+       yet covered.
+   * - DR10
+     - 788 of the 854 side profiles of sky130_fd_sc_hd are distinct, so
+       hashing leaves about 620,000 junctions for the Region deck.
+     - medium
+     - A distance stage clears most pairs without geometry.
+     - Not yet covered (abutment check, hd benchmark).
+   * - DR11
+     - At ss, 1.6 V and -40 C the MT pass node reaches only 0.85 V after
+       1 ns, a margin of 0.13 V against 0.21 V at 100 C.
+     - medium
+     - ss_n40C_1v60 is a locked corner beside ss_100C_1v60, and each SPL
+       cell states its margin against the 10% output input level.
+     - The corner is in the locked limits and every bench row runs at it.
+       pass_swing is not yet covered.
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - li1 ends 0.05 um from the edge in the left cell with its top at
+       y = 1.000, and starts 0.05 um from the edge in the right cell with its
+       bottom at y = 1.050. Each y stretch has li1 on one side only, so the
+       summed distances pass, while the true corner distance is 0.112 um
+       against li.3's 0.17 um. lvtn in one cell against a regular gate in the
+       other is lost the same way.
+     - high
+     - Each profile stretch is extended in y by the rule distance before the
+       sums, and every pair of layers that has a rule is compared. Failing
+       pairs go to the Region deck.
+     - Not yet covered. The rule is written into the otlibcheck:abutment
+       row of signoff/pending, with diagonal and cross-layer study cases to
+       come with the check.
+   * - S2
+     - Liberty taken after signoff's hold time says 58 ps for an arc that
+       takes about 63 ps after a long quiet state, 8.6% late.
+     - medium
+     - Measure each SPL arc from DC and after the shortest hold, limit the
+       spread in [[spec]] rows, and publish late and early derates for
+       block STA.
+     - Not yet covered (models:hold_spread in signoff/pending).
+   * - S3
+     - A li1 pin 0.33 by 0.17 um centred on a met1 track, moved 5 nm in y,
+       has no on-track landing, yet OpenROAD lands at the pin's centre.
+     - high
+     - pin_access also tries the half-track, shape-centre and enclosure
+       points that OpenROAD uses, with the same spacing checks.
+     - Not yet covered (otlibcheck:pin_access in signoff/pending).
+   * - S4
+     - A vertical pin 0.17 by 0.33 um moved 5 nm in y still covers the
+       mcon square at its crossing, so a landing-based grid check passes it.
+     - high
+     - The pin's label marks its landing. The label must sit on a track
+       crossing and the 0.17 um square around it inside the pin, which the
+       generator now enforces. The grid check will test the label against
+       both tracks, and the planted fault moves a pin in y as well as in x.
+     - Template and generator: tests/test_builder.py and tests/test_cells.py.
+       The grid check and the fault are not yet covered.
+   * - S5
+     - A met1 OBS rectangle over pin A, added to the LEF alone, passes every
+       planned check, and OpenROAD cannot reach the pin.
+     - high
+     - pin_access tests its landings against the LEF obstructions too, and
+       lef_gds reports OBS area with no GDS shape under it.
+     - Not yet covered (otlibcheck:pin_access, otlibcheck:lef_gds and the
+       pin-access study in signoff/pending).

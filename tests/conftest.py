@@ -1,0 +1,35 @@
+import importlib
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from otlibcheck.template import load_template  # noqa: E402
+
+TEMPLATE = ROOT / "template" / "otl12t.toml"
+CELLS = ("inv_1", "tap_1", "conb_1")
+
+
+@pytest.fixture
+def template():
+    return load_template(TEMPLATE)
+
+
+@pytest.fixture
+def build_cell(tmp_path, monkeypatch):
+    """Run a cell script's build() with its GDS and LEF sent to tmp_path."""
+    from library.builder import CellBuilder
+
+    # the cell scripts call write() with no arguments, which would land in build/
+    write = CellBuilder.write
+    monkeypatch.setattr(CellBuilder, "write",
+                        lambda self: write(self, tmp_path / "gds", tmp_path / "lef"))
+
+    def build(name):
+        module = importlib.import_module(f"library.cells.otl12t__{name}")
+        return module.build()
+
+    return build

@@ -1,0 +1,77 @@
+import pytest
+
+from library.builder import CellBuilder, LayoutError
+
+# a three-site cell, 1.38 um wide, with track crossing (1, 5) at x = 0.69, y = 1.87
+WIDTH = 1.38
+TRACK_X, TRACK_Y = 0.69, 1.87
+
+
+@pytest.fixture
+def cell():
+    return CellBuilder("probe", sites=3)
+
+
+def write(cell, tmp_path):
+    return cell.write(tmp_path / "gds", tmp_path / "lef")
+
+
+# edge margins
+def side_box(cell, layer, side, gap):
+    if side == "left":
+        cell.box(layer, gap, 1.5, gap + 0.17, 2.0)
+    else:
+        cell.box(layer, WIDTH - gap - 0.17, 1.5, WIDTH - gap, 2.0)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("layer", ["li1", "poly", "diff"])
+def test_shape_inside_margin_refused(cell, tmp_path, template, layer, side):
+    side_box(cell, layer, side, template.margin(layer) - 0.005)
+    with pytest.raises(LayoutError, match=f"{layer} within"):
+        write(cell, tmp_path)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("layer", ["li1", "poly", "diff"])
+def test_shape_at_margin_passes(cell, tmp_path, template, layer, side):
+    side_box(cell, layer, side, template.margin(layer))
+    gds_path, _ = write(cell, tmp_path)
+    assert gds_path.is_file()
+
+
+# li1 near a rail but not part of it keeps its side margin
+def test_li1_island_beside_rail_refused(cell, tmp_path):
+    cell.box("li1", 0.0, 0.105, 0.17, 0.235)
+    with pytest.raises(LayoutError, match="li1 within"):
+        write(cell, tmp_path)
+
+
+# pin tracks
+@pytest.mark.parametrize("track", [0, 11])
+def test_pin_on_rail_track_refused(cell, track):
+    with pytest.raises(LayoutError, match="not a pin track"):
+        cell.pin("A", 1, track)
+
+
+# pin landings
+def test_landing_inside_li1(cell, tmp_path):
+    cell.box("li1", TRACK_X - 0.085, TRACK_Y - 0.085, TRACK_X + 0.085, TRACK_Y + 0.085)
+    cell.pin("A", 1, 5)
+    _, lef_path = write(cell, tmp_path)
+    assert "  PIN A" in lef_path.read_text()
+
+
+def test_landing_short_of_li1_refused(cell, tmp_path):
+    cell.box("li1", TRACK_X - 0.085, TRACK_Y - 0.085, TRACK_X + 0.085, TRACK_Y + 0.08)
+    cell.pin("A", 1, 5)
+    with pytest.raises(LayoutError, match="landing is not inside its li1"):
+        write(cell, tmp_path)
+
+
+def test_two_pins_on_one_li1_refused(cell, tmp_path):
+    cell.box("li1", TRACK_X - 0.085, TRACK_Y - 0.085, TRACK_X + 0.545, TRACK_Y + 0.085)
+    cell.pin("A", 1, 5)
+    cell.pin("B", 2, 5)
+    with pytest.raises(LayoutError, match="pins A and B share one shape"):
+        write(cell, tmp_path)

@@ -1,0 +1,107 @@
+import klayout.db as db
+import pytest
+
+from library import pcells
+from library.pcells.devices import DeviceError, inverter, mos_strip
+
+DBU = 0.001
+
+
+@pytest.fixture
+def layout(template):
+    pcells.register(template["layers"])
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def nm(value):
+    return round(value / DBU)
+
+
+def region(layout, cell, template, name):
+    index = layout.find_layer(*template.layer(name))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def gates(layout, cell, template):
+    return (region(layout, cell, template, "poly") & region(layout, cell, template, "diff")).merged()
+
+
+def errors(layout, cell):
+    """Texts klayout leaves on the error layer when produce_impl raises."""
+    return [shape.text_string for shape in cell.shapes(layout.error_layer()).each() if shape.is_text()]
+
+
+def drawn(layout, cell):
+    return sum(cell.shapes(index).size() for index in layout.layer_indexes()
+               if index != layout.error_layer())
+
+
+# gate geometry
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8"])
+@pytest.mark.parametrize("width, length", [(0.65, 0.15), (1.0, 0.25)])
+def test_gate_matches_parameters(layout, template, flavour, width, length):
+    params = {"flavour": flavour, "w": width, "l": length}
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME, params)
+    assert errors(layout, cell) == []
+    gate = gates(layout, cell, template)
+    assert gate.count() == 1
+    box = gate.bbox()
+    assert gate.area() == box.area()
+    assert box.width() == nm(length)
+    assert box.height() == nm(width)
+
+
+def test_two_fingers_give_two_gates(layout, template):
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME,
+                              {"flavour": "nfet_01v8", "w": 0.65, "l": 0.15, "fingers": 2})
+    gate = gates(layout, cell, template)
+    assert gate.count() == 2
+    for polygon in gate.each():
+        assert polygon.bbox().width() == nm(0.15)
+        assert polygon.bbox().height() == nm(0.65)
+
+
+# low-Vt width and implant
+def test_lvt_under_least_width_refused(layout):
+    with pytest.raises(DeviceError, match="at least 0.42"):
+        mos_strip(0.415, [0.15], [True, True], "nfet_01v8_lvt")
+
+    # klayout keeps the exception as error text and draws nothing
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME, {"flavour": "nfet_01v8_lvt", "w": 0.415})
+    assert any(text.startswith("DeviceError") for text in errors(layout, cell))
+    assert drawn(layout, cell) == 0
+
+
+def test_lvt_at_least_width(layout, template):
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME,
+                              {"flavour": "nfet_01v8_lvt", "w": 0.42, "l": 0.15})
+    assert errors(layout, cell) == []
+    gate = gates(layout, cell, template)
+    assert gate.bbox().height() == nm(0.42)
+    lvtn = region(layout, cell, template, "lvtn")
+    enclosure = nm(template["lvtn"]["gate_enclosure"])
+    assert (lvtn ^ gate.sized(enclosure)).is_empty()
+
+
+# inverter gate contact
+@pytest.mark.parametrize("contact_y, side", [(1.32, "NMOS"), (2.33, "PMOS")])
+def test_inverter_contact_too_close(layout, contact_y, side):
+    params = {"wn": 0.65, "wp": 1.0, "yn": 0.4, "yp": 2.6, "contact_y": contact_y}
+    with pytest.raises(DeviceError, match=f"too close to the {side} diffusion"):
+        inverter(0.65, 1.0, 0.15, 0.4, 2.6, contact_y, -0.25)
+
+    cell = layout.create_cell("inverter", pcells.LIBRARY_NAME, params)
+    assert any(side in text for text in errors(layout, cell))
+    assert drawn(layout, cell) == 0
+
+
+@pytest.mark.parametrize("contact_y", [1.325, 2.325])
+def test_inverter_contact_at_spacing(layout, template, contact_y):
+    params = {"wn": 0.65, "wp": 1.0, "yn": 0.4, "yp": 2.6, "contact_y": contact_y}
+    cell = layout.create_cell("inverter", pcells.LIBRARY_NAME, params)
+    assert errors(layout, cell) == []
+    assert gates(layout, cell, template).count() == 2
