@@ -13,8 +13,8 @@ Clo_flip lo_flip 0 5f
 Chi_hold hi_hold 0 5f
 Clo_hold lo_hold 0 5f
 
-.ic v(hi_flip)=0 v(lo_flip)={vdd} v(xflip.x)={vdd}
-.ic v(hi_hold)={vdd} v(lo_hold)=0 v(xhold.x)=0
+.ic v(hi_flip)=0 v(lo_flip)={vdd}
+.ic v(hi_hold)={vdd} v(lo_hold)=0
 
 * last time outside the 10% band, in ns
 * A start that never leaves the band reads 0, where a WHEN measure would fail.

@@ -1,4 +1,4 @@
-"""otl12t__conb_1: HI and LO ties with no feedback loop."""
+"""otl12t__conb_1: HI and LO ties, each a transistor held on by the opposite rail."""
 
 import sys
 from pathlib import Path
@@ -8,54 +8,49 @@ from library.builder import CellBuilder  # noqa: E402
 from library.pcells.devices import poly_contact  # noqa: E402
 
 
+def contact(cell, x, y):
+    anchors = poly_contact(x, y).anchors
+    for layer in ("licon", "npc", "li1"):
+        box = anchors[layer]
+        cell.box(layer, box.left, box.bottom, box.right, box.top)
+    return anchors
+
+
 def build():
     cell = CellBuilder("conb_1", sites=4)
     rail_top = cell.height
-    x0, yn, yp = 0.335, 0.36, 2.66
 
-    # M1 (diode, gate X) and M3 (gate HI) share the VGND source; M2 drives HI
-    nmos = cell.place("mos_strip", x0, yn, flavour="nfet_01v8", w=0.65, l=0.15, fingers=2, contacts="ccc")
-    pmos = cell.place("mos_strip", x0, yp, flavour="pfet_01v8", w=1.0, l=0.15, fingers=1, contacts="cc")
-    gate_x, gate_hi = nmos["g0"], nmos["g1"]
+    # NMOS on the left, PMOS offset right so that neither gate crosses the other diffusion
+    nmos = cell.place("mos_strip", 0.335, 0.36, flavour="nfet_01v8", w=0.65, l=0.15, fingers=1, contacts="cc")
+    pmos = cell.place("mos_strip", 0.875, 2.66, flavour="pfet_01v8", w=1.0, l=0.15, fingers=1, contacts="cc")
 
-    # gate X: spine to the PMOS and a contact on the left
-    cell.box("poly", gate_x.left, gate_x.top, gate_x.right, pmos["g0"].bottom)
-    contact_x = poly_contact(0.48, 2.21).anchors
-    for layer in ("licon", "npc"):
-        box = contact_x[layer]
-        cell.box(layer, box.left, box.bottom, box.right, box.top)
-    pad = contact_x["pad"]
-    cell.box("poly", pad.left, pad.bottom, gate_x.right, pad.top)
+    # LO pull-down gate up to VPWR
+    gate_n = nmos["g0"]
+    top = contact(cell, 0.48, 3.57)
+    cell.box("poly", gate_n.left, gate_n.top, gate_n.right, top["pad"].top)
+    cell.box("poly", top["pad"].left, top["pad"].bottom, gate_n.right, top["pad"].top)
+    cell.box("li1", top["li1"].left + 0.08, top["li1"].bottom, top["li1"].right - 0.08, rail_top)
 
-    # gate HI: spine up to a contact on the right
-    contact_hi = poly_contact(1.22, 2.21).anchors
-    for layer in ("licon", "npc"):
-        box = contact_hi[layer]
-        cell.box(layer, box.left, box.bottom, box.right, box.top)
-    pad = contact_hi["pad"]
-    cell.box("poly", gate_hi.left, gate_hi.top, gate_hi.right, pad.top)
-    cell.box("poly", gate_hi.left, pad.bottom, pad.right, pad.top)
+    # HI pull-up gate down to VGND
+    gate_p = pmos["g0"]
+    bottom = contact(cell, 1.37, 0.51)
+    cell.box("poly", gate_p.left, bottom["pad"].bottom, gate_p.right, gate_p.bottom)
+    cell.box("poly", gate_p.left, bottom["pad"].bottom, bottom["pad"].right, bottom["pad"].top)
+    cell.box("li1", bottom["li1"].left + 0.08, 0.0, bottom["li1"].right - 0.08, bottom["li1"].top)
 
-    # X: M1 drain up to its own gate contact
-    drain_x = nmos["sd0"]
-    cell.box("li1", drain_x.left, drain_x.bottom, drain_x.right, contact_x["licon"].top + 0.08)
-
-    # VGND and VPWR
-    source = nmos["sd1"]
-    cell.box("li1", source.left, 0.0, source.right, source.top)
+    # sources to the rails
+    source_n = nmos["sd1"]
+    cell.box("li1", source_n.left, 0.0, source_n.right, source_n.top)
     source_p = pmos["sd0"]
     cell.box("li1", source_p.left, source_p.bottom, source_p.right, rail_top)
 
-    # HI: M2 drain down to the M3 gate contact
-    drain_hi = pmos["sd1"]
-    cell.box("li1", drain_hi.left, 2.125, drain_hi.right, drain_hi.top)
-    cell.box("li1", drain_hi.left, 2.125, contact_hi["licon"].right + 0.08, 2.295)
-    cell.pin("HI", 2, 6, direction="OUTPUT")
-
-    # LO: M3 drain and its landing
-    drain_lo = nmos["sd2"]
-    cell.box("li1", drain_lo.left, 0.765, 1.695, 0.935)
-    cell.pin("LO", 3, 2, direction="OUTPUT")
+    # LO and HI landings
+    drain_n = nmos["sd0"]
+    cell.box("li1", 0.145, 0.765, drain_n.right, 0.935)
+    cell.pin("LO", 0, 2, direction="OUTPUT")
+    drain_p = pmos["sd1"]
+    cell.box("li1", drain_p.left, 2.805, 1.695, 2.975)
+    cell.pin("HI", 3, 8, direction="OUTPUT")
     return cell.write()
 
 

@@ -7,8 +7,8 @@ reports, per cell and per rule, what failed and why. The library is the audit's
 first customer.
 
 The row is 4.08 um high (12 tracks of 0.34 um) on our own site, `unit12t`, of
-0.46 um. doc/template.rst explains the template, and doc/design_review.rst the
-review of the plan.
+0.46 um. doc/template.rst explains the template, doc/cells.rst the cells and their
+benches, and doc/design_review.rst the review of the plan.
 
 ## What is built
 
@@ -16,7 +16,7 @@ review of the plan.
 |---|---|---|
 | otl12t__inv_1 | Y = !A | nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15 |
 | otl12t__tap_1 | n-tap to VPWR, p-tap to VGND | none |
-| otl12t__conb_1 | HI = 1, LO = 0, no feedback loop | two nfet_01v8, one pfet_01v8 |
+| otl12t__conb_1 | HI = 1, LO = 0, no feedback loop | nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15 |
 
 Everything the specification asks that is not built yet stands in
 signoff/pending, which CI prints.
