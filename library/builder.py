@@ -39,7 +39,6 @@ class CellBuilder:
         self.cell = self.layout.create_cell(self.name)
         self.library = pcells.register(self.layers)
         self.pins = []
-        self.free = []
         self._rails_and_bands()
 
     # drawing
@@ -52,7 +51,8 @@ class CellBuilder:
         return box
 
     def label(self, layer, text, x, y):
-        self.cell.shapes(self.index(layer)).insert(db.DText(text, db.DTrans(db.DVector(devices.snap(x), devices.snap(y)))))
+        origin = db.DVector(devices.snap(x), devices.snap(y))
+        self.cell.shapes(self.index(layer)).insert(db.DText(text, db.DTrans(origin)))
 
     def _rails_and_bands(self):
         t = self.template
@@ -63,7 +63,7 @@ class CellBuilder:
         self.box("boundary", 0, 0, width, height)
 
         for y, net in ((0.0, rails["ground"]), (height, rails["power"])):
-            self.rail_met1 = self.box("met1", 0, y - half_met1, width, y + half_met1)
+            self.box("met1", 0, y - half_met1, width, y + half_met1)
             self.box("li1", 0, y - half_li1, width, y + half_li1)
             x = rails["via_offset"]
             while x < width:
@@ -80,7 +80,7 @@ class CellBuilder:
             bottom, top = spans[profile[layer]]
             implants[layer].insert(db.DBox(0, bottom, width, top).to_itype(DBU))
         for island, inside in (("ptap_island", "psdm"), ("ntap_island", "nsdm")):
-            if island in profile and self.profile == "tap":
+            if island in profile:
                 bottom, top = profile[island]
                 swapped = db.Region(db.DBox(0, bottom, width, top).to_itype(DBU))
                 outside = "nsdm" if inside == "psdm" else "psdm"
@@ -160,8 +160,7 @@ class CellBuilder:
                 raise LayoutError(f"{self.name}: {layer} within {margin} um of the cell edge at {box}")
 
     def _pin_shapes(self):
-        grid = self.template
-        landing = grid["pins"]["landing_size"] / 2
+        landing = self.template["pins"]["landing_size"] / 2
         texts = {"li1": "li1_label", "met1": "met1_label"}
         pin_layers = {"li1": "li1_pin", "met1": "met1_pin"}
         merged = {layer: self._region(layer).merged() for layer in ("li1", "met1")}
@@ -195,9 +194,10 @@ class CellBuilder:
         gds_dir.mkdir(parents=True, exist_ok=True)
         lef_dir.mkdir(parents=True, exist_ok=True)
         gds_path = gds_dir / f"{self.name}.gds"
-        for index in list(self.layout.each_cell()):
-            if index.cell_index() != self.cell.cell_index():
-                self.layout.delete_cell(index.cell_index())
+        # PCell variants are flattened in; drop them before writing
+        for other in list(self.layout.each_cell()):
+            if other.cell_index() != self.cell.cell_index():
+                self.layout.delete_cell(other.cell_index())
         options = db.SaveLayoutOptions()
         options.write_context_info = False
         self.layout.write(str(gds_path), options)
