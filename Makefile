@@ -43,7 +43,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-test: cells extract pytest signoff pending
+test: cells pytest signoff pending
 
 clean:
 	rm -rf build

@@ -164,3 +164,22 @@ def test_cell_not_in_gds(tmp_path, template):
 def test_pin_shape_without_label(tmp_path, template):
     path = write_gds(tmp_path / "probe.gds", template)
     lef_refused(path, template, "pin shape at .* has no label")
+
+
+# obstructions
+def test_unlabelled_li1_goes_to_obs(tmp_path, template):
+    path = write_gds(tmp_path / "probe.gds", template, pin_label="A")
+    layout, cell = read_gds(path)
+    cell.shapes(layout.layer(*template.layer("li1"))).insert(db.DBox(0.605, 2.805, 1.065, 2.975))
+    layout.write(str(path))
+    _, lines = abstract(path, "otl12t__probe", template, {"A": ("INPUT", "SIGNAL")})
+    obs = lines[lines.index("  OBS"):]
+    assert "      LAYER li1 ;" in obs
+    assert "        RECT 0.605 2.805 1.065 2.975 ;" in obs
+    assert not any("1.785" in line for line in obs)
+
+
+def test_pin_without_shape_refused(tmp_path, template):
+    path = write_gds(tmp_path / "probe.gds", template, pin_label="A")
+    lef_refused(path, template, "pin B of otl12t__probe has no shape",
+                pins={"A": ("INPUT", "SIGNAL"), "B": ("INPUT", "SIGNAL")})
