@@ -19,8 +19,10 @@ inv_1
 
 One inverter PCell with its gate on the middle vertical track. The gate
 contact sits left of the gate at y = 2.21 um, and the input pin A runs from it
-to the crossing on track 0. The output spine joins the two drains and lands
-on track 2.
+to the crossing on track 0. The output bar joins the two drains and lands
+on track 2. It is 0.41 um wide, from the drain contacts to x = 1.235 um, so
+that a router's cut at the half-track x = 0.92 um or the track x = 1.15 um
+lies wholly inside it anywhere along its length.
 
 tap_1
 -----
@@ -45,6 +47,9 @@ whose gate is on VPWR. The loads' gates therefore never sit on a rail, and the
 cell has no internal node and no loop. The two gate columns are offset so
 that neither crosses the other device's diffusion. Each reaches its contact
 at the far rail (the nfet gate at track 10, the pfet gate at track 1).
+The LO bar spans x = 0.145 to 0.565 um and the HI bar x = 1.295 to 1.695 um,
+so each covers a track and a half-track, and their ends stop clear of the
+track points.
 
 The first version held the pfet's gate with a diode-connected nfet, which is
 the textbook tie. At ss_n40C_1v60 the diode left that gate near 0.6 V, so the
@@ -71,3 +76,27 @@ LO settling, opposite       <= 2 ns     0.035 ns      0.055 ns      0.045 ns
 
 Levels are fractions of VDD. Started already tied, both outputs stay inside
 their band for the whole run at every corner.
+
+LEF views
+---------
+
+library/lefwriter.py writes each LEF from the built GDS. Besides the pin
+shapes and obstructions it traces every signal pin's net through li1, licon,
+poly and diffusion, and writes the gate area on that net as ANTENNAGATEAREA
+and the source and drain area as ANTENNADIFFAREA, so that OpenROAD's antenna
+check and repair see our gates. An input that reaches neither a gate nor a
+diffusion is refused. The figures below are from ``make lef`` on the commit
+that added this section.
+
+===============  ===  =====================  =====================
+cell             pin  gate area (um2)        diffusion area (um2)
+===============  ===  =====================  =====================
+otl12t__inv_1    A    0.2475                 none
+otl12t__inv_1    Y    none                   0.4785
+otl12t__conb_1   HI   none                   0.2900
+otl12t__conb_1   LO   none                   0.1885
+===============  ===  =====================  =====================
+
+inv_1's A is 0.15 x (0.65 + 1.0) um2, and tests/test_lefwriter.py holds the
+writer to that count and to the same figures read back through OpenROAD's
+database.

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it with the
 kit's numbers and short ngspice and KLayout probes. A second set of cases came
 later from a reading of the plan and the specification alone, with nothing
-simulated (S1 to S5 below). Each finding that held is listed here with its
+simulated (S1 to S5 below). A third review read the specification, the
+plan and the first three landed cells, with short Magic, KLayout and
+OpenROAD probes (R1 to R5 below). Each finding that held is listed here with its
 severity, the fix, and the test or run that covers it. "Not yet covered"
 means the part is not built, and the item stands in signoff/pending.
 
@@ -29,8 +31,13 @@ First review
      - A second edge profile for taps: the implant is swapped in an island
        over each tie, and the island's implant butts the neighbour's band at
        the side edge. Diffusion keeps 0.135 um from side edges.
-     - signoff drc and abutment on tap_1 beside every cell (passing in CI);
-       the well_tie bench. The otlibcheck test of tap_1 against inv_1 with a
+     - signoff drc and abutment on tap_1 beside every cell (passing in CI).
+       The ties are covered by library/benches/tap_ties.py, which reads
+       Magic's extraction of the built tap, and tests/test_tap_ties.py,
+       which shows it failing with either tie's licon cut. The well_tie
+       bench has never produced a value (signoff's extracted tap leaves the
+       well pins out), so well_tie is open as a tool row in
+       signoff/pending. The otlibcheck test of tap_1 against inv_1 with a
        5 nm implant gap is not yet covered.
    * - DR2
      - PIN shapes taken only from li1 leave VPWR and VGND with no shape, so
@@ -173,3 +180,69 @@ Second set of cases
        lef_gds reports OBS area with no GDS shape under it.
      - Not yet covered (otlibcheck:pin_access, otlibcheck:lef_gds and the
        pin-access study in signoff/pending).
+
+Review of the first landed cells
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An lvt gate at x = 0.29 to 0.44 um and a regular gate at 0.80 to
+       0.95 um on one n diffusion, lvtn 0.18 um around the lvt gate and
+       0.18 um from the regular gate. Magic's drc(full) reports lvtn.3b
+       (0.415 um in the source/drain direction, any non-lvt FET), while the
+       kit's KLayout deck passes it. The template allowed 0.36 um.
+     - high
+     - The template gives 0.415 um from an lvt gate to any regular gate
+       along the diffusion, so lvtn keeps 0.235 um from a regular gate in
+       that direction. ``mos_strip``, and the inverter PCell through it,
+       refuses a strip that breaks it.
+     - tests/test_pcells.py (0.410 um refused and 0.415 um drawn, both
+       orders) and tests/test_template.py (0.41 refused). A Magic probe
+       while the rule was set, described in the template page. The wells
+       check, the abutment rule list and an abutment-study case judged by
+       Magic alone are not yet covered (signoff/pending).
+   * - R2
+     - No LEF of ours had ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's
+       check_antennas passes any route and repair_antennas never acts.
+       signoff does not run antenna rules.
+     - high
+     - The LEF writer derives the gate area and the diffusion area of each
+       signal pin's net from the GDS and writes both with the pin's layer.
+       An input that reaches neither is refused.
+     - tests/test_lefwriter.py (inv_1 A against the count
+       0.15 x (0.65 + 1.0) = 0.2475 um2, no gate area on conb_1's outputs).
+       check_antennas on the routed block is not yet covered
+       (block:check_antennas in signoff/pending).
+   * - R3
+     - This table named the well_tie bench as the cover for DR1, but every
+       run of that bench gave no value.
+     - medium
+     - DR1 names the stand-in check and its tests, and says that well_tie
+       is open.
+     - This table.
+   * - R4
+     - inv_1's output bar was one mcon wide and centred at x = 0.91 um,
+       between the li1 tracks at 0.69 and 1.15 um. OpenROAD landed 15 of
+       154 cuts at the half-track x = 0.92 um, 10 nm past the bar, and
+       covered them with li1 of its own inside the cell. conb_1's HI and LO
+       bars were off track in the same way.
+     - medium
+     - The bars take a whole mcon at every track and half-track point
+       along them, and the generator refuses a pin that does not.
+     - tests/test_builder.py (bar ends 5 nm either side of a track point);
+       every cell build. The pin-access study is not yet covered.
+   * - R5
+     - OpenROAD's ``tapcell -distance`` is a checkerboard distance.
+       ``-distance 14`` left a row end 27.6 um from its first tap.
+     - medium
+     - The template page says so, and the block's scripts must use
+       ``-distance 7`` or tap_1 as the end cap.
+     - Not yet covered (otl12t:routed in signoff/pending).

@@ -100,10 +100,33 @@ lvtn    0.19         lvtn.2 (0.38)
 
 Diffusion needs 0.125 um from a side edge for its own implant to enclose it
 (nsd.5a, psd.5a) where the neighbour's opposite implant begins at the edge,
-and the 0.135 um spacing margin already gives that. lvtn is not a band. Inside
-a cell it encloses each lvt gate by 0.18 um (lvtn.4b), keeps 0.18 um from
-every regular gate (lvtn.3a) and 0.235 um from pfet source and drain (lvtn.3b).
-The generator refuses a cell that puts a shape inside an edge margin.
+and the 0.135 um spacing margin already gives that. The generator refuses a
+cell that puts a shape inside an edge margin.
+
+Low-Vt implant
+--------------
+
+lvtn is not a band. Inside a cell it encloses each lvt gate by 0.18 um
+(lvtn.4b), keeps 0.18 um from every regular gate (lvtn.3a) and 0.235 um from
+pfet source and drain. Those are the numbers that the kit's KLayout deck
+checks. Magic's full rules measure the same intent from gate to gate, and
+along a source/drain diffusion they ask more: an lvt gate must keep 0.415 um
+from any regular gate, n or p, in the source/drain direction (lvtn.3b). lvtn
+therefore keeps 0.415 - 0.18 = 0.235 um from a regular gate in that
+direction.
+
+This is the case that matters in an SPL cell, where an inverter's nfet and an
+lvt pass device share one diffusion. A Magic ``drc(full)`` run on two
+``mos_strip`` cells, each an nfet_01v8_lvt and an nfet_01v8 0.65/0.15 on one
+diffusion with a licon on the shared node, flagged lvtn.3b at a gate-to-gate
+distance of 0.410 um in both orders and nothing lvtn at 0.415 um. That probe
+was run once while the rule was set and is not part of CI. The template
+records the rule as ``gate_distance_along_diffusion = 0.415``, and
+``mos_strip`` refuses a strip whose lvt gate lies nearer a regular gate
+(tests/test_pcells.py, at 0.410 and 0.415 um in both orders). The inverter
+PCell builds its devices with ``mos_strip``, so it refuses the same strips.
+Neighbouring lvt gates on one strip share one lvtn box, so no lvtn notch
+opens between them.
 
 Pins
 ----
@@ -114,6 +137,18 @@ Its label is its landing. The label sits on a track crossing, and a square of
 refuses a pin that breaks either condition, and otlibcheck will check the
 label's centre against both tracks, so a pin moved 5 nm in x or in y leaves
 its crossing.
+
+The router tries the track and half-track points first, so every such
+point that falls on a pin must take a whole mcon inside the pin. The points
+are x = 0.23 i and y = 0.17 k. A routed probe in the review of the first
+landed cells (Design review of the plan, "Review of the first landed cells")
+found OpenROAD landing 15 of 154 cuts on inv_1's output bar at the
+half-track x = 0.92 um, 10 nm past a bar that was one mcon wide and centred at
+x = 0.91 um, and adding li1 of its own inside the cell to cover them. The
+output bars of inv_1 and conb_1 are now wide enough to take a whole mcon at
+each track and half-track along them, and their ends stop clear of the track
+points. The generator refuses a pin that breaks this, which
+tests/test_builder.py shows with bar ends 5 nm either side of the limit.
 
 Tracks 0 and 11 lie under the rails, so pins use tracks 1 to 10. On track 1
 (y = 0.51 um) an mcon spans 0.425 to 0.595 um. Its met1 pad, with the 0.06 um
@@ -139,6 +174,15 @@ distance therefore governs. With tap cells every P um along a row, the
 farthest diffusion lies at most P / 2 from the nearest tap contact, so P must
 stay under 30 um. We take P = 62 sites = 28.52 um. The farthest diffusion is
 then 14.26 um from a contact, and a tap that the placer moves by one site still
-leaves every diffusion within (28.52 + 0.46) / 2 = 14.49 um. Measured from the
-edge of the tap cell, as signoff's routed check measures (tap_distance_um =
-15), the farthest point of any cell is (28.52 - 0.46) / 2 = 14.03 um away.
+leaves every diffusion within (28.52 + 0.46) / 2 = 14.49 um.
+
+signoff's tap rule judges each placed cell's centre against tap_distance_um =
+15 (``signoff help early``). At our pitch no cell centre lies more than
+(28.52 - 0.46) / 2 = 14.03 um from the edge of a tap cell, or 14.26 um from
+its centre.
+
+OpenROAD's ``tapcell -distance`` is a checkerboard distance, not the pitch.
+In the routed probe of the review of the first landed cells, ``-distance 14``
+left a row end 27.6 um from its first tap, while ``-distance 7``, or 14 with
+tap_1 also placed as the end cap, kept every point within 14.03 um. The
+block's scripts must use one of the latter.

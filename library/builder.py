@@ -179,12 +179,36 @@ class CellBuilder:
                     if not (square - polygons).is_empty():
                         raise LayoutError(f"{self.name}: pin {pin['name']} landing is not inside its li1")
                 polygon = list(polygons.each())[0]
+                if layer == "li1" and pin["use"] == "SIGNAL":
+                    self._check_lattice_landings(pin["name"], polygon)
                 key = (layer, str(polygon))
                 if key in taken and taken[key] != pin["name"]:
                     raise LayoutError(f"{self.name}: pins {taken[key]} and {pin['name']} share one shape")
                 taken[key] = pin["name"]
                 self.cell.shapes(self.index(pin_layers[layer])).insert(polygons)
                 self.label(texts[layer], pin["name"], pin["x"], pin["y"])
+
+    def _check_lattice_landings(self, name, polygon):
+        """Every track and half-track point on a pin must take a whole mcon inside it.
+
+        The router tries these points first. Where a cut there hangs past the
+        pin, it patches li1 inside the cell, as a routed probe showed on a bar
+        one mcon wide centred between two tracks.
+        """
+        tracks = self.template["tracks"]
+        step_x = round(tracks["vertical_pitch"] / 2 / DBU)
+        step_y = round(tracks["horizontal_pitch"] / 2 / DBU)
+        half = round(self.template["pins"]["landing_size"] / 2 / DBU)
+        shape = db.Region(polygon)
+        box = polygon.bbox()
+        for x in range(-(-box.left // step_x) * step_x, box.right + 1, step_x):
+            for y in range(-(-box.bottom // step_y) * step_y, box.top + 1, step_y):
+                if not polygon.inside(db.Point(x, y)):
+                    continue
+                cut = db.Region(db.Box(x - half, y - half, x + half, y + half))
+                if not (cut - shape).is_empty():
+                    raise LayoutError(f"{self.name}: pin {name} cannot take a whole mcon at the track point "
+                                      f"({x * DBU:.3f}, {y * DBU:.3f})")
 
     def write(self, gds_dir=ROOT / "build" / "gds", lef_dir=ROOT / "build" / "lef"):
         self._flat()

@@ -22,7 +22,8 @@ REQUIRED = {
     "wells": ["y_w", "nwell_side_overhang", "logic", "tap"],
     "taps": ["reach", "pitch_sites", "pitch"],
     "edge_margin": ["diff", "tap", "poly", "licon", "npc", "li1", "mcon", "met1", "lvtn"],
-    "lvtn": ["gate_enclosure", "regular_gate_spacing", "pfet_diffusion_spacing", "edge_margin"],
+    "lvtn": ["gate_enclosure", "regular_gate_spacing", "pfet_diffusion_spacing",
+             "gate_distance_along_diffusion", "edge_margin"],
     "pins": ["landing_size", "layer"],
     "layers": ["nwell", "diff", "tap", "poly", "licon", "npc", "li1", "li1_pin",
                "li1_label", "mcon", "met1", "met1_pin", "met1_label", "nsdm",
@@ -33,6 +34,12 @@ REQUIRED = {
 LEAST_MARGIN = {
     "diff": 0.135, "tap": 0.135, "poly": 0.105, "licon": 0.085, "npc": 0.135,
     "li1": 0.085, "mcon": 0.095, "met1": 0.07, "lvtn": 0.19,
+}
+
+# the kit's lvtn rules as Magic's full deck measures them
+LEAST_LVTN = {
+    "gate_enclosure": 0.18, "regular_gate_spacing": 0.18, "pfet_diffusion_spacing": 0.235,
+    "gate_distance_along_diffusion": 0.415, "edge_margin": 0.19,
 }
 
 
@@ -189,6 +196,11 @@ def _check(path, data):
         if value < least - 1e-9:
             raise TemplateError(path, f"edge_margin.{layer} = {value} is under half the "
                                       f"spacing rule ({least})")
+
+    for key, least in LEAST_LVTN.items():
+        value = data["lvtn"][key]
+        if value < least - 1e-9:
+            raise TemplateError(path, f"lvtn.{key} = {value} is under the kit's {least}")
 
     taps = data["taps"]
     if not math.isclose(taps["pitch"], taps["pitch_sites"] * site["width"], abs_tol=1e-6):

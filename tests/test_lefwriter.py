@@ -1,7 +1,11 @@
+import os
+import shutil
+import subprocess
+
 import klayout.db as db
 import pytest
 
-from library.lefwriter import LefError, abstract
+from library.lefwriter import LefError, abstract, write_site
 
 DBU = 0.001
 
@@ -29,6 +33,8 @@ def parse_lef(path):
         elif pin is not None:
             if key in ("DIRECTION", "USE", "SHAPE"):
                 pin[key.lower()] = words[1]
+            elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+                pin[key.lower()] = (float(words[1]), words[3])
             elif key == "LAYER":
                 rects = pin["layers"].setdefault(words[1], [])
             elif key == "RECT":
@@ -118,19 +124,83 @@ def test_signal_pin_rects_match_li1(build_cell, template):
         assert (rect_region(macro["pins"][name]["layers"]["li1"]) ^ shape).is_empty()
 
 
-# refusals
-def write_gds(path, template, name="otl12t__probe", boundary=True, pin_label=None):
+# antenna areas
+def test_inv_1_antenna(build_cell):
+    _, lef_path = build_cell("inv_1")
+    pins = parse_lef(lef_path)["pins"]
+    text = lef_path.read_text()
+
+    # gate length 0.15 over nfet 0.65 and pfet 1.0
+    assert pins["A"]["antennagatearea"] == (pytest.approx(0.15 * (0.65 + 1.0)), "li1")
+    assert "    USE SIGNAL ;\n    ANTENNAGATEAREA 0.247500 LAYER li1 ;\n    PORT" in text
+    assert "antennadiffarea" not in pins["A"]
+
+    # drain regions are 0.06 + 0.17 + 0.06 um long, from the strip end to the gate
+    assert pins["Y"]["antennadiffarea"] == (pytest.approx(0.29 * 0.65 + 0.29 * 1.0), "li1")
+    assert "    ANTENNADIFFAREA 0.478500 LAYER li1 ;" in text
+    assert "antennagatearea" not in pins["Y"]
+
+
+def test_conb_1_antenna(build_cell):
+    _, lef_path = build_cell("conb_1")
+    pins = parse_lef(lef_path)["pins"]
+    for name, width in (("HI", 1.0), ("LO", 0.65)):
+        assert "antennagatearea" not in pins[name]
+        assert pins[name]["antennadiffarea"] == (pytest.approx(0.29 * width), "li1")
+
+
+@pytest.mark.parametrize("name", ["inv_1", "tap_1", "conb_1"])
+def test_supply_pins_carry_no_antenna(build_cell, name):
+    _, lef_path = build_cell(name)
+    pins = parse_lef(lef_path)["pins"]
+    for supply in ("VPWR", "VGND", "VPB", "VNB"):
+        assert "antennagatearea" not in pins[supply]
+        assert "antennadiffarea" not in pins[supply]
+
+
+def test_tap_1_has_no_antenna(build_cell):
+    _, lef_path = build_cell("tap_1")
+    assert "ANTENNA" not in lef_path.read_text()
+
+
+# probe cells
+GATE_DIFF = db.DBox(0.36, 0.40, 1.02, 1.05)
+PAD = db.DBox(0.605, 1.785, 0.775, 1.955)
+
+
+def write_gds(path, template, name="otl12t__probe", boundary=True, pin_label=None, metal="li1",
+              poly_bottom=0.27, drain=False):
+    """A one-pin probe cell.
+
+    The pad is tied through a licon to a poly stem that ends at poly_bottom and
+    crosses GATE_DIFF by default (None draws no poly). drain puts a contacted
+    diffusion under the pad instead.
+    """
     layout = db.Layout()
     layout.dbu = DBU
     cell = layout.create_cell(name)
+
+    def draw(layer, box):
+        cell.shapes(layout.layer(*template.layer(layer))).insert(box)
+
     if boundary:
-        cell.shapes(layout.layer(*template.layer("boundary"))).insert(db.DBox(0, 0, 1.38, 4.08))
-    pad = db.DBox(0.605, 1.785, 0.775, 1.955)
-    cell.shapes(layout.layer(*template.layer("li1"))).insert(pad)
-    cell.shapes(layout.layer(*template.layer("li1_pin"))).insert(pad)
+        draw("boundary", db.DBox(0, 0, 1.38, 4.08))
+    draw("li1", PAD)
+    if metal == "met1":
+        draw("mcon", PAD)
+        draw("met1", PAD)
+    draw(metal + "_pin", PAD)
     if pin_label:
-        text = db.DText(pin_label, db.DTrans(db.DVector(0.69, 1.87)))
-        cell.shapes(layout.layer(*template.layer("li1_label"))).insert(text)
+        draw(metal + "_label", db.DText(pin_label, db.DTrans(PAD.center() - db.DPoint())))
+
+    if poly_bottom is not None:
+        draw("licon", PAD)
+        draw("poly", PAD.enlarged(0.05, 0.08))
+        draw("poly", db.DBox(0.615, poly_bottom, 0.765, PAD.bottom - 0.08))
+        draw("diff", GATE_DIFF)
+    if drain:
+        draw("licon", PAD)
+        draw("diff", PAD.enlarged(0.06, 0.06))
     layout.write(str(path))
     return path
 
@@ -141,10 +211,55 @@ def lef_refused(path, template, match, name="otl12t__probe", pins=None):
     assert str(path) in str(caught.value)
 
 
+def probe_lines(path, template, direction="INPUT"):
+    _, lines = abstract(path, "otl12t__probe", template, {"A": (direction, "SIGNAL")})
+    return lines
+
+
+def antenna_lines(lines):
+    return [line for line in lines if line.lstrip().startswith("ANTENNA")]
+
+
 def test_labelled_probe_passes(tmp_path, template):
     path = write_gds(tmp_path / "probe.gds", template, pin_label="A")
-    _, lines = abstract(path, "otl12t__probe", template, {"A": ("INPUT", "SIGNAL")})
+    lines = probe_lines(path, template)
     assert "  PIN A" in lines
+    assert antenna_lines(lines) == ["    ANTENNAGATEAREA 0.097500 LAYER li1 ;"]
+
+
+@pytest.mark.parametrize("poly_bottom, expected", [
+    (1.055, []),
+    (1.045, ["    ANTENNAGATEAREA 0.000750 LAYER li1 ;"]),
+])
+def test_gate_at_diffusion_edge(tmp_path, template, poly_bottom, expected):
+    # 5 nm short of GATE_DIFF, then 5 nm over it (0.150 x 0.005 um)
+    path = write_gds(tmp_path / "probe.gds", template, pin_label="A", poly_bottom=poly_bottom)
+    assert antenna_lines(probe_lines(path, template, direction="OUTPUT")) == expected
+
+
+def test_met1_pin_names_met1(tmp_path, template):
+    path = write_gds(tmp_path / "probe.gds", template, pin_label="A", metal="met1")
+    assert antenna_lines(probe_lines(path, template)) == ["    ANTENNAGATEAREA 0.097500 LAYER met1 ;"]
+
+
+def test_cell_without_poly(tmp_path, template):
+    path = write_gds(tmp_path / "probe.gds", template, pin_label="A", poly_bottom=None, drain=True)
+    layout, _ = read_gds(path)
+    assert layout.find_layer(*template.layer("poly")) is None
+    assert antenna_lines(probe_lines(path, template)) == ["    ANTENNADIFFAREA 0.084100 LAYER li1 ;"]
+
+
+# refusals
+@pytest.mark.parametrize("poly_bottom", [None, 1.055])
+def test_floating_input(tmp_path, template, poly_bottom):
+    path = write_gds(tmp_path / "probe.gds", template, pin_label="A", poly_bottom=poly_bottom)
+    lef_refused(path, template, "input pin A of otl12t__probe reaches no gate or diffusion")
+
+
+def test_garbled_gds(tmp_path, template):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\xde\xad\xbe\xef not a stream file \x00\xff" * 16)
+    lef_refused(path, template, "cannot read GDS")
 
 
 def test_no_boundary(tmp_path, template):
@@ -183,3 +298,44 @@ def test_pin_without_shape_refused(tmp_path, template):
     path = write_gds(tmp_path / "probe.gds", template, pin_label="A")
     lef_refused(path, template, "pin B of otl12t__probe has no shape",
                 pins={"A": ("INPUT", "SIGNAL"), "B": ("INPUT", "SIGNAL")})
+
+
+# second reader
+OPENDB_SCRIPT = """
+import os
+import sys
+
+from openroad import Tech
+
+tech = Tech()
+tech.readLef(os.path.join(os.environ["PDK_ROOT"],
+                          "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"))
+for path in sys.argv[2:]:
+    tech.readLef(path)
+master = tech.getDB().findMaster(sys.argv[1])
+for mterm in master.getMTerms():
+    if mterm.hasDefaultAntennaModel():
+        for area, layer in mterm.getDefaultAntennaModel().getGateArea():
+            print("gate", mterm.getName(), f"{area:.6f}", layer.getName())
+    for area, layer in mterm.getDiffArea():
+        print("diff", mterm.getName(), f"{area:.6f}", layer.getName())
+"""
+
+
+def test_opendb_reads_antenna(build_cell, template, tmp_path):
+    # getGateArea fills an output vector, which only the Python binding returns
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    _, lef_path = build_cell("inv_1")
+    site_path = tmp_path / "unit12t.lef"
+    write_site(template, site_path)
+    script = tmp_path / "antenna.py"
+    script.write_text(OPENDB_SCRIPT)
+
+    result = subprocess.run(["openroad", "-python", "-exit", "-no_init", str(script), "otl12t__inv_1",
+                             str(site_path), str(lef_path)],
+                            capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = sorted(line.split() for line in result.stdout.splitlines()
+                   if line.startswith(("gate ", "diff ")))
+    assert found == [["diff", "Y", "0.478500", "li1"], ["gate", "A", "0.247500", "li1"]]

@@ -105,3 +105,62 @@ def test_inverter_contact_at_spacing(layout, template, contact_y):
     cell = layout.create_cell("inverter", pcells.LIBRARY_NAME, params)
     assert errors(layout, cell) == []
     assert gates(layout, cell, template).count() == 2
+
+
+# lvt and regular gates on one diffusion
+def mixed_params(order, gap):
+    flavours = ["nfet_01v8_lvt", "nfet_01v8"] if order == "lvt first" else ["nfet_01v8", "nfet_01v8_lvt"]
+    return {"flavour": "nfet_01v8", "w": 0.65, "l": 0.15, "fingers": 2, "contacts": "ccc",
+            "flavours": ",".join(flavours), "regions": f"-,{gap},-"}
+
+
+@pytest.mark.parametrize("order", ["lvt first", "regular first"])
+def test_lvt_gate_too_near_regular_gate_refused(layout, order):
+    params = mixed_params(order, 0.41)
+    with pytest.raises(DeviceError, match="0.41 um from regular gate .* under 0.415 um"):
+        mos_strip(0.65, [0.15, 0.15], [True] * 3, flavours=params["flavours"].split(","),
+                  regions=[None, 0.41, None])
+
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME, params)
+    assert any("lvtn.3b" in text for text in errors(layout, cell))
+    assert drawn(layout, cell) == 0
+
+
+@pytest.mark.parametrize("gap", [0.415, 0.5])
+@pytest.mark.parametrize("order", ["lvt first", "regular first"])
+def test_lvt_gate_at_rule_drawn(layout, template, order, gap):
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME, mixed_params(order, gap))
+    assert errors(layout, cell) == []
+    gate = gates(layout, cell, template)
+    lvtn = region(layout, cell, template, "lvtn")
+    lvt = gate.interacting(lvtn)
+    regular = gate - lvt
+    assert (lvt.count(), regular.count()) == (1, 1)
+
+    # gate to gate along the diffusion, and lvtn to the regular gate
+    lvt_box, regular_box = lvt.bbox(), regular.bbox()
+    assert max(regular_box.left - lvt_box.right, lvt_box.left - regular_box.right) == nm(gap)
+    lvtn_box = lvtn.bbox()
+    lvtn_gap = max(regular_box.left - lvtn_box.right, lvtn_box.left - regular_box.right)
+    assert lvtn_gap == nm(gap - template["lvtn"]["gate_enclosure"])
+    assert lvtn_gap >= nm(0.235)
+
+
+def test_lvt_run_takes_one_lvtn_box(layout, template):
+    params = {"flavour": "nfet_01v8_lvt", "w": 0.65, "l": 0.15, "fingers": 2, "contacts": "c-c",
+              "regions": "-,0.5,-"}
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME, params)
+    assert errors(layout, cell) == []
+    lvtn = region(layout, cell, template, "lvtn")
+    assert lvtn.count() == 1
+    assert (gates(layout, cell, template) - lvtn).is_empty()
+
+
+def test_strip_mixing_nfet_and_pfet_refused():
+    with pytest.raises(DeviceError, match="cannot mix"):
+        mos_strip(0.65, [0.15, 0.15], [True] * 3, flavours=["nfet_01v8", "pfet_01v8"])
+
+
+def test_region_under_least_refused():
+    with pytest.raises(DeviceError, match="under its least 0.29 um"):
+        mos_strip(0.65, [0.15, 0.15], [True] * 3, regions=[None, 0.285, None])

@@ -111,3 +111,13 @@ def test_tap_island_at_implant_rule(template):
     y_w = template.y_w
     assert y_w - template["wells"]["tap"]["ptap_island"][1] == pytest.approx(0.38)
     assert template["wells"]["tap"]["ntap_island"][0] - y_w == pytest.approx(0.38)
+
+
+# lvtn.3b along a diffusion, as Magic measures it
+def test_lvt_gate_distance_under_kit_rule(tmp_path):
+    path = variant(tmp_path, ("gate_distance_along_diffusion = 0.415\n", "gate_distance_along_diffusion = 0.41\n"))
+    refused(path, r"lvtn.gate_distance_along_diffusion = 0.41 is under the kit's 0.415")
+
+
+def test_lvt_gate_distance_at_kit_rule(template):
+    assert template["lvtn"]["gate_distance_along_diffusion"] == 0.415

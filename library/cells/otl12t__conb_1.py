@@ -44,12 +44,13 @@ def build():
     source_p = pmos["sd0"]
     cell.box("li1", source_p.left, source_p.bottom, source_p.right, rail_top)
 
-    # LO and HI landings
+    # LO and HI bars span a track and a half-track each, and their ends stop
+    # clear of the track points so that every landing takes a whole mcon
     drain_n = nmos["sd0"]
-    cell.box("li1", 0.145, 0.765, drain_n.right, 0.935)
+    cell.box("li1", 0.145, drain_n.bottom, drain_n.right, 1.105)
     cell.pin("LO", 0, 2, direction="OUTPUT")
     drain_p = pmos["sd1"]
-    cell.box("li1", drain_p.left, 2.805, 1.695, 2.975)
+    cell.box("li1", 1.295, 2.635, 1.695, drain_p.top)
     cell.pin("HI", 3, 8, direction="OUTPUT")
     return cell.write()
 

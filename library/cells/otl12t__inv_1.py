@@ -24,9 +24,10 @@ def build():
     cell.box("li1", source_n.left, 0.0, source_n.right, source_n.top)
     cell.box("li1", source_p.left, source_p.bottom, source_p.right, rail_top)
 
-    # output spine and its landing
-    cell.box("li1", drain_n.left, drain_n.bottom, drain_n.right, drain_p.top)
-    cell.box("li1", drain_n.left, 1.445, 1.235, 1.615)
+    # output bar, wide enough that the half-track x = 0.92 and the track
+    # x = 1.15 both take a whole mcon along its length
+    landing = cell.template.track_x(2) + cell.template["pins"]["landing_size"] / 2
+    cell.box("li1", drain_n.left, drain_n.bottom, landing, drain_p.top)
     cell.pin("Y", 2, 4, direction="OUTPUT")
 
     # input landing left of the gate contact

@@ -41,13 +41,21 @@ class MosStrip(_DevicePCell):
         self.param("fingers", self.TypeInt, "Gates", default=1)
         # one character per source/drain region, 'c' contacted or '-' plain
         self.param("contacts", self.TypeString, "Contacts", default="")
+        # comma lists: a device per gate, and a length per source/drain region ('-' for the least)
+        self.param("flavours", self.TypeString, "Device per gate", default="")
+        self.param("regions", self.TypeString, "Region lengths (um)", default="")
 
     def display_text_impl(self):
-        return f"{self.flavour} w={self.w} l={self.l} x{self.fingers}"
+        return f"{self.flavours or self.flavour} w={self.w} l={self.l} x{self.fingers}"
 
     def drawing(self):
         contacts = self.contacts or "c" * (self.fingers + 1)
-        return mos_strip(self.w, [self.l] * self.fingers, [c == "c" for c in contacts], self.flavour)
+        flavours = [name.strip() for name in self.flavours.split(",")] if self.flavours else None
+        regions = None
+        if self.regions:
+            regions = [None if value.strip() == "-" else float(value) for value in self.regions.split(",")]
+        return mos_strip(self.w, [self.l] * self.fingers, [c == "c" for c in contacts], self.flavour,
+                         flavours, regions)
 
 
 class Inverter(_DevicePCell):

@@ -1,6 +1,9 @@
 """Device geometry for the otl12t PCells: MOS strips, inverter pairs and taps."""
 
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from otlibcheck.template import load_template
 
 # kit rules used by the generators (um)
 LICON = 0.17
@@ -15,10 +18,12 @@ NPC_ENCLOSURE = 0.1
 LI_LICON_ENCLOSURE = 0.08
 POLY_SPACE = 0.21
 TAP_LICON_ENCLOSURE = 0.12
-LVTN_GATE_ENCLOSURE = 0.18
 LVT_LEAST_WIDTH = 0.42
 
-CONTACT_REGION = DIFF_LICON_ENCLOSURE + LICON + LICON_TO_GATE
+# lvtn margins come from the row template, which the audit reads too
+LVTN = load_template(Path(__file__).resolve().parents[2] / "template" / "otl12t.toml")["lvtn"]
+
+CONTACT_REGION = round(DIFF_LICON_ENCLOSURE + LICON + LICON_TO_GATE, 6)
 PLAIN_REGION = POLY_SPACE
 
 FLAVOURS = {
@@ -77,20 +82,34 @@ def contact_rows(height):
     return count, snap((height - span) / 2)
 
 
-def mos_strip(width, gates, contacts, flavour="nfet_01v8"):
+def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, regions=None):
     """One diffusion strip with vertical gates.
 
     gates is a list of gate lengths from left to right, contacts a list of
     len(gates) + 1 flags saying which source/drain regions take a licon
-    column. The strip's lower-left corner is at the origin.
+    column. flavours gives each gate its own device (lvt pass devices beside
+    a regular inverter NMOS), and regions widens chosen source/drain regions
+    past their least length (None keeps the least). The strip's lower-left
+    corner is at the origin.
     """
-    if flavour not in FLAVOURS:
-        raise DeviceError(f"unknown device {flavour}")
+    flavours = list(flavours) if flavours is not None else [flavour] * len(gates)
+    regions = list(regions) if regions is not None else [None] * (len(gates) + 1)
     if len(contacts) != len(gates) + 1:
         raise DeviceError("contacts must have one flag more than gates")
-    kind, low_vt = FLAVOURS[flavour]
-    if low_vt and width < LVT_LEAST_WIDTH - 1e-9:
-        raise DeviceError(f"{flavour} must be at least {LVT_LEAST_WIDTH} um wide, not {width}")
+    if len(flavours) != len(gates):
+        raise DeviceError("flavours must have one entry per gate")
+    if len(regions) != len(gates) + 1:
+        raise DeviceError("regions must have one entry per source/drain region")
+    for name in flavours:
+        if name not in FLAVOURS:
+            raise DeviceError(f"unknown device {name}")
+    kinds = {FLAVOURS[name][0] for name in flavours}
+    if len(kinds) > 1:
+        raise DeviceError("one strip cannot mix nfets and pfets")
+    low_vt = [FLAVOURS[name][1] for name in flavours]
+    if any(low_vt) and width < LVT_LEAST_WIDTH - 1e-9:
+        lvt = flavours[low_vt.index(True)]
+        raise DeviceError(f"{lvt} must be at least {LVT_LEAST_WIDTH} um wide, not {width}")
     if width < 0.15 - 1e-9:
         raise DeviceError(f"width {width} is under the 0.15 um diffusion rule")
     for length in gates:
@@ -100,8 +119,12 @@ def mos_strip(width, gates, contacts, flavour="nfet_01v8"):
     drawing = Drawing()
     x = 0.0
     count, offset = contact_rows(width) if any(contacts) else (0, 0.0)
+    spans = []
     for index, contacted in enumerate(contacts):
-        region = CONTACT_REGION if contacted else PLAIN_REGION
+        least = CONTACT_REGION if contacted else PLAIN_REGION
+        region = least if regions[index] is None else snap(regions[index])
+        if region < least - 1e-9:
+            raise DeviceError(f"source/drain region {index} is {region} um, under its least {least} um")
         # end regions give the licon its diffusion enclosure on the outside
         if contacted:
             licon_left = x + (DIFF_LICON_ENCLOSURE if index == 0 else LICON_TO_GATE)
@@ -115,13 +138,41 @@ def mos_strip(width, gates, contacts, flavour="nfet_01v8"):
         if index < len(gates):
             gate = drawing.add("poly", x, -POLY_ENDCAP, x + gates[index], width + POLY_ENDCAP)
             drawing.anchors[f"g{index}"] = gate
-            if low_vt:
-                drawing.add("lvtn", x - LVTN_GATE_ENCLOSURE, -LVTN_GATE_ENCLOSURE,
-                            x + gates[index] + LVTN_GATE_ENCLOSURE, width + LVTN_GATE_ENCLOSURE)
+            spans.append((snap(x), snap(x + gates[index])))
             x += gates[index]
     drawing.anchors["diff"] = drawing.add("diff", 0, 0, x, width)
-    drawing.anchors["kind"] = kind
+    drawing.anchors["kind"] = kinds.pop()
+
+    _check_lvt_spacing(spans, low_vt)
+
+    # one lvtn box over each run of neighbouring lvt gates, so no lvtn notch
+    # opens between two of them
+    enclosure = LVTN["gate_enclosure"]
+    index = 0
+    while index < len(spans):
+        if not low_vt[index]:
+            index += 1
+            continue
+        last = index
+        while last + 1 < len(spans) and low_vt[last + 1]:
+            last += 1
+        drawing.add("lvtn", spans[index][0] - enclosure, -enclosure,
+                    spans[last][1] + enclosure, width + enclosure)
+        index = last + 1
     return drawing
+
+
+def _check_lvt_spacing(spans, low_vt):
+    """Refuse an lvt gate nearer a regular gate of the same diffusion than Magic's lvtn.3b allows."""
+    least = LVTN["gate_distance_along_diffusion"]
+    for i, (left_i, right_i) in enumerate(spans):
+        for j, (left_j, right_j) in enumerate(spans):
+            if not (low_vt[i] and not low_vt[j]):
+                continue
+            gap = round(max(left_j - right_i, left_i - right_j), 6)
+            if gap < least - 1e-9:
+                raise DeviceError(f"lvt gate g{i} is {gap} um from regular gate g{j} along the diffusion, "
+                                  f"under {least} um (lvtn.3b)")
 
 
 def poly_contact(x_centre, y_centre):
