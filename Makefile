@@ -1,14 +1,14 @@
 # otl12t library and otlibcheck
 
 PYTHON ?= python3
-CELLS := inv_1 tap_1 conb_1
+CELLS := inv_1 tap_1 conb_1 xor2_1 gt1_1
 CELL_NAMES := $(addprefix otl12t__,$(CELLS))
 SIGNOFF_CONFIG := signoff/otl12t.toml
 
 # prints a stage's wall time after its recipe
 stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells lef extract signoff library test pytest pending clean
+.PHONY: all setup cells lef extract signoff library test pytest figures pending clean
 
 all: library
 
@@ -36,14 +36,19 @@ signoff: cells
 
 library: lef signoff
 
-pytest: cells
+pytest: extract
 	@$(call stage,$(PYTHON) -m pytest -q tests,pytest)
+
+# every spec row at every corner, from the last signoff run
+figures:
+	@echo "spec figures (build/signoff/otl12t/spec/values.csv):"
+	@awk -F, 'NR > 1 { printf "  %-22s %-14s %10s %s\n", $$1, $$2, $$3, $$4 }' build/signoff/otl12t/spec/values.csv
 
 pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-test: cells pytest signoff pending
+test: cells pytest signoff figures pending
 
 clean:
 	rm -rf build

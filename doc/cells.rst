@@ -1,18 +1,20 @@
 The first cells
 ===============
 
-Three cells are drawn so far. Each has a generator (library/cells/NAME.py)
+Five cells are drawn so far. Each has a generator (library/cells/NAME.py)
 that places our PCells on the template and draws the li1 wiring, a schematic
 written from the circuit (NAME.spice) and a Verilog model (NAME.v). Every
 device is 0.15 um long.
 
-=================  =====  ======================================  ========================
-cell               sites  devices                                 pins (x track, y track)
-=================  =====  ======================================  ========================
-otl12t__inv_1      3      nfet_01v8 0.65, pfet_01v8 1.0           A (0, 6), Y (2, 4)
-otl12t__tap_1      1      none                                    none
-otl12t__conb_1     4      nfet_01v8 0.65, pfet_01v8 1.0           LO (0, 2), HI (3, 8)
-=================  =====  ======================================  ========================
+=================  =====  =================================================  =============================
+cell               sites  devices                                            pins (x track, y track)
+=================  =====  =================================================  =============================
+otl12t__inv_1      3      nfet_01v8 0.65, pfet_01v8 1.0                      A (0, 6), Y (2, 4)
+otl12t__tap_1      1      none                                               none
+otl12t__conb_1     4      nfet_01v8 0.65, pfet_01v8 1.0                      LO (0, 2), HI (3, 8)
+otl12t__xor2_1     13     2 nfet_01v8_lvt 0.65, 5 nfet_01v8 0.65, 4 pfet     B (1, 5), A (2, 6), Y (11, 4)
+otl12t__gt1_1      13     2 nfet_01v8_lvt 0.65, 4 nfet_01v8 0.65, 3 pfet     B (1, 5), A (2, 6), Y (10, 4)
+=================  =====  =================================================  =============================
 
 inv_1
 -----
@@ -77,6 +79,138 @@ LO settling, opposite       <= 2 ns     0.035 ns      0.055 ns      0.045 ns
 Levels are fractions of VDD. Started already tied, both outputs stay inside
 their band for the whole run at every corner.
 
+The SPL cells
+-------------
+
+xor2_1 and gt1_1 are single-rail pass-transistor cells in the MT style of
+Pass-transistor Logic with Low Threshold Voltage NMOS (section 3.3). Each is a
+BDD of its function mapped onto two nfet_01v8_lvt pass devices that meet at
+the pass node X, followed by one output inverter of regular devices. The pass
+gates are driven at full swing by the pin B and its complement BN. The drain
+inputs come from the cell's own inverters, never straight from a pin, so A
+and B are plain gate loads.
+
+=========  ====================  ================================  ======================
+cell       BDD                   drain inputs                      Y
+=========  ====================  ================================  ======================
+xor2_1     X = B ? A : !A        ABUF (A through two inverters),   !X = A ^ B
+                                 AN
+gt1_1      X = B ? 1 : !A        VPWR, AN                          !X = A & !B
+=========  ====================  ================================  ======================
+
+Both BDDs put B on top. For xor2_1 the order does not matter. For gt1_1 it
+saves two transistors against the order A ? B : 1, which needs B buffered
+through two inverters for its drain input, while B on top needs only AN.
+The 1 is VPWR passed by an lvt nfet, and it arrives one threshold low like
+every other high level on X.
+
+============  ==================================  ================================
+device        xor2_1                              gt1_1
+============  ==================================  ================================
+IB            B to BN, nfet 0.65, pfet 1.0        same
+IA            A to AN, nfet 0.65, pfet 1.0        same
+IA2           AN to ABUF, nfet 0.65, pfet 1.0     none
+pass, B       ABUF to X, nfet_01v8_lvt 0.65       VPWR to X, nfet_01v8_lvt 0.65
+pass, BN      AN to X, nfet_01v8_lvt 0.65         same
+output        X to Y, nfet 2 x 0.65, pfet 0.42    same
+============  ==================================  ================================
+
+.. figure:: figures/xor2_1_template.png
+   :width: 90%
+
+   otl12t__xor2_1 with its tracks. The lvt pass pair (lvtn in amber) shares
+   one nfet strip with the inverters' nfets. The figure is drawn from the
+   built GDS by ``klayout -zz -r doc/figures/template_figure.py -rd
+   cell=xor2_1 -rd height=800``, and gt1_1_template.png the same way.
+
+Layout
+~~~~~~
+
+Every nfet of xor2_1 sits on one strip drawn by the ``pass_stack`` PCell,
+which takes a device for each gate. The strip reads BN, B, VGND, A, AN, BN,
+X, B, ABUF, AN, VGND, X, Y, X, VGND from left to right (regions and gates in
+turn), so the lvt pass pair shares its drains with the nfets of IA and IA2.
+The template's lvtn.3b distance applies there. The lvt gate driven by B is
+exactly 0.415 um from IA2's gate, and the AN region is 1.12 um long anyway for
+the channel contacts. gt1_1 has the same strip up to the pass pair, and its
+output fingers on a second strip. The pfets of the inverters sit above their
+nfets on common gate spines.
+
+The cells use poly and li1 only, so met1 over them is free for routing. The
+channel between the strips holds four rows. A net that must cross an
+inverter's output wall goes under it in poly, and a net that crosses a gate
+spine goes over it in li1. B and BN cross IA's spine in li1 and the AN wall
+in poly. AN runs high across the pass pair to IA2's spine. X climbs from the
+pass sources, crosses IA2's spine in li1, and runs in poly under the ABUF
+wall to both output fingers. IA2's pfet has its drain right of its spine, so
+the ABUF wall jogs across the spine below X, and X needs a single contact. In
+gt1_1 the drain of the B pass device goes straight up to VPWR in li1, and X
+passes under it in poly. Poly contacts keep 0.235 um from pfet diffusion
+(Magic's licon.9 with psdm.5a), which caps the top channel row at
+y = 2.34 um. The generator merges npc shapes nearer than 0.27 um into one
+rectangle.
+
+The swapped-input fault, tests/faults/gt1_swap.patch, exchanges the two pin
+names that gt1_1's generator hands to the shared input stage, so the cell
+computes B & !A. signoff's faults check plants it and requires the lvs item
+of gt1_1 to fail.
+
+Pass-node swing and trip point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+X carries a 1 only up to about VDD less the lvt threshold with body effect,
+and keeps creeping up by subthreshold current after that. The pass_swing
+bench (library/benches/pass_swing.py) therefore measures X 1 ns after the
+switching input crosses VDD/2, for every single-input change that takes X
+from 0 to 1 (four for xor2_1, two for gt1_1), and reports the least as the
+swing. It also drives X directly in a copy of the extracted cell with X made
+a port, and finds the output inverter's trip point (Y = X) and the X level
+that takes Y to 10% of VDD. The margin is the swing less that level, because
+signoff's logic check asks for outputs within 10% of a rail.
+
+The cold slow corner is the hardest, since the threshold rises as the
+temperature falls. The output inverter is therefore skewed, with two nfet
+fingers of 0.65 um against a pfet of 0.42 um. A schematic-level sweep of
+xor2_1 at ss_n40C_1v60, run once while sizing and not part of CI, gave these
+figures:
+
+==========================  =========  =========  ============  =========
+strip nfets, output pfet    swing (V)  trip (V)   margin (V)    Y rise
+==========================  =========  =========  ============  =========
+0.65 um, 0.84 um            0.837      0.721      0.075         166 ps
+0.65 um, 0.65 um            0.838      0.713      0.087         190 ps
+0.65 um, 0.42 um            0.839      0.690      0.122         242 ps
+0.84 um, 0.42 um            0.841      0.682      0.133         253 ps
+==========================  =========  =========  ============  =========
+
+Width barely moves the pass level, which the threshold sets, so the margin
+comes from pulling the trip point down. We took the narrowest pfet. Wider
+strips would gain another 11 mV, but they would raise the nfet strip into a
+routing channel whose four rows are already tight.
+
+Each cell states its swing, trip point and margin as signoff spec rows, held
+at all three corners on the extracted netlist. The figures below are from
+``signoff run signoff/otl12t.toml`` on the commit that added this section,
+and ``make test`` prints every row at every corner.
+
+==============  ==========  ============  ============  ============
+row             limit       tt_025C_1v80  ss_100C_1v60  ss_n40C_1v60
+==============  ==========  ============  ============  ============
+xor2_1 swing    >= 0.80 V   1.164         0.931         0.833
+xor2_1 trip     <= 0.80 V   0.768         0.718         0.690
+xor2_1 margin   >= 0.08 V   0.357         0.181         0.117
+gt1_1 swing     >= 0.80 V   1.167         0.938         0.835
+gt1_1 trip      <= 0.80 V   0.768         0.718         0.690
+gt1_1 margin    >= 0.08 V   0.360         0.189         0.118
+==============  ==========  ============  ============  ============
+
+tests/test_pass_swing.py compares the bench at tt with a square-law hand
+calculation. Vt0, gamma, kn and kp come from a DC run of single devices of
+the extracted sizes. The lvt device's cut-off level VDD - Vt(Vx) works out
+at 1.115 V against 1.166 V from the bench after 1 ns, and the trip point
+from equal saturation currents at 0.747 V against 0.768 V. Both are held to
+10%, which rejects a factor of 2 and a trip with kn and kp swapped (1.06 V).
+
 LEF views
 ---------
 
@@ -95,8 +229,15 @@ otl12t__inv_1    A    0.2475                 none
 otl12t__inv_1    Y    none                   0.4785
 otl12t__conb_1   HI   none                   0.2900
 otl12t__conb_1   LO   none                   0.1885
+otl12t__xor2_1   A    0.2475                 none
+otl12t__xor2_1   B    0.3450                 none
+otl12t__xor2_1   Y    none                   0.3103
+otl12t__gt1_1    A    0.2475                 none
+otl12t__gt1_1    B    0.3450                 none
+otl12t__gt1_1    Y    none                   0.3103
 ===============  ===  =====================  =====================
 
 inv_1's A is 0.15 x (0.65 + 1.0) um2, and tests/test_lefwriter.py holds the
 writer to that count and to the same figures read back through OpenROAD's
-database.
+database. B of the SPL cells adds the lvt pass gate, 0.15 x 0.65 um2, to
+IB's pair.

@@ -119,7 +119,10 @@ First review
      - ss_n40C_1v60 is a locked corner beside ss_100C_1v60, and each SPL
        cell states its margin against the 10% output input level.
      - The corner is in the locked limits and every bench row runs at it.
-       pass_swing is not yet covered.
+       The pass_swing rows of xor2_1 and gt1_1 hold swing, trip point and
+       margin at all three corners (signoff spec, printed by ``make test``).
+       Liberty, logic and arcs at ss_n40C_1v60 with Liberty are not yet
+       covered.
 
 Second set of cases
 -------------------

@@ -20,6 +20,11 @@ DBU = 0.001
 MARGIN_LAYERS = ("diff", "tap", "poly", "licon", "npc", "li1", "mcon", "met1", "lvtn")
 
 
+# just under half of npc.2 (0.27 um), in database units, so that npc shapes
+# exactly 0.27 um apart stay apart
+NPC_MERGE = 134
+
+
 class LayoutError(Exception):
     pass
 
@@ -96,6 +101,16 @@ class CellBuilder:
         self.label("pwell_label", rails["substrate_pin"], t["tracks"]["vertical_offset"],
                    devices.snap(y_w / 2))
 
+    def poly_contact(self, x, y):
+        """A poly contact centred on (x, y): licon, npc, li1 pad and poly pad."""
+        anchors = devices.poly_contact(x, y).anchors
+        for layer in ("licon", "npc", "li1"):
+            box = anchors[layer]
+            self.box(layer, box.left, box.bottom, box.right, box.top)
+        pad = anchors["pad"]
+        self.box("poly", pad.left, pad.bottom, pad.right, pad.top)
+        return anchors
+
     def place(self, pcell, x, y, **params):
         """Place a PCell variant and return its drawing, moved to (x, y), for wiring."""
         variant = self.layout.create_cell(pcell, pcells.LIBRARY_NAME, params)
@@ -125,12 +140,29 @@ class CellBuilder:
     # output
     def _flat(self):
         self.cell.flatten(-1, True)
+        npc = self.index("npc")
         for index in self.layout.layer_indexes():
             region = db.Region(self.cell.shapes(index))
             if region.is_empty():
                 continue
+            if index == npc:
+                region = self._merge_npc(region)
             self.cell.shapes(index).clear()
             self.cell.shapes(index).insert(region.merged())
+
+    @staticmethod
+    def _merge_npc(region):
+        """Fill npc shapes nearer than npc.2 (0.27 um) into one rectangle, as the rule asks.
+
+        A plain closing leaves bridges narrower than npc.1, so each group that
+        the closing joins is replaced by its bounding box until none touch.
+        """
+        while True:
+            groups = region.sized(NPC_MERGE).sized(-NPC_MERGE).merged()
+            boxes = db.Region([polygon.bbox() for polygon in groups.each()]).merged()
+            if boxes.count() == region.merged().count() and (boxes ^ region).is_empty():
+                return boxes
+            region = boxes
 
     def _region(self, layer):
         return db.Region(self.cell.shapes(self.index(layer)))

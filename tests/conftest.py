@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from otlibcheck.template import load_template  # noqa: E402
 
 TEMPLATE = ROOT / "template" / "otl12t.toml"
-CELLS = ("inv_1", "tap_1", "conb_1")
+CELLS = ("inv_1", "tap_1", "conb_1", "xor2_1", "gt1_1")
 
 
 @pytest.fixture

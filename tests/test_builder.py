@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from library.builder import CellBuilder, LayoutError
@@ -105,3 +106,18 @@ def test_bar_between_tracks_refused(cell, tmp_path):
     cell.pin("Y", 2, 5, direction="OUTPUT")
     with pytest.raises(LayoutError, match=r"pin Y cannot take a whole mcon at the track point \(0.920, 0.510\)"):
         write(cell, tmp_path)
+
+
+# npc of neighbouring poly contacts
+@pytest.mark.parametrize("pitch, shapes", [(0.635, 1), (0.64, 2)])
+def test_npc_merged_under_npc_spacing(cell, tmp_path, template, pitch, shapes):
+    cell.poly_contact(0.4, TRACK_Y)
+    cell.poly_contact(0.4 + pitch, TRACK_Y)
+    gds_path, _ = write(cell, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    npc = db.Region(layout.top_cell().shapes(layout.find_layer(*template.layer("npc"))))
+    assert npc.count() == shapes
+    for polygon in npc.each():
+        assert polygon.area() == polygon.bbox().area()
+        assert min(polygon.bbox().width(), polygon.bbox().height()) >= 270

@@ -3,7 +3,8 @@ import pytest
 
 from conftest import CELLS
 
-SIGNAL_PINS = {"inv_1": {"A", "Y"}, "tap_1": set(), "conb_1": {"HI", "LO"}}
+SIGNAL_PINS = {"inv_1": {"A", "Y"}, "tap_1": set(), "conb_1": {"HI", "LO"}, "xor2_1": {"A", "B", "Y"},
+               "gt1_1": {"A", "B", "Y"}}
 
 
 @pytest.fixture(params=CELLS)

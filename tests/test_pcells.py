@@ -164,3 +164,32 @@ def test_strip_mixing_nfet_and_pfet_refused():
 def test_region_under_least_refused():
     with pytest.raises(DeviceError, match="under its least 0.29 um"):
         mos_strip(0.65, [0.15, 0.15], [True] * 3, regions=[None, 0.285, None])
+
+
+# pass stacks
+def test_series_pass_stack(layout, template):
+    cell = layout.create_cell("pass_stack", pcells.LIBRARY_NAME,
+                              {"w": 0.42, "fingers": 2, "contacts": "c-c"})
+    assert errors(layout, cell) == []
+    assert region(layout, cell, template, "diff").count() == 1
+    gate = gates(layout, cell, template)
+    assert gate.count() == 2
+    boxes = sorted(polygon.bbox() for polygon in gate.each())
+    assert boxes[1].left - boxes[0].right == nm(0.21)
+    assert region(layout, cell, template, "licon").count() == 2
+    assert (gate - region(layout, cell, template, "lvtn")).is_empty()
+
+
+def test_pass_stack_refuses_pfet(layout):
+    cell = layout.create_cell("pass_stack", pcells.LIBRARY_NAME,
+                              {"fingers": 2, "flavours": "pfet_01v8,pfet_01v8"})
+    assert any("nfets only" in text for text in errors(layout, cell))
+    assert drawn(layout, cell) == 0
+
+
+@pytest.mark.parametrize("side, gap_left", [("l", 0.06), ("r", 0.44)])
+def test_licon_side_of_widened_region(side, gap_left):
+    strip = mos_strip(0.65, [0.15, 0.15], [True] * 3, regions=[None, 0.67, None], sides=["l", side, "l"])
+    column = strip.anchors["sd1"]
+    assert round(column.left - strip.anchors["g0"].right, 6) == gap_left
+    assert round(strip.anchors["g1"].left - column.right, 6) == round(0.67 - 0.17 - gap_left, 6)

@@ -1,6 +1,6 @@
-"""Draws doc/figures/inv_1_template.png from build/gds/otl12t__inv_1.gds.
+"""Draws a cell's layout with its tracks, doc/figures/inv_1_template.png by default.
 
-Run with: klayout -zz -r doc/figures/template_figure.py
+Run with: klayout -zz -r doc/figures/template_figure.py [-rd cell=xor2_1 -rd height=800]
 """
 
 import os
@@ -9,9 +9,10 @@ import tempfile
 import pya
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-CELL = "otl12t__inv_1"
+NAME = globals().get("cell", "inv_1")
+CELL = "otl12t__" + NAME
 SOURCE = os.path.join(ROOT, "build", "gds", CELL + ".gds")
-TARGET = os.path.join(ROOT, "doc", "figures", "inv_1_template.png")
+TARGET = globals().get("out", os.path.join(ROOT, "doc", "figures", NAME + "_template.png"))
 
 STYLE = [
     # layer, datatype, name, fill colour, dither pattern
@@ -21,6 +22,7 @@ STYLE = [
     (65, 20, "diff", 0x40a040, 2),
     (66, 20, "poly", 0xd03030, 3),
     (95, 20, "npc", 0x805080, 11),
+    (125, 44, "lvtn", 0xe0a000, 12),
     (66, 44, "licon", 0x202020, 0),
     (67, 20, "li1", 0x4060ff, 4),
     (67, 44, "mcon", 0x000060, 0),
@@ -70,5 +72,6 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.set_config("default-text-size", "0.12")
 view.zoom_box(pya.DBox(-0.35, -0.4, width + 0.35, 4.5))
-view.save_image(TARGET, 700, 1400)
+height = int(globals().get("height", 1400))
+view.save_image(TARGET, round(height / 2 * (width + 0.7) / 2.08), height)
 print(TARGET)

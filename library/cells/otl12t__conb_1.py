@@ -5,15 +5,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from library.builder import CellBuilder  # noqa: E402
-from library.pcells.devices import poly_contact  # noqa: E402
-
-
-def contact(cell, x, y):
-    anchors = poly_contact(x, y).anchors
-    for layer in ("licon", "npc", "li1"):
-        box = anchors[layer]
-        cell.box(layer, box.left, box.bottom, box.right, box.top)
-    return anchors
 
 
 def build():
@@ -26,14 +17,14 @@ def build():
 
     # LO pull-down gate up to VPWR
     gate_n = nmos["g0"]
-    top = contact(cell, 0.48, 3.57)
+    top = cell.poly_contact(0.48, 3.57)
     cell.box("poly", gate_n.left, gate_n.top, gate_n.right, top["pad"].top)
     cell.box("poly", top["pad"].left, top["pad"].bottom, gate_n.right, top["pad"].top)
     cell.box("li1", top["li1"].left + 0.08, top["li1"].bottom, top["li1"].right - 0.08, rail_top)
 
     # HI pull-up gate down to VGND
     gate_p = pmos["g0"]
-    bottom = contact(cell, 1.37, 0.51)
+    bottom = cell.poly_contact(1.37, 0.51)
     cell.box("poly", gate_p.left, bottom["pad"].bottom, gate_p.right, gate_p.bottom)
     cell.box("poly", gate_p.left, bottom["pad"].bottom, bottom["pad"].right, bottom["pad"].top)
     cell.box("li1", bottom["li1"].left + 0.08, 0.0, bottom["li1"].right - 0.08, bottom["li1"].top)

@@ -31,11 +31,12 @@ class _DevicePCell(db.PCellDeclarationHelper):
 class MosStrip(_DevicePCell):
     """Diffusion with gates side by side: parallel fingers or a series pass stack."""
 
+    devices = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
+
     def __init__(self, layers):
         super().__init__(layers)
-        self.param("flavour", self.TypeString, "Device", default="nfet_01v8",
-                   choices=[["nfet_01v8", "nfet_01v8"], ["nfet_01v8_lvt", "nfet_01v8_lvt"],
-                            ["pfet_01v8", "pfet_01v8"]])
+        self.param("flavour", self.TypeString, "Device", default=self.devices[0],
+                   choices=[[name, name] for name in self.devices])
         self.param("w", self.TypeDouble, "Width (um)", default=0.65)
         self.param("l", self.TypeDouble, "Length (um)", default=0.15)
         self.param("fingers", self.TypeInt, "Gates", default=1)
@@ -44,6 +45,8 @@ class MosStrip(_DevicePCell):
         # comma lists: a device per gate, and a length per source/drain region ('-' for the least)
         self.param("flavours", self.TypeString, "Device per gate", default="")
         self.param("regions", self.TypeString, "Region lengths (um)", default="")
+        # one character per region, 'l' or 'r': the end of a widened region that takes the licons
+        self.param("sides", self.TypeString, "Licon sides", default="")
 
     def display_text_impl(self):
         return f"{self.flavours or self.flavour} w={self.w} l={self.l} x{self.fingers}"
@@ -55,7 +58,23 @@ class MosStrip(_DevicePCell):
         if self.regions:
             regions = [None if value.strip() == "-" else float(value) for value in self.regions.split(",")]
         return mos_strip(self.w, [self.l] * self.fingers, [c == "c" for c in contacts], self.flavour,
-                         flavours, regions)
+                         flavours, regions, list(self.sides) or None)
+
+
+class PassStack(MosStrip):
+    """NMOS pass devices on one diffusion, in series where a region has no licon.
+
+    A strip may also carry the regular nfets that share its source/drain
+    regions, such as an inverter's nfet driving a pass device's drain.
+    """
+
+    devices = ("nfet_01v8_lvt", "nfet_01v8")
+
+    def drawing(self):
+        drawing = super().drawing()
+        if drawing.anchors["kind"] != "n":
+            raise DeviceError("a pass stack takes nfets only")
+        return drawing
 
 
 class Inverter(_DevicePCell):
@@ -108,7 +127,8 @@ def register(layers):
         return _registered[key]
     library = db.Library()
     library.description = "otl12t device PCells"
-    for name, declaration in (("mos_strip", MosStrip), ("inverter", Inverter), ("tap", Tap)):
+    for name, declaration in (("mos_strip", MosStrip), ("pass_stack", PassStack), ("inverter", Inverter),
+                              ("tap", Tap)):
         library.layout().register_pcell(name, declaration(layers))
     library.register(LIBRARY_NAME)
     _registered[key] = library

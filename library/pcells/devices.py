@@ -82,18 +82,22 @@ def contact_rows(height):
     return count, snap((height - span) / 2)
 
 
-def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, regions=None):
+def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, regions=None, sides=None):
     """One diffusion strip with vertical gates.
 
     gates is a list of gate lengths from left to right, contacts a list of
     len(gates) + 1 flags saying which source/drain regions take a licon
     column. flavours gives each gate its own device (lvt pass devices beside
     a regular inverter NMOS), and regions widens chosen source/drain regions
-    past their least length (None keeps the least). The strip's lower-left
-    corner is at the origin.
+    past their least length (None keeps the least). sides puts a widened
+    region's licon column at its left ('l', the default) or right ('r') end.
+    The strip's lower-left corner is at the origin.
     """
     flavours = list(flavours) if flavours is not None else [flavour] * len(gates)
     regions = list(regions) if regions is not None else [None] * (len(gates) + 1)
+    sides = list(sides) if sides is not None else ["l"] * (len(gates) + 1)
+    if len(sides) != len(gates) + 1 or any(side not in ("l", "r") for side in sides):
+        raise DeviceError("sides must give 'l' or 'r' for each source/drain region")
     if len(contacts) != len(gates) + 1:
         raise DeviceError("contacts must have one flag more than gates")
     if len(flavours) != len(gates):
@@ -125,9 +129,9 @@ def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, region
         region = least if regions[index] is None else snap(regions[index])
         if region < least - 1e-9:
             raise DeviceError(f"source/drain region {index} is {region} um, under its least {least} um")
-        # end regions give the licon its diffusion enclosure on the outside
+        # the licon keeps the same 0.06 um from a gate and from a strip end
         if contacted:
-            licon_left = x + (DIFF_LICON_ENCLOSURE if index == 0 else LICON_TO_GATE)
+            licon_left = x + LICON_TO_GATE if sides[index] == "l" else x + region - LICON_TO_GATE - LICON
             for row in range(count):
                 bottom = offset + row * (LICON + LICON_SPACE)
                 drawing.add("licon", licon_left, bottom, licon_left + LICON, bottom + LICON)
