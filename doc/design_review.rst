@@ -205,8 +205,9 @@ Review of the first landed cells
      - high
      - The template gives 0.415 um from an lvt gate to any regular gate
        along the diffusion, so lvtn keeps 0.235 um from a regular gate in
-       that direction. ``mos_strip``, and the inverter PCell through it,
-       refuses a strip that breaks it.
+       that direction. ``mos_strip``, and the ``pass_stack`` strip that
+       holds an SPL cell's pass devices with its inverter nfets, refuses a
+       strip that breaks it.
      - tests/test_pcells.py (0.410 um refused and 0.415 um drawn, both
        orders) and tests/test_template.py (0.41 refused). A Magic probe
        while the rule was set, described in the template page. The wells

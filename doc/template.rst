@@ -124,7 +124,9 @@ was run once while the rule was set and is not part of CI. The template
 records the rule as ``gate_distance_along_diffusion = 0.415``, and
 ``mos_strip`` refuses a strip whose lvt gate lies nearer a regular gate
 (tests/test_pcells.py, at 0.410 and 0.415 um in both orders). The inverter
-PCell builds its devices with ``mos_strip``, so it refuses the same strips.
+PCell has one gate on each strip, so the rule cannot bind inside it. An
+inverter nfet that shares a diffusion with a pass device is drawn on the
+``pass_stack`` strip, which is a ``mos_strip`` and refuses the same cases.
 Neighbouring lvt gates on one strip share one lvtn box, so no lvtn notch
 opens between them.
 

@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from library.builder import CellBuilder  # noqa: E402
 from library.cells import spl  # noqa: E402
 
-WP_OUT = 0.42
-
 
 def build():
     cell = CellBuilder("gt1_1", sites=13)
@@ -25,9 +23,7 @@ def build():
     y_track = cell.template.track_x(10)
     out = cell.place("pass_stack", y_track - 0.585, spl.YN, flavour=spl.NFET, w=spl.WN, l=spl.L, fingers=2,
                      contacts="ccc")
-    p_out = cell.place("mos_strip", out["g0"].left - 0.29, spl.YP, flavour=spl.PFET, w=WP_OUT, l=spl.L,
-                       fingers=1, contacts="cc")
-    spl.spine(cell, out["g0"], p_out["g0"])
+    p_out = spl.output_pfet(cell, out["g0"])
 
     # sources to the rails, and the pass drain straight up to VPWR
     for sd in (out["sd0"], out["sd2"]):

@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from library.builder import CellBuilder  # noqa: E402
 from library.cells import spl  # noqa: E402
 
-WP_OUT = 0.42
-
 
 def build():
     cell = CellBuilder("xor2_1", sites=13)
@@ -23,12 +21,10 @@ def build():
     spl.input_stage(cell, n, select="B", data="A")
 
     # IA2's pfet has its drain right of the spine, and the output pfet follows
-    p_mid = cell.place("mos_strip", n["g4"].left - 0.29, spl.YP, flavour=spl.PFET, w=spl.WP, l=spl.L,
+    p_mid = cell.place("mos_strip", n["g4"].left - spl.CONTACT_REGION, spl.YP, flavour=spl.PFET, w=spl.WP, l=spl.L,
                        fingers=1, contacts="cc", regions="-,0.915", sides="lr")
-    p_out = cell.place("mos_strip", n["g5"].left - 0.29, spl.YP, flavour=spl.PFET, w=WP_OUT, l=spl.L,
-                       fingers=1, contacts="cc")
+    p_out = spl.output_pfet(cell, n["g5"])
     spl.spine(cell, n["g4"], p_mid["g0"])
-    spl.spine(cell, n["g5"], p_out["g0"])
 
     # sources to the rails
     for sd in (n["sd5"], n["sd7"]):

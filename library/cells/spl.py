@@ -1,4 +1,6 @@
-"""Shared input stage and pass node of the otl12t SPL cells."""
+"""Shared input stage, pass node and output inverter of the otl12t SPL cells."""
+
+from library.pcells.devices import CONTACT_REGION
 
 # devices
 LVT = "nfet_01v8_lvt"
@@ -7,6 +9,9 @@ PFET = "pfet_01v8"
 WN = 0.65
 WP = 1.0
 L = 0.15
+
+# the output inverter is skewed to trip well below the pass node's high level
+WP_OUT = 0.42
 
 # strip rows; lvtn keeps 0.19 um from the bottom edge, so the nfet row starts at 0.37
 YN = 0.37
@@ -89,6 +94,14 @@ def pass_node(cell, n, contact_x, gates):
     cell.box("poly", x["pad"].left, Y_MID - 0.075, gates[-1].right, Y_MID + 0.075)
     for gate in gates:
         cell.box("poly", gate.left, gate.top, gate.right, Y_MID + 0.075)
+
+
+def output_pfet(cell, gate):
+    """The output inverter's pfet, its source left of the spine that joins it to the nfet gate."""
+    pfet = cell.place("mos_strip", gate.left - CONTACT_REGION, YP, flavour=PFET, w=WP_OUT, l=L, fingers=1,
+                      contacts="cc")
+    spine(cell, gate, pfet["g0"])
+    return pfet
 
 
 def output_bar(cell, drain_n, drain_p, track):
