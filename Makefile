@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/otl12t.toml
 # prints a stage's wall time after its recipe
 stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells lef extract signoff library test pytest figures pending clean
+.PHONY: all setup cells lef extract char liberty verilog models signoff library test pytest figures pending clean
 
 all: library
 
@@ -31,10 +31,25 @@ lef: cells
 extract: cells
 	@$(call stage,signoff extract $(SIGNOFF_CONFIG) $(CELL_NAMES),extract)
 
-signoff: cells
+# Liberty of every locked corner into build/lib; each corner's ngspice time is printed
+char: extract
+	@$(call stage,$(PYTHON) -m library.char,char)
+
+# specify blocks from the typical Liberty into build/verilog
+verilog: setup
+	@$(call stage,$(PYTHON) -m library.char.specify --lib lib/otl12t__tt_025C_1v80.lib --verilog library/cells --out build/verilog,verilog)
+
+# copy the generated views over the committed ones
+liberty: char
+	cp build/lib/*.lib lib/
+
+models: verilog
+	cp build/verilog/*.v library/cells/
+
+signoff: cells char verilog
 	@$(call stage,signoff run $(SIGNOFF_CONFIG),signoff)
 
-library: lef signoff
+library: lef liberty models signoff
 
 pytest: extract
 	@$(call stage,$(PYTHON) -m pytest -q tests,pytest)
@@ -48,7 +63,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-test: cells pytest signoff figures pending
+test: cells char verilog pytest signoff figures pending
 
 clean:
 	rm -rf build

@@ -70,7 +70,15 @@ First review
      - medium
      - Leakage from the DC operating point, and each state held as long as
        in signoff's own decks.
-     - Not yet covered (characteriser).
+     - Leakage is taken at the DC operating point (gmin 1e-15) and every
+       state is held from its DC operating point, as signoff's arcs decks
+       hold a combinational cell's states. tests/test_char_checks.py shows
+       the characteriser's deck doing so, runs one xor2_1 point from DC and
+       after 2 ns and 20 ns holds (160.27, 152.43 and 154.57 ps at tt), and
+       compares the A&!B leakage with a 10 us transient (0.5082 nW both).
+       A&B still creeps at 10 us (6.445 nW against 2.453 nW at DC), which
+       doc/characterisation.rst records. signoff arcs passes at all three
+       corners. The spread over hold times is open as models:hold_spread.
    * - DR6
      - Pin A of xor2_1 moved 5 nm in x fails a check that demands an mcon
        centred on a crossing, while OpenROAD still routes it.
@@ -104,8 +112,12 @@ First review
      - One deck per cell and corner, 5 x 5 tables, slews capped at
        max_transition, an explicit time step, and every CI stage prints its
        time.
-     - Stage times are printed by every CI run. The characteriser is not
-       yet covered.
+     - Stage times are printed by every CI run, and the char stage prints
+       the ngspice time of each corner. Lanes with one transient per table
+       point replaced the single transient of every point, which took 238 s
+       for xor2_1 at tt against 17 s. On 2 cores
+       (``taskset -c 0,1 python3 -m library.char --jobs 2``) the five cells
+       took 48.5 s at three corners, against about 5 minutes in the budget.
    * - DR10
      - 788 of the 854 side profiles of sky130_fd_sc_hd are distinct, so
        hashing leaves about 620,000 junctions for the Region deck.
@@ -121,8 +133,9 @@ First review
      - The corner is in the locked limits and every bench row runs at it.
        The pass_swing rows of xor2_1 and gt1_1 hold swing, trip point and
        margin at all three corners (signoff spec, printed by ``make test``).
-       Liberty, logic and arcs at ss_n40C_1v60 with Liberty are not yet
-       covered.
+       signoff's liberty, logic and arcs pass at ss_n40C_1v60 with our
+       Liberty. The slow Y fall there limits the SPL cells' max_capacitance
+       to 11 fF (doc/characterisation.rst).
 
 Second set of cases
 -------------------

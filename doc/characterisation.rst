@@ -1,0 +1,205 @@
+Characterisation
+================
+
+Our characteriser (library/char, run as ``python3 -m library.char``) writes
+one NLDM Liberty file for each locked corner, lib/otl12t__CORNER.lib. It
+simulates the very netlists that ``signoff extract`` writes
+(build/extracted/CELL.spice, C-only), with the kit's combined sky130 models,
+so that signoff's arcs check re-simulates the same circuit that we measured.
+The Liberty files are committed, and signoff's rebuilt check holds them equal
+to the ones that CI builds.
+
+==============  =======  =====  ======  =============  ==========================
+corner          process  VDD    temp    resistors and  role
+                                        capacitors
+==============  =======  =====  ======  =============  ==========================
+tt_025C_1v80    tt       1.80   25 C    typical        typical
+ss_100C_1v60    ss       1.60   100 C   high           slow, hot
+ss_n40C_1v60    ss       1.60   -40 C   high           slow, cold
+==============  =======  =====  ======  =============  ==========================
+
+How a cell is simulated
+-----------------------
+
+One ngspice deck covers one cell at one corner. It holds a few copies of the
+cell, which we call lanes, each with its own VPWR, VPB, VGND and VNB sources,
+its own input sources and its own load. The deck first takes a DC operating
+point with every lane in one input state, for the leakage. It then runs one
+transient for each table point, and between runs ``alter`` sets each lane's
+input ramp and load. In a timing run each lane is one side state of one arc,
+so xor2_1 uses eight lanes (two inputs, two side states, two edges) and 25
+transients. Further runs measure the input charge of every input edge and,
+for gt1_1, the energy of the input edges that leave the output where it is.
+
+We first tried the plan's layout, with every table point as a copy in one
+transient. For xor2_1 that was 212 copies, and ngspice took 238 s, because
+every copy is evaluated at every time point of the others and each of 2,544
+``meas`` commands scans the whole run. Lanes with successive transients took
+17 s for the same tables and agree within 0.3%. Loading the models with the
+kit's continuous files takes about 0.5 s, so the count of starts is no longer
+what limits us.
+
+Each ngspice run has its own folder (build/char/CORNER/CELL) and one thread,
+and a process pool runs as many decks at once as there are cores (``--jobs``).
+Measurements are made in Python from ``wrdata`` files, with the crossings
+interpolated linearly between time points. Options are those of signoff's arcs
+decks (``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) with an
+explicit maximum step of 50 ps and 8 ns of settling after the slowest ramp.
+Every output must end within 1% of its rail, or the run fails.
+
+What the tables mean
+--------------------
+
+================================  ============================================================
+entry                             definition
+================================  ============================================================
+delay                             50% of the input to 50% of the output, last crossing
+transition                        20% to 80% of the output, last crossings
+driver                            straight ramp, rail to rail in slew / 0.6
+input state before the edge       held from its DC operating point
+side states                       the slowest that the ``when`` allows, with its transition
+internal energy                   VPWR and VPB charge past the standing current, times VDD,
+                                  less CV2/2 of the load, mean over the side states
+pin capacitance                   input charge over the swing, 50 ps edge, lightest load,
+                                  mean over every edge of the pin
+leakage                           all sources at the DC operating point, gmin 1e-15
+================================  ============================================================
+
+Slews are 0.01, 0.04, 0.15, 0.5 and 1.5 ns, capped at the library's
+max_transition of 1.5 ns. Loads are five geometric steps from 0.5 fF to each
+cell's max_capacitance. An arc whose output differs in sense with the side
+state (xor2_1) gets one timing group for each sense, with a ``when`` and an
+``sdf_cond``. The others get one unconditional group. Both keep the arc's
+unateness for the timer.
+
+Energy is split so that a rise and a fall together give the internal energy
+of the pair. The rise table therefore holds CV2/2 of the load and the fall
+table a negative value of about the same size, as the kit's own tables do.
+
+Leakage is taken with gmin at 1e-15 S. At the default 1e-12 S, gmin holds up
+the high pass nodes of gt1_1, and its !A&!B state read 2.39 nW against
+0.038 nW without it (``python3 -m library.char`` at tt, before and after the
+change). The transients go back to the default gmin, as signoff's arcs decks
+use it.
+
+max_capacitance
+---------------
+
+Every output transition in the tables must lie within max_transition, and the
+characteriser stops with an error when one does not. The SPL cells meet it
+only up to 11 fF. At ss_n40C_1v60 the lvt pass device lifts X slowly towards
+VDD minus its threshold, so the output inverter's nfet turns on weakly and Y
+falls slowly. The xor2_1 fall transition from a 10 ps input was 1.517 ns at
+12 fF and 2.708 ns at 30 fF in the runs that set the limit. inv_1 reaches
+60 fF.
+
+==============  ================  ==============================
+cell            max_capacitance   what limits it
+==============  ================  ==============================
+otl12t__inv_1   0.060 pF          chosen, about 1.2 ns at ss_n40
+otl12t__xor2_1  0.011 pF          Y fall at ss_n40C_1v60
+otl12t__gt1_1   0.011 pF          Y fall at ss_n40C_1v60
+==============  ================  ==============================
+
+otl12t__conb_1 has no arcs, so its outputs have no max_capacitance and only
+its leakage is simulated. otl12t__tap_1 has no signal pin and stays out of the
+Liberty files, as the kit's taps do. signoff notes it as a cell without
+outputs and no Liberty.
+
+Hold time (DR5)
+---------------
+
+Signoff's arcs decks start every state of a combinational cell from its DC
+operating point, so our tables do the same, and the header says so. The
+pass node of an SPL cell creeps up for microseconds after an edge, so a state
+that was entered a short time before the edge gives another delay.
+``python3 -m library.char.hold`` measures one table point of xor2_1 (A falls
+from A = B = 1, 40 ps, 1.083 fF) from DC and 2 ns and 20 ns after the state
+was entered by either input. These are the figures of that command at each
+corner.
+
+==============  =========  ===================  ====================
+corner          from DC    after 2 ns           after 20 ns
+==============  =========  ===================  ====================
+tt_025C_1v80    160.27 ps  152.43 ps (-7.84)    154.57 ps (-5.69)
+ss_100C_1v60    235.87 ps  219.96 ps (-15.90)   225.04 ps (-10.83)
+ss_n40C_1v60    253.90 ps  242.57 ps (-11.32)   246.28 ps (-7.62)
+==============  =========  ===================  ====================
+
+Entering the state by A or by B changes the figures by less than 0.1 ps. The
+delay from DC is the longest of the three, so the tables are on the slow side
+for this arc. The spread goes up to 6.7% (ss_100C_1v60), beyond signoff's 5%,
+which is why the hold spread of every SPL arc stays open as its own item
+(models:hold_spread in signoff/pending).
+
+tests/test_char_checks.py runs the study at tt, prints it, and requires that
+the DC lane equals the Liberty entry within 1% and that the characteriser's
+deck holds every moving input at its start level from the operating point to
+the edge, with no ``uic``, ``.ic`` or ``.nodeset``.
+
+Checks against a second simulation
+----------------------------------
+
+These run in tests/test_char_checks.py at tt on the committed Liberty file.
+
+=======================================  ==============  ==============  =========
+figure                                   Liberty         second figure   bound
+=======================================  ==============  ==============  =========
+xor2_1 leakage, A&!B                     0.5082 nW       0.5082 nW       3%
+xor2_1 B-Y when A, fall delay            165.96 ps       165.94 ps       3%
+xor2_1 B-Y when A, fall transition       57.22 ps        57.30 ps        3%
+inv_1 A capacitance                      2.658 fF        2.548 fF        25%
+=======================================  ==============  ==============  =========
+
+The leakage is compared with the mean power over 9 to 10 us of a 10 us
+transient that enters the state by an edge of A. The delay and transition
+come from a deck of one copy with ngspice's own ``.meas``, at 150 ps and
+2.345 fF. The capacitance is worked by hand from the extracted netlist: two
+thirds of the oxide capacitance over each drawn gate (toxe 4.148 nm for the
+nfet, 4.23 nm for the pfet), the overlap capacitance of the model cards with
+the drain side doubled, because the output swings against the input, and the
+extracted wiring, with the capacitance to Y doubled for the same reason.
+
+The A&B state of xor2_1 does not settle in 10 us. Its pass node is high and
+still creeping, and the same transient gives 6.445 nW against 2.453 nW at DC,
+2.6 times as much. The Liberty figure is therefore the floor that the cell
+reaches after a long hold, as the header states, and a block that toggles
+often leaks more than its Liberty leakage says.
+
+Signoff's arcs check re-simulates one grid point of every arc, the three
+leakage states it picks, the pin capacitances and the energies. All of them
+pass at the three corners.
+
+Run time
+--------
+
+The characterisation row of the plan allows 12 minutes on 2 cores for 12
+cells at three corners, about 5 minutes for these five. On this machine,
+``taskset -c 0,1 python3 -m library.char --jobs 2`` characterised the 12 decks
+(tap_1 has none) in 48.5 s, with 31 to 35 s of ngspice per corner. xor2_1 is
+the longest deck, at 16 to 18 s. CI prints the ngspice time of each corner in
+the char stage.
+
+Verilog delays
+--------------
+
+``python3 -m library.char.specify`` fills each cell's ``specify`` block from
+the typical Liberty file, lib/otl12t__tt_025C_1v80.lib, and the block says
+so. Each timing group gives one path, with the cell_rise and cell_fall entries
+at the centre of the table (0.15 ns and the middle load). A group with a
+``when`` becomes a state-dependent path, for example
+``if (B) (A => Y) = (0.2197, 0.1817);`` in xor2_1. The generated models are
+committed in library/cells, and signoff's rebuilt check holds them equal to
+build/verilog.
+
+Commands
+--------
+
+=================  ===============================================================
+target             what it does
+=================  ===============================================================
+``make char``      extract, then write build/lib for every corner
+``make liberty``   the same, then copy build/lib over lib/
+``make verilog``   write build/verilog from the committed typical Liberty
+``make models``    the same, then copy build/verilog over library/cells
+=================  ===============================================================

@@ -1,0 +1,1 @@
+"""otl12t characteriser: NLDM Liberty from ngspice runs on the extracted cells."""

@@ -1,0 +1,8 @@
+// t__conb_1: constant HI and LO
+`timescale 1ns / 1ps
+module t__conb_1 (HI, LO);
+  output HI;
+  output LO;
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule

@@ -1,0 +1,216 @@
+"""Characterised figures against a second simulation or a hand calculation, at tt."""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from library.char import corners, deck, hold, runner
+from library.char.__main__ import read_cells, build_plan, Job
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBERTY = ROOT / "lib" / "otl12t__tt_025C_1v80.lib"
+NETLISTS = ROOT / "build" / "extracted"
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return next(corner for corner in corners.load_corners() if corner.name == "tt_025C_1v80")
+
+
+@pytest.fixture(scope="module")
+def liberty():
+    if not LIBERTY.is_file():
+        pytest.fail(f"no Liberty at {LIBERTY}; run make liberty")
+    return LIBERTY.read_text()
+
+
+@pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed; this test simulates")
+
+
+def netlist(cell):
+    path = NETLISTS / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"no extracted netlist at {path}; run make extract")
+    return path.read_text()
+
+
+# Liberty lookups
+def block(text, opening):
+    """The text of the group that starts with opening, braces balanced."""
+    start = text.index(opening)
+    depth, at = 0, text.index("{", start)
+    for at in range(at, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            return text[start:at + 1]
+    raise AssertionError(f"unbalanced group {opening}")
+
+
+def groups(text, kind):
+    found, at = [], 0
+    while (at := text.find(f"{kind} (", at)) >= 0:
+        found.append(block(text[at:], kind + " ("))
+        at += 1
+    return found
+
+
+def numbers(text, key):
+    match = re.search(rf'{key}\s*\(\s*"([^)]*)"\s*\)\s*;', text, re.S)
+    return [float(word) for word in re.findall(r"[-+0-9.eE]+", match[1].replace('", \\\n', ",").replace('"', ""))]
+
+
+def table(text, cell, pin, related, when, kind):
+    """index_1, index_2 and the values (rows by index_1) of one timing table."""
+    mine = block(block(text, f'cell ("{cell}")'), f'pin ("{pin}")')
+    for timing in groups(mine, "timing"):
+        if f'related_pin : "{related}";' in timing and (when is None or f'when : "{when}";' in timing):
+            found = block(timing, f"{kind} (")
+            first, second, values = numbers(found, "index_1"), numbers(found, "index_2"), numbers(found, "values")
+            return first, second, [values[row * len(second):(row + 1) * len(second)] for row in range(len(first))]
+    raise AssertionError(f"no timing of {cell} {pin} from {related} when {when}")
+
+
+def attribute(text, key):
+    return float(re.search(rf"{key} : ([-+0-9.eE]+);", text)[1])
+
+
+# hold time (DR5)
+def test_deck_holds_each_state_from_dc():
+    settings, cells = read_cells()
+    job = Job(corners.load_corners()[0], "otl12t__xor2_1", netlist("otl12t__xor2_1"), Path("unused"), settings)
+    found = build_plan(job, cells["otl12t__xor2_1"])
+    text = deck.text(found, VDD, "header.spice", "cell.spice", settings.settle, settings.max_step, "hold check")
+    assert not re.search(r"(?im)\buic\b|^\.ic\b|^\.nodeset\b", text)
+    # every moving source sits at its start level from the operating point to the edge
+    ramps = re.findall(r"(?:pwl\(|pwl\] = \[ )0 (\S+) (\S+) (\S+) (\S+) ([^\s)]+)", text)
+    assert len(ramps) == sum(1 for copy in found.copies if copy.moving)
+    for start, edge, held, _, final in ramps:
+        assert float(edge) == pytest.approx(deck.EDGE_START)
+        assert held == start and final != start
+
+
+def test_hold_times(typical, liberty, tmp_path, ngspice):
+    found = hold.study(typical, netlist(hold.CELL), tmp_path)
+    print(f"\n{hold.CELL} A fall from A=1 B=1, slew {hold.SLEW * 1e12:g} ps, load {hold.LOAD * 1e15:g} fF, tt")
+    for lane, delay, transition in found:
+        print(f"  {lane.name:28} delay {delay * 1e12:7.2f} ps ({(delay - found[0][1]) * 1e12:+.2f}), transition {transition * 1e12:.2f} ps")
+
+    # the characteriser states DC, so its table must be the DC lane
+    slews, loads, delays = table(liberty, hold.CELL, "Y", "A", "B", "cell_rise")
+    stated = delays[slews.index(hold.SLEW * 1e9)][loads.index(hold.LOAD * 1e12)] * 1e-9
+    assert found[0][1] == pytest.approx(stated, rel=0.01)
+    held = {lane.hold: delay for lane, delay, _ in found if lane.hold}
+    assert set(held) == set(hold.HOLDS)
+    assert all(abs(delay - stated) > 0.01 * stated for delay in held.values())
+
+
+# leakage against a 10 us transient
+def leakage_transient(corner, folder, state, entering):
+    """Power from every source, averaged over 9 to 10 us after entering the state."""
+    runner.prepare(folder, corner, netlist("otl12t__xor2_1"))
+    before = {pin: level if pin != entering else 1 - level for pin, level in state.items()}
+    sources = []
+    for pin, level in state.items():
+        if pin == entering:
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {VDD * before[pin]:g} 50p {VDD * before[pin]:g} 116.67p {VDD * level:g})")
+        else:
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 {VDD * level:g}")
+    inputs = " + ".join(f"i(v{pin.lower()})" for pin, level in state.items() if level)
+    text = "\n".join([
+        "* xor2_1 leakage after a 10 us transient", '.include "header.spice"', '.include "cell.spice"',
+        f".option {deck.OPTIONS} gmin={deck.LEAKAGE_GMIN:g}",
+        "x0 a b vgnd vnb vpb vpwr y otl12t__xor2_1", "vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {VDD:g}", f"vvpwr vpwr 0 {VDD:g}",
+        *sources, "cy y 0 1.083f", ".control", "tran 1n 10u 0 10n",
+        f"let power = -{VDD:g}*(i(vvpwr) + i(vvpb){' + ' + inputs if inputs else ''})",
+        "meas tran settled avg power from=9u to=10u", "quit", ".endc", ".end", ""])
+    (folder / "leak.sp").write_text(text)
+    log = runner.ngspice(folder / "leak.sp", folder / "leak.log", folder)
+    return deck.printed(re.sub(r"(?m)\s+from=.*$", "", log), "settled")
+
+
+def stated_leakage(liberty, cell, when):
+    found = dict(re.findall(r'when : "([^"]*)";\s*value : (\S+);', block(liberty, f'cell ("{cell}")')))
+    assert when in found, f"{cell} has no leakage when {when}"
+    return float(found[when]) * 1e-9
+
+
+def test_leakage_of_a_settled_state(typical, liberty, tmp_path, ngspice):
+    # Y = 1, so the pass node is driven low and nothing creeps
+    stated = stated_leakage(liberty, "otl12t__xor2_1", "A&!B")
+    transient = leakage_transient(typical, tmp_path, {"A": 1, "B": 0}, "A")
+    print(f"\nxor2_1 A&!B leakage: Liberty {stated * 1e9:.4g} nW, 10 us transient {transient * 1e9:.4g} nW")
+    assert transient == pytest.approx(stated, rel=0.03)
+
+
+def test_leakage_of_a_creeping_state(typical, liberty, tmp_path, ngspice):
+    # the pass node still creeps up at 10 us, so the DC figure is the floor
+    stated = stated_leakage(liberty, "otl12t__xor2_1", "A&B")
+    transient = leakage_transient(typical, tmp_path, {"A": 1, "B": 1}, "A")
+    print(f"\nxor2_1 A&B leakage: Liberty (DC) {stated * 1e9:.4g} nW, 10 us transient {transient * 1e9:.4g} nW "
+          f"({transient / stated:.2f} times)")
+    assert stated > 0 and transient > stated
+
+
+# pin capacitance by hand
+# Oxide and overlap figures of the kit's nfet_01v8 and pfet_01v8 model cards (toxe, cgso, cgdo, cf).
+OXIDE = {"nfet": 4.148e-9, "pfet": 4.23e-9}
+OVERLAP = {"nfet": 2.449068e-10 + 1.4067e-12, "pfet": 5.248925e-11 + 1.2e-11}
+EPSILON_OXIDE = 3.9 * 8.854e-12
+
+
+def hand_capacitance(text, pin):
+    """Two thirds of the oxide over the drawn gate, overlaps with the drain's doubled, and the wiring."""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("X") and len(words) > 6 and words[2] == pin:
+            kind = "nfet" if "nfet" in words[5] else "pfet"
+            size = dict(word.split("=") for word in words[6:])
+            width, length = float(size["w"]) * 1e-6, float(size["l"]) * 1e-6
+            total += 2 / 3 * EPSILON_OXIDE / OXIDE[kind] * width * length
+            total += 3 * OVERLAP[kind] * width
+        elif line.startswith("Cw") and pin in words[1:3]:
+            other = words[2] if words[1] == pin else words[1]
+            # the output swings against the input
+            total += float(words[3]) * (2 if other == "Y" else 1)
+    return total
+
+
+def test_pin_capacitance_by_hand(liberty):
+    cell = block(liberty, 'cell ("otl12t__inv_1")')
+    stated = attribute(block(cell, 'pin ("A")'), "capacitance") * 1e-12
+    by_hand = hand_capacitance(netlist("otl12t__inv_1"), "A")
+    print(f"\ninv_1 A: Liberty {stated * 1e15:.3f} fF, by hand {by_hand * 1e15:.3f} fF")
+    assert stated == pytest.approx(by_hand, rel=0.25)
+
+
+# one table point in a deck of its own
+def test_batched_point_matches_single_deck(typical, liberty, tmp_path, ngspice):
+    slew, load = 0.15e-9, 2.345e-15
+    runner.prepare(tmp_path, typical, netlist("otl12t__xor2_1"))
+    start, rise = 50e-12, slew / 0.6
+    text = "\n".join([
+        "* xor2_1 B rise with A=1, one copy", '.include "header.spice"', '.include "cell.spice"', f".option {deck.OPTIONS}",
+        "x0 a b vgnd vnb vpb vpwr y otl12t__xor2_1", "vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {VDD:g}", f"vvpwr vpwr 0 {VDD:g}",
+        f"va a 0 {VDD:g}", f"vb b 0 pwl(0 0 {start:g} 0 {start + rise:g} {VDD:g})", f"cy y 0 {load:g}",
+        ".tran 1p 6n 0 10p",
+        f".meas tran delay trig v(b) val={VDD / 2:g} rise=1 targ v(y) val={VDD / 2:g} fall=1",
+        f".meas tran transition trig v(y) val={0.8 * VDD:g} fall=1 targ v(y) val={0.2 * VDD:g} fall=1",
+        ".end", ""])
+    (tmp_path / "single.sp").write_text(text)
+    log = runner.ngspice(tmp_path / "single.sp", tmp_path / "single.log", tmp_path)
+    single = {name: deck.printed(re.sub(r"(?m)\s+targ=.*$", "", log), name) for name in ("delay", "transition")}
+
+    stated = {}
+    for kind, name in (("cell_fall", "delay"), ("fall_transition", "transition")):
+        slews, loads, values = table(liberty, "otl12t__xor2_1", "Y", "B", "A", kind)
+        stated[name] = values[slews.index(slew * 1e9)][loads.index(load * 1e12)] * 1e-9
+    print(f"\nxor2_1 B-Y@A fall at {slew * 1e12:g} ps, {load * 1e15:g} fF: Liberty {stated}, single deck {single}")
+    for name in stated:
+        assert stated[name] == pytest.approx(single[name], rel=0.03)
