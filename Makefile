@@ -5,10 +5,17 @@ CELLS := inv_1 tap_1 conb_1 xor2_1 gt1_1
 CELL_NAMES := $(addprefix otl12t__,$(CELLS))
 SIGNOFF_CONFIG := signoff/otl12t.toml
 
+# routed block: the kit's technology LEF and layer map, our template's tap pitch
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+LAYER_MAP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
+TAP_PITCH = $(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('template/otl12t.toml', 'rb'))['taps']['pitch'])")
+BLOCK_ROWS := 6
+BLOCK_WIDTH := 59.80
+
 # prints a stage's wall time after its recipe
 stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells lef extract char liberty verilog models signoff library test pytest figures pending clean
+.PHONY: all setup cells lef extract char liberty verilog models block signoff library test pytest figures pending clean
 
 all: library
 
@@ -46,7 +53,20 @@ liberty: char
 models: verilog
 	cp build/verilog/*.v library/cells/
 
-signoff: cells char verilog
+# place and route block/otl12t_block.v with our cells alone, then stream its GDS
+block: char
+	@$(call stage,set -e; mkdir -p build/block; \
+	  TECH_LEF=$(TECH_LEF) SITE_LEF=build/lef/unit12t.lef \
+	  CELL_LEFS="$(addprefix build/lef/,$(addsuffix .lef,$(CELL_NAMES)))" \
+	  LIBERTY=build/lib/otl12t__tt_025C_1v80.lib NETLIST=block/otl12t_block.v TOP=otl12t_block OUT=build/block \
+	  TAP_CELL=otl12t__tap_1 TAP_PITCH=$(TAP_PITCH) CORE_WIDTH=$(BLOCK_WIDTH) CORE_ROWS=$(BLOCK_ROWS) \
+	  openroad -exit -no_init block/flow.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; exit 1; }; \
+	  grep '^block:' build/block/openroad.log; \
+	  $(PYTHON) block/stream.py --def build/block/6_final.def --top otl12t_block --map $(LAYER_MAP) \
+	    --lef $(TECH_LEF) --lef build/lef/unit12t.lef $(addprefix --lef build/lef/,$(addsuffix .lef,$(CELL_NAMES))) \
+	    $(addprefix --gds build/gds/,$(addsuffix .gds,$(CELL_NAMES))) --out build/block/otl12t_block.gds,block)
+
+signoff: cells char verilog block
 	@$(call stage,signoff run $(SIGNOFF_CONFIG),signoff)
 
 library: lef liberty models signoff
@@ -63,7 +83,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-test: cells char verilog pytest signoff figures pending
+test: cells char verilog block pytest signoff figures pending
 
 clean:
 	rm -rf build

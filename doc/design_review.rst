@@ -47,7 +47,8 @@ First review
        full-width met1 ports with USE POWER or GROUND and SHAPE ABUTMENT,
        VPB and VNB are well pins.
      - signoff lef on every cell (passing in CI); tests/test_lefwriter.py.
-       The routed block is not yet covered.
+       The routed block (make block) builds its met1 follow-pins on the
+       rails, and signoff routed passes its DRC and LVS.
    * - DR3
      - In a study window with no tap, Magic's full rules flag nwell.4, LU.2
        and LU.3 around clean pairs.
@@ -236,8 +237,10 @@ Review of the first landed cells
        An input that reaches neither is refused.
      - tests/test_lefwriter.py (inv_1 A against the count
        0.15 x (0.65 + 1.0) = 0.2475 um2, no gate area on conb_1's outputs).
-       check_antennas on the routed block is not yet covered
-       (block:check_antennas in signoff/pending).
+       block/flow.tcl runs check_antennas on the routed block and fails on
+       any violation (0 in make block). tests/test_block_antennas.py repeats
+       it on the block's DEF and shows it failing once every gate area of
+       our LEF is cut to 1e-4 of itself, so the check reads our data.
    * - R3
      - This table named the well_tie bench as the cover for DR1, but every
        run of that bench gave no value.
@@ -262,4 +265,8 @@ Review of the first landed cells
      - medium
      - The template page says so, and the block's scripts must use
        ``-distance 7`` or tap_1 as the end cap.
-     - Not yet covered (otl12t:routed in signoff/pending).
+     - block/flow.tcl puts tap_1 at both ends of every row as the end cap,
+       with ``-distance`` half the template's pitch (14.26 um).
+       tests/test_block_taps.py holds every row of the routed block to the
+       pitch without its fill, and signoff routed runs Magic's full rules,
+       LU.2 and LU.3 among them, on the block (clean).

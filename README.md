@@ -29,10 +29,10 @@ in signoff/pending, which CI prints.
 ## Tools
 
 The build needs Python 3.11 or newer, GNU make, and the machine's EDA tools:
-`signoff`, Magic, netgen, ngspice, KLayout, OpenROAD (a test reads our LEF
-antenna data back through its database) and Icarus Verilog (a test compiles
-the generated specify blocks), with the sky130A kit under `$PDK_ROOT`. The Python package `klayout` is installed from PyPI by the setup
-step.
+`signoff`, Magic, netgen, ngspice, KLayout, OpenROAD (it places and routes
+the block) and Icarus Verilog (tests simulate the block and compile the
+generated specify blocks), with the sky130A kit under `$PDK_ROOT`. The Python
+package `klayout` is installed from PyPI by the setup step.
 
 `signoff` is the project's sign-off. It is configured in signoff/otl12t.toml,
 which includes the locked corners in signoff/otl12t.limits.toml. Only a run
@@ -45,13 +45,15 @@ Both commands do all of their own set-up on a fresh machine (a pip install of
 this package with its test extra).
 
 ```
-make library    # build every cell, its LEF, Liberty and Verilog delays, copy them to lef/, lib/ and library/cells, run signoff
-make test       # build, extract, characterise, pytest, the whole signoff run, its spec figures, then signoff/pending
+make library    # build every cell, its LEF, Liberty and Verilog delays, copy them to lef/, lib/ and library/cells, route the block, run signoff
+make test       # build, extract, characterise, route the block, pytest, the whole signoff run, its spec figures, then signoff/pending
 ```
 
 `make cells` builds build/gds and build/lef alone, and `make extract` writes
 the netlists that signoff extracts, build/extracted/CELL.spice, on which the
-pass_swing hand check runs. `make char` writes the Liberty files to build/lib and prints the
+pass_swing hand check runs. `make block` places and routes block/otl12t_block.v in OpenROAD, prints its
+figures and streams build/block/otl12t_block.gds (doc/block.rst).
+`make char` writes the Liberty files to build/lib and prints the
 ngspice time of each corner, and `make verilog` writes the models with their
 specify blocks to build/verilog. `make liberty` and `make models` copy them
 over the committed ones. `make figures` prints every spec row of the last
@@ -68,6 +70,7 @@ rebuilt one.
 | template/ | otl12t.toml, the row template |
 | library/pcells/ | klayout.db PCells: MOS strip, pass stack, inverter pair, tap |
 | library/cells/ | generator, schematic and Verilog model of each cell |
+| block/ | the routed block: netlist, OpenROAD flow and the GDS streaming script |
 | library/char/ | the characteriser, the hold-time study and the specify generator |
 | lib/ | generated Liberty, one file for each corner, committed |
 | library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, pass_swing) |
@@ -75,4 +78,4 @@ rebuilt one.
 | otlibcheck/ | the audit package (the template loader so far) |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest suites, and faults/ with the deliberate bugs that signoff's faults check plants |
-| doc/ | template, cells, characterisation and design review |
+| doc/ | template, cells, characterisation, the routed block and design review |
