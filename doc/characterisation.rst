@@ -30,6 +30,10 @@ input ramp and load. In a timing run each lane is one side state of one arc,
 so xor2_1 uses eight lanes (two inputs, two side states, two edges) and 25
 transients. Further runs measure the input charge of every input edge and,
 for gt1_1, the energy of the input edges that leave the output where it is.
+A run holds at most eight lanes and a longer list is split over several runs,
+because every lane takes every time point of the others. A two-level
+stand-in for xor3_1 with 24 lanes in one transient took 290 s in the
+characteriser's review (doc/design_review.rst).
 
 We first tried the plan's layout, with every table point as a copy in one
 transient. For xor2_1 that was 212 copies, and ngspice took 238 s, because
@@ -61,7 +65,7 @@ side states                       the slowest that the ``when`` allows, with its
 internal energy                   VPWR and VPB charge past the standing current, times VDD,
                                   less CV2/2 of the load, mean over the side states
 pin capacitance                   input charge over the swing, 50 ps edge, lightest load,
-                                  mean over every edge of the pin
+                                  largest over the side states
 leakage                           all sources at the DC operating point, gmin 1e-15
 ================================  ============================================================
 
@@ -76,11 +80,16 @@ Energy is split so that a rise and a fall together give the internal energy
 of the pair. The rise table therefore holds CV2/2 of the load and the fall
 table a negative value of about the same size, as the kit's own tables do.
 
-Leakage is taken with gmin at 1e-15 S. At the default 1e-12 S, gmin holds up
-the high pass nodes of gt1_1, and its !A&!B state read 2.39 nW against
-0.038 nW without it (``python3 -m library.char`` at tt, before and after the
-change). The transients go back to the default gmin, as signoff's arcs decks
-use it.
+Leakage is taken with gmin at 1e-15 S. At the default 1e-12 S, gmin pulls the
+high pass nodes of gt1_1 down, so its output inverter conducts, and the
+!A&!B state read 2.39 nW against 0.038 nW at 1e-15 S (``python3 -m
+library.char`` at tt, before and after the change). The transients go back to
+the default gmin, as signoff's arcs decks use it. States with a high pass node
+have not fully converged at 1e-15 S: the characteriser's review found gt1_1 !A&!B at
+0.025 nW with 1e-18 S at tt, and such states several times lower at
+ss_n40C_1v60, where they are a few pW. We stay at 1e-15 S, because signoff's
+leakage check compares with its own figures at the default gmin and at
+1e-15 S.
 
 max_capacitance
 ---------------
@@ -96,7 +105,7 @@ falls slowly. The xor2_1 fall transition from a 10 ps input was 1.517 ns at
 ==============  ================  ==============================
 cell            max_capacitance   what limits it
 ==============  ================  ==============================
-otl12t__inv_1   0.060 pF          chosen, about 1.2 ns at ss_n40
+otl12t__inv_1   0.060 pF          chosen, 0.86 ns at ss_n40C_1v60
 otl12t__xor2_1  0.011 pF          Y fall at ss_n40C_1v60
 otl12t__gt1_1   0.011 pF          Y fall at ss_n40C_1v60
 ==============  ================  ==============================
@@ -126,11 +135,17 @@ ss_100C_1v60    235.87 ps  219.96 ps (-15.90)   225.04 ps (-10.83)
 ss_n40C_1v60    253.90 ps  242.57 ps (-11.32)   246.28 ps (-7.62)
 ==============  =========  ===================  ====================
 
-Entering the state by A or by B changes the figures by less than 0.1 ps. The
-delay from DC is the longest of the three, so the tables are on the slow side
-for this arc. The spread goes up to 6.7% (ss_100C_1v60), beyond signoff's 5%,
-which is why the hold spread of every SPL arc stays open as its own item
-(models:hold_spread in signoff/pending).
+Entering the state by A or by B changes these figures by less than 0.1 ps.
+This arc is not the worst one. The characteriser's review
+(doc/design_review.rst) ran the same study on the four arcs of xor2_1 whose state holds the pass node high, and found the delay
+after a 2 ns hold up to 12.1% shorter than from DC (B rises from A = B = 0,
+ss_100C_1v60), and 17.1% shorter after a 1 ns hold (ss_n40C_1v60). The other
+way, at ss_n40C_1v60 the DC point at the default gmin leaves the pass node at
+1.163 V, while a node left alone for milliseconds climbs to about 1.3 V, and
+the next edge is then up to 5.6% slower than the table. So the tables match
+signoff's decks but are neither the fast nor the slow bound, and the spread
+of every SPL arc stays open as its own item (models:hold_spread in
+signoff/pending), to be published as early and late derates.
 
 tests/test_char_checks.py runs the study at tt, prints it, and requires that
 the DC lane equals the Liberty entry within 1% and that the characteriser's
@@ -148,7 +163,7 @@ figure                                   Liberty         second figure   bound
 xor2_1 leakage, A&!B                     0.5082 nW       0.5082 nW       3%
 xor2_1 B-Y when A, fall delay            165.96 ps       165.94 ps       3%
 xor2_1 B-Y when A, fall transition       57.22 ps        57.30 ps        3%
-inv_1 A capacitance                      2.658 fF        2.548 fF        25%
+inv_1 A capacitance                      2.659 fF        2.548 fF        25%
 =======================================  ==============  ==============  =========
 
 The leakage is compared with the mean power over 9 to 10 us of a 10 us
@@ -163,8 +178,14 @@ extracted wiring, with the capacitance to Y doubled for the same reason.
 The A&B state of xor2_1 does not settle in 10 us. Its pass node is high and
 still creeping, and the same transient gives 6.445 nW against 2.453 nW at DC,
 2.6 times as much. The Liberty figure is therefore the floor that the cell
-reaches after a long hold, as the header states, and a block that toggles
-often leaks more than its Liberty leakage says.
+reaches after a long hold, as the header states.
+
+The same creep makes a toggling SPL cell draw more than its Liberty power
+says. With A toggling and B = 1, each level held 1 us, xor2_1 took 81.96 fJ a
+period in ngspice against 52.72 fJ from its internal energy, CV2 and DC
+leakage, 1.55 times as much (tests/test_char_checks.py at tt, kept as a
+listed miss). NLDM tables have no term for an energy that is spread over
+microseconds after the edge, so this stays open as models:toggle_power.
 
 Signoff's arcs check re-simulates one grid point of every arc, the three
 leakage states it picks, the pin capacitances and the energies. All of them
@@ -176,7 +197,8 @@ Run time
 The characterisation row of the plan allows 12 minutes on 2 cores for 12
 cells at three corners, about 5 minutes for these five. On this machine,
 ``taskset -c 0,1 python3 -m library.char --jobs 2`` characterised the 12 decks
-(tap_1 has none) in 48.5 s, with 31 to 35 s of ngspice per corner. xor2_1 is
+(tap_1 has none) in 48.5 s, with 31 to 35 s of ngspice per corner, before the
+pin capacitance became the largest over the side states. xor2_1 is
 the longest deck, at 16 to 18 s. CI prints the ngspice time of each corner in
 the char stage.
 

@@ -270,3 +270,83 @@ Review of the first landed cells
        tests/test_block_taps.py holds every row of the routed block to the
        pitch without its fill, and signoff routed runs Magic's full rules,
        LU.2 and LU.3 among them, on the block (clean).
+
+Review of the characteriser
+---------------------------
+
+The characteriser replaced the plan's single transient of every table point
+with lanes and one transient for each point. One fresh reviewer read the
+specification, the plan and doc/characterisation.rst, and probed the
+characteriser with ngspice at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - xor2_1 with A toggling and B = 1, each level held 1 us, draws 82.3 fJ
+       a period at tt against 52.7 fJ from its Liberty internal energy,
+       CV2 and DC leakage (1.56 times, 1.85 times at ss_100C_1v60). The
+       pass node creeps for microseconds after each edge.
+     - medium
+     - None in NLDM yet. An energy that includes the tail to a stated
+       horizon would move away from what signoff's energy check measures.
+     - tests/test_char_checks.py::test_toggling_power, a listed miss
+       (81.96 against 52.72 fJ), and models:toggle_power in
+       signoff/pending.
+   * - C2
+     - The hold study covered one arc. On the four pass-high arcs of xor2_1
+       the delay after a 2 ns hold is up to 12.1% shorter than from DC
+       (ss_100C_1v60), and 17.1% after 1 ns (ss_n40C_1v60), where the
+       entering input moves it by 6 ps.
+     - medium
+     - doc/characterisation.rst gives the worst figures. The spread of every
+       arc, at the shortest hold, is part of models:hold_spread.
+     - Not yet covered (models:hold_spread in signoff/pending).
+   * - C3
+     - At ss_n40C_1v60 the DC point at the default gmin leaves the xor2_1
+       pass node at 1.163 V, and one left for milliseconds reaches about
+       1.3 V. B rising with A = 0 is then 137.2 ps against 129.9 ps in the
+       table, so the tables are not the slow bound there.
+     - medium
+     - The tables stay matched to signoff's decks. The document no longer
+       calls them the slow side, and a long-hold lane joins
+       models:hold_spread as the late derate.
+     - Not yet covered (models:hold_spread in signoff/pending).
+   * - C4
+     - A stand-in xor3 of two xor2_1 with 24 lanes in one transient took
+       290 s at tt, against 17 s for xor2_1 with 8, which would take the
+       12-cell set close to its 12 minutes on 2 cores.
+     - medium
+     - A run holds at most eight lanes, and longer lists are split over
+       several runs in the same deck.
+     - tests/test_char.py::test_runs_hold_at_most_max_lanes. The time of a
+       three-input deck is measured when xor3_1 is drawn (cells:xor3_1).
+   * - C5
+     - Leakage at gmin 1e-15 has not converged where a pass node is high:
+       gt1_1 !A&!B reads 0.038 nW against 0.025 nW at 1e-18 (tt), and a few
+       pW several times too high at ss_n40C_1v60.
+     - low
+     - None. signoff compares leakage with its own figures at the default
+       gmin and at 1e-15, and the error is a few pW at most.
+     - doc/characterisation.rst states it.
+   * - C6
+     - xor2_1 B's rise capacitance was the mean over side states
+       (4.006 fF), while a rising B with A = 0 takes 4.306 fF.
+     - low
+     - Each pin capacitance is the largest over the side states, and
+       capacitance the larger of rise and fall.
+     - tests/test_char.py::test_input_capacitance_is_largest_side_state;
+       signoff arcs (capacitance items, passing at every corner).
+
+The reviewer also found that a 50 ps maximum step agrees with 1 to 2 ps
+within 0.12 ps at the fastest points and 3 ps at the slowest, that OpenSTA
+on an xor2_1 to inv_1 chain at ss_n40C_1v60 with 11 fF gives 1.7775 ns
+against 1.7780 ns in ngspice, and that the largest transitions in the tables
+(1.463 ns for xor2_1 and 1.436 ns for gt1_1 at ss_n40C_1v60) stay within
+max_transition.

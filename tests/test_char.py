@@ -222,9 +222,9 @@ def test_internal_energy_is_mean_less_load():
     group = group_a(found)
     table = next(entry for entry in made.timing if entry.group == group)
     mean = sum(side_energy(change) for change in group.changes(True)) / len(group.sides)
-    assert mean == pytest.approx(1e-14 * 11 / 3)
+    assert mean == pytest.approx(1e-14 * 11 / 3, rel=1e-9, abs=0)
     for row in table.power["rise"]:
-        assert row == pytest.approx([mean + load * VDD ** 2 / 2 for load in LOADS])
+        assert row == pytest.approx([mean + load * VDD ** 2 / 2 for load in LOADS], rel=1e-9, abs=0)
 
 
 def test_table_shape_follows_axes():
@@ -290,7 +290,29 @@ def test_non_positive_input_charge_refused(rises, charge):
 def test_input_capacitance_from_charge():
     found = and_or_plan()
     made = assemble(found, hand_results(found, charge=2e-15))
-    assert made.capacitance["B"] == pytest.approx((2e-15, 2e-15))
+    assert made.capacitance["B"] == pytest.approx((2e-15, 2e-15), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("heavy", [0, -1])
+def test_input_capacitance_is_largest_side_state(heavy):
+    found = and_or_plan()
+    measured = hand_results(found, charge=2e-15)
+    rising = [result for result in measured if result.copy.kind == "cap" and result.copy.moving == "B" and result.copy.rises]
+    assert len(rising) > 1
+    rising[heavy].charge = 3e-15 * VDD
+    made = assemble(found, measured)
+    assert made.capacitance["B"] == pytest.approx((3e-15, 2e-15), rel=1e-9, abs=0)
+
+
+def test_runs_hold_at_most_max_lanes():
+    wide = {"Y": "A^B^C^D"}
+    found = deck.plan("otl12t__probe_1", ["A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"], wide, SLEWS, LOADS)
+    changes = arcs.changes(["A", "B", "C", "D"], wide)
+    assert len(changes) == 64 > deck.MAX_LANES
+    assert found.lanes == deck.MAX_LANES
+    arc_copies = [copy for copy in found.copies if copy.kind == "arc"]
+    assert len(arc_copies) == len(changes) * len(SLEWS) * len(LOADS)
+    assert {copy.change for copy in arc_copies} == set(changes)
 
 
 # deck: netlist ports
@@ -420,7 +442,7 @@ def test_crossing_at_the_level(values, rising, crosses):
 ])
 def test_last_crossing_is_taken(values, rising, expected):
     assert deck.crossings(TIMES, values, 0.9, rising) == [0.5, expected]
-    assert deck.last_crossing(TIMES, values, 0.9, rising, "y") == pytest.approx(expected)
+    assert deck.last_crossing(TIMES, values, 0.9, rising, "y") == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_crossing_in_wrong_direction_refused():
@@ -433,7 +455,7 @@ def test_delivered_trapezoid_above_standing_current():
     # excess over the standing -0.1 uA: 0, -1 uA, -0.5 uA, 0, at 0, 1, 2 and 4 ns
     times = [0.0, 1e-9, 2e-9, 4e-9]
     amperes = [-1e-7, -1.1e-6, -6e-7, -1e-7]
-    assert deck.delivered(times, amperes) == pytest.approx(0.5e-15 + 0.75e-15 + 0.5e-15)
+    assert deck.delivered(times, amperes) == pytest.approx(0.5e-15 + 0.75e-15 + 0.5e-15, rel=1e-9, abs=0)
 
 
 def test_delivered_standing_current_only():
@@ -499,7 +521,7 @@ def test_measure_settled_output(inv_plan, rises):
     result = deck.measure(inv_plan, copy, 0, times, columns, VDD)
     assert result.delay == pytest.approx(OUTPUT_START + OUTPUT_RAMP / 2, abs=1e-15)
     assert result.slew == pytest.approx(0.6 * OUTPUT_RAMP, abs=1e-15)
-    assert result.energy == pytest.approx(2 * VDD * deck.delivered(times, columns["i(v0_vpwr)"]))
+    assert result.energy == pytest.approx(2 * VDD * deck.delivered(times, columns["i(v0_vpwr)"]), rel=1e-9, abs=0)
     assert result.energy > 0
 
 
@@ -700,8 +722,8 @@ def test_read_cells_of_the_library():
 
 def test_read_cells_from_file(tmp_path):
     settings, found = read_cells(cells_file(tmp_path))
-    assert settings.slews[-1] == pytest.approx(1.5e-9)
-    assert settings.lightest_load == pytest.approx(0.5e-15)
+    assert settings.slews[-1] == pytest.approx(1.5e-9, rel=1e-9, abs=0)
+    assert settings.lightest_load == pytest.approx(0.5e-15, rel=1e-9, abs=0)
     assert list(found) == [INV]
 
 
@@ -724,7 +746,7 @@ def test_read_cells_slews_against_max_transition(tmp_path, limit, refused):
         with pytest.raises(CharError, match="pass max_transition"):
             read_cells(path)
     else:
-        assert read_cells(path)[0].max_transition == pytest.approx(float(limit) * 1e-9)
+        assert read_cells(path)[0].max_transition == pytest.approx(float(limit) * 1e-9, rel=1e-9, abs=0)
 
 
 def test_read_cells_refuses_garbled_toml(tmp_path):

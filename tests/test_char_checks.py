@@ -65,10 +65,10 @@ def numbers(text, key):
     return [float(word) for word in re.findall(r"[-+0-9.eE]+", match[1].replace('", \\\n', ",").replace('"', ""))]
 
 
-def table(text, cell, pin, related, when, kind):
-    """index_1, index_2 and the values (rows by index_1) of one timing table."""
+def table(text, cell, pin, related, when, kind, group="timing"):
+    """index_1, index_2 and the values (rows by index_1) of one timing or internal_power table."""
     mine = block(block(text, f'cell ("{cell}")'), f'pin ("{pin}")')
-    for timing in groups(mine, "timing"):
+    for timing in groups(mine, group):
         if f'related_pin : "{related}";' in timing and (when is None or f'when : "{when}";' in timing):
             found = block(timing, f"{kind} (")
             first, second, values = numbers(found, "index_1"), numbers(found, "index_2"), numbers(found, "values")
@@ -91,7 +91,7 @@ def test_deck_holds_each_state_from_dc():
     ramps = re.findall(r"(?:pwl\(|pwl\] = \[ )0 (\S+) (\S+) (\S+) (\S+) ([^\s)]+)", text)
     assert len(ramps) == sum(1 for copy in found.copies if copy.moving)
     for start, edge, held, _, final in ramps:
-        assert float(edge) == pytest.approx(deck.EDGE_START)
+        assert float(edge) == pytest.approx(deck.EDGE_START, rel=1e-9, abs=0)
         assert held == start and final != start
 
 
@@ -104,7 +104,7 @@ def test_hold_times(typical, liberty, tmp_path, ngspice):
     # the characteriser states DC, so its table must be the DC lane
     slews, loads, delays = table(liberty, hold.CELL, "Y", "A", "B", "cell_rise")
     stated = delays[slews.index(hold.SLEW * 1e9)][loads.index(hold.LOAD * 1e12)] * 1e-9
-    assert found[0][1] == pytest.approx(stated, rel=0.01)
+    assert found[0][1] == pytest.approx(stated, rel=0.01, abs=0)
     held = {lane.hold: delay for lane, delay, _ in found if lane.hold}
     assert set(held) == set(hold.HOLDS)
     assert all(abs(delay - stated) > 0.01 * stated for delay in held.values())
@@ -145,7 +145,7 @@ def test_leakage_of_a_settled_state(typical, liberty, tmp_path, ngspice):
     stated = stated_leakage(liberty, "otl12t__xor2_1", "A&!B")
     transient = leakage_transient(typical, tmp_path, {"A": 1, "B": 0}, "A")
     print(f"\nxor2_1 A&!B leakage: Liberty {stated * 1e9:.4g} nW, 10 us transient {transient * 1e9:.4g} nW")
-    assert transient == pytest.approx(stated, rel=0.03)
+    assert transient == pytest.approx(stated, rel=0.03, abs=0)
 
 
 def test_leakage_of_a_creeping_state(typical, liberty, tmp_path, ngspice):
@@ -187,7 +187,7 @@ def test_pin_capacitance_by_hand(liberty):
     stated = attribute(block(cell, 'pin ("A")'), "capacitance") * 1e-12
     by_hand = hand_capacitance(netlist("otl12t__inv_1"), "A")
     print(f"\ninv_1 A: Liberty {stated * 1e15:.3f} fF, by hand {by_hand * 1e15:.3f} fF")
-    assert stated == pytest.approx(by_hand, rel=0.25)
+    assert stated == pytest.approx(by_hand, rel=0.25, abs=0)
 
 
 # one table point in a deck of its own
@@ -213,4 +213,39 @@ def test_batched_point_matches_single_deck(typical, liberty, tmp_path, ngspice):
         stated[name] = values[slews.index(slew * 1e9)][loads.index(load * 1e12)] * 1e-9
     print(f"\nxor2_1 B-Y@A fall at {slew * 1e12:g} ps, {load * 1e15:g} fF: Liberty {stated}, single deck {single}")
     for name in stated:
-        assert stated[name] == pytest.approx(single[name], rel=0.03)
+        assert stated[name] == pytest.approx(single[name], rel=0.03, abs=0)
+
+
+# power of a toggling SPL cell (a listed miss)
+@pytest.mark.xfail(strict=True, reason="the pass node creeps for microseconds after each edge, so with each level "
+                   "held 1 us xor2_1 draws about 1.5 times what its internal energy and DC leakage predict; "
+                   "open as models:toggle_power")
+def test_toggling_power(typical, liberty, tmp_path, ngspice):
+    hold, load, periods = 1e-6, 0.5e-15, 4
+    runner.prepare(tmp_path, typical, netlist("otl12t__xor2_1"))
+    ramp, points = 10e-12 / 0.6, ["0 0"]
+    for edge in range(2 * periods):
+        start = (edge + 1) * hold
+        low, high = (0, VDD) if edge % 2 == 0 else (VDD, 0)
+        points += [f"{start:g} {low:g}", f"{start + ramp:g} {high:g}"]
+    stop = (2 * periods + 1) * hold
+    last = (2 * periods - 1) * hold
+    text = "\n".join([
+        "* xor2_1 A toggling with B = 1", '.include "header.spice"', '.include "cell.spice"', f".option {deck.OPTIONS}",
+        "x0 a b vgnd vnb vpb vpwr y otl12t__xor2_1", "vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {VDD:g}", f"vvpwr vpwr 0 {VDD:g}",
+        f"va a 0 pwl({' '.join(points)})", f"vb b 0 {VDD:g}", f"cy y 0 {load:g}", ".control", f"tran 1n {stop:g} 0 10n",
+        f"let power = -{VDD:g}*(i(vvpwr) + i(vvpb))",
+        f"meas tran energy integ power from={last:g} to={last + 2 * hold:g}", "quit", ".endc", ".end", ""])
+    (tmp_path / "toggle.sp").write_text(text)
+    log = runner.ngspice(tmp_path / "toggle.sp", tmp_path / "toggle.log", tmp_path)
+    simulated = deck.printed(re.sub(r"(?m)\s+from=.*$", "", log), "energy")
+
+    internal = 0.0
+    for kind in ("rise_power", "fall_power"):
+        _, _, values = table(liberty, "otl12t__xor2_1", "Y", "A", "B", kind, group="internal_power")
+        internal += values[0][0] * 1e-12
+    leakage = (stated_leakage(liberty, "otl12t__xor2_1", "!A&B") + stated_leakage(liberty, "otl12t__xor2_1", "A&B")) * hold
+    predicted = internal + load * VDD ** 2 + leakage
+    print(f"\nxor2_1 A toggling, B = 1, {hold * 1e9:g} ns a level: {simulated * 1e15:.2f} fJ a period in ngspice, "
+          f"{predicted * 1e15:.2f} fJ from Liberty ({simulated / predicted:.2f} times)")
+    assert simulated == pytest.approx(predicted, rel=0.2, abs=0)

@@ -25,6 +25,8 @@ EDGE_START = 50e-12
 # signoff drives its leading edges at 50 ps, and the pin capacitance is taken at that slew
 CAP_SLEW = 50e-12
 SETTLED = 0.01
+# More lanes in one transient cost more than they save, since every lane takes every time point of the others.
+MAX_LANES = 8
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 GMIN, LEAKAGE_GMIN = 1e-12, 1e-15
 
@@ -150,6 +152,9 @@ def plan(cell, ports, functions, slews, loads):
     for slew in slews if quiet else []:
         found.runs.append(Run("tran", [Copy("quiet", tuple(sorted((dict(side) | {pin: int(not rises)}).items())), pin, rises, slew, lightest)
                                        for pin, side in quiet for rises in (True, False)]))
+
+    found.runs = [Run(run.kind, run.copies[start:start + MAX_LANES]) for run in found.runs
+                  for start in range(0, max(len(run.copies), 1), MAX_LANES)]
     return found
 
 

@@ -47,7 +47,7 @@ def comment(corner, source):
         " * Leakage is the power that all sources deliver at the DC operating point of each input state.",
         " * Internal energy is what VPWR and VPB deliver past their standing current, less CV2/2 of the load,",
         " * averaged over the side states. Pin capacitance is the input charge over the swing of a 50 ps edge",
-        " * at the lightest load, averaged over the side states.",
+        " * at the lightest load, the largest over the side states, and capacitance is the larger of rise and fall.",
         " */",
     ]
 
@@ -151,7 +151,7 @@ def cell(tables, vdd):
     for pin in tables.inputs:
         rise, fall = tables.capacitance[pin]
         lines += [f'        pin ("{pin}") {{', '            direction : "input";',
-                  f"            capacitance : {number((rise + fall) / 2 * 1e12)};",
+                  f"            capacitance : {number(max(rise, fall) * 1e12)};",
                   f"            rise_capacitance : {number(rise * 1e12)};",
                   f"            fall_capacitance : {number(fall * 1e12)};",
                   f"            max_transition : {number(tables.max_transition * 1e9)};",

@@ -51,6 +51,14 @@ def mean(values, what):
     return sum(values) / len(values)
 
 
+def greatest(values, what):
+    if not values:
+        raise TableError(f"no value for {what}")
+    if not all(math.isfinite(value) for value in values):
+        raise TableError(f"{what}: {values} holds a value that is not a number")
+    return max(values)
+
+
 def worst_side(measured, what):
     """(delay, transition) of the slowest side state that the arc's when allows."""
     try:
@@ -101,10 +109,11 @@ def assemble(plan, results, vdd, area, max_capacitance, max_transition):
                                 f"{plan.cell} {pin} quiet energy at {slew * 1e12:g} ps") for slew in plan.slews]
         tables.input_power.append(InputPower(pin, arcs.when_of(sides), rows[True], rows[False]))
 
+    # the largest over the side states, since the Miller charge differs with them
     charged = [result for result in results if result.copy.kind == "cap"]
     for pin in plan.inputs:
-        rise = mean([result.charge / vdd for result in charged if result.copy.moving == pin and result.copy.rises], f"{pin} rise charge")
-        fall = mean([-result.charge / vdd for result in charged if result.copy.moving == pin and not result.copy.rises], f"{pin} fall charge")
+        rise = greatest([result.charge / vdd for result in charged if result.copy.moving == pin and result.copy.rises], f"{pin} rise charge")
+        fall = greatest([-result.charge / vdd for result in charged if result.copy.moving == pin and not result.copy.rises], f"{pin} fall charge")
         if rise <= 0 or fall <= 0:
             raise TableError(f"{plan.cell} {pin}: the input charge gives {rise:g} F rising and {fall:g} F falling")
         tables.capacitance[pin] = (rise, fall)
