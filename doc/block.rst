@@ -4,8 +4,8 @@ The routed block
 otl12t_block proves the first five cells in a real block. It is a 4-bit
 magnitude comparator of a and b with outputs gt, lt and eq, an even-parity
 output par over all eight inputs, and two constants, tie_hi and tie_lo, from
-one conb_1. block/otl12t_block.v is the structural netlist, written by hand
-from our cells alone.
+one conb_1. block/otl12t_block.v is the structural netlist. It instantiates
+our cells directly, with no synthesis step.
 
 ==============  =========  =============================================
 cell            instances  use

@@ -169,7 +169,7 @@ inv_1 A capacitance                      2.659 fF        2.548 fF        25%
 The leakage is compared with the mean power over 9 to 10 us of a 10 us
 transient that enters the state by an edge of A. The delay and transition
 come from a deck of one copy with ngspice's own ``.meas``, at 150 ps and
-2.345 fF. The capacitance is worked by hand from the extracted netlist: two
+2.345 fF. The capacitance is a hand calculation on the extracted netlist: two
 thirds of the oxide capacitance over each drawn gate (toxe 4.148 nm for the
 nfet, 4.23 nm for the pfet), the overlap capacitance of the model cards with
 the drain side doubled, because the output swings against the input, and the

@@ -533,7 +533,7 @@ def test_measure_refuses_unsettled_output(inv_plan, rises):
         deck.measure(inv_plan, copy, 0, times, columns, VDD)
 
 
-LEAK_LOG = "run 0\nleak0 = 2.0823811425e-13\nleak1 = 5.0441236812e-10\n"
+LEAK_LOG = "run 0\nleak0_0 = 2.0823811425e-13\nleak0_1 = 5.0441236812e-10\n"
 
 
 def reader(files):
@@ -565,9 +565,9 @@ def test_results_refuse_missing_transient(inv_plan):
 
 
 @pytest.mark.parametrize("log, message", [
-    (LEAK_LOG.replace("leak1 = 5.0441236812e-10\n", ""), "printed 0 values for leak1"),
-    (LEAK_LOG + "leak0 = 2.0823811425e-13\n", "printed 2 values for leak0"),
-    (LEAK_LOG.replace("5.0441236812e-10", "nan"), "unparsed value for leak1"),
+    (LEAK_LOG.replace("leak0_1 = 5.0441236812e-10\n", ""), "printed 0 values for leak0_1"),
+    (LEAK_LOG + "leak0_0 = 2.0823811425e-13\n", "printed 2 values for leak0_0"),
+    (LEAK_LOG.replace("5.0441236812e-10", "nan"), "unparsed value for leak0_1"),
 ])
 def test_results_refuse_leakage_prints(inv_plan, log, message):
     with pytest.raises(deck.DeckError, match=message):
@@ -862,3 +862,13 @@ def test_cli_writes_inv_liberty(capsys, tmp_path, out):
         assert len(row) == 5
         assert all(value > 0 for value in row)
         assert all(lighter < heavier for lighter, heavier in zip(row, row[1:]))
+
+
+def test_leakage_names_unique_over_split_runs():
+    # sixteen input states take two operating points of eight lanes each
+    wide = {"Y": "A^B^C^D"}
+    found = deck.plan("otl12t__probe_1", ["A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"], wide, SLEWS, LOADS)
+    assert sum(run.kind == "op" for run in found.runs) == 2
+    text = deck.text(found, VDD, "header.spice", "cell.spice", 1e-9, 50e-12, "split")
+    printed = re.findall(r"(?m)^print (\S+)$", text)
+    assert len(printed) == 16 == len(set(printed))

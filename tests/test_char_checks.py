@@ -157,7 +157,7 @@ def test_leakage_of_a_creeping_state(typical, liberty, tmp_path, ngspice):
     assert stated > 0 and transient > stated
 
 
-# pin capacitance by hand
+# pin capacitance, hand calculation
 # Oxide and overlap figures of the kit's nfet_01v8 and pfet_01v8 model cards (toxe, cgso, cgdo, cf).
 OXIDE = {"nfet": 4.148e-9, "pfet": 4.23e-9}
 OVERLAP = {"nfet": 2.449068e-10 + 1.4067e-12, "pfet": 5.248925e-11 + 1.2e-11}
@@ -186,7 +186,7 @@ def test_pin_capacitance_by_hand(liberty):
     cell = block(liberty, 'cell ("otl12t__inv_1")')
     stated = attribute(block(cell, 'pin ("A")'), "capacitance") * 1e-12
     by_hand = hand_capacitance(netlist("otl12t__inv_1"), "A")
-    print(f"\ninv_1 A: Liberty {stated * 1e15:.3f} fF, by hand {by_hand * 1e15:.3f} fF")
+    print(f"\ninv_1 A: Liberty {stated * 1e15:.3f} fF, hand calculation {by_hand * 1e15:.3f} fF")
     assert stated == pytest.approx(by_hand, rel=0.25, abs=0)
 
 

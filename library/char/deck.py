@@ -225,7 +225,7 @@ def text(found, vdd, header, netlist, settle, max_step, title):
             # gmin would carry the pass nodes, so leakage is taken with it near zero
             lines += [f"option gmin={LEAKAGE_GMIN:g}", "op"]
             for lane in range(len(run.copies)):
-                lines += [f"let leak{lane} = {power_expression(found, lane, run.copies[lane], vdd)}", f"print leak{lane}"]
+                lines += [f"let leak{number}_{lane} = {power_expression(found, lane, run.copies[lane], vdd)}", f"print leak{number}_{lane}"]
             lines.append(f"option gmin={GMIN:g}")
         else:
             saved = [name for lane in range(len(run.copies)) for name in vectors(found, lane)]
@@ -358,7 +358,7 @@ def results(found, log, read, vdd):
     measured = []
     for number, run in enumerate(found.runs):
         if run.kind == "op":
-            measured += [Result(copy, leakage=printed(log, f"leak{lane}")) for lane, copy in enumerate(run.copies)]
+            measured += [Result(copy, leakage=printed(log, f"leak{number}_{lane}")) for lane, copy in enumerate(run.copies)]
             continue
         names = [name for lane in range(len(run.copies)) for name in vectors(found, lane)]
         try:
