@@ -15,9 +15,9 @@ BLOCK_WIDTH := 59.80
 # prints a stage's wall time after its recipe
 stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells lef extract char liberty verilog models block signoff library test pytest figures pending clean
+.PHONY: all setup cells lef extract char liberty verilog models block audit signoff library test pytest figures pending clean
 
-all: library
+all: audit
 
 # Python package and test extra; klayout comes from PyPI
 setup: build/.setup
@@ -53,6 +53,11 @@ liberty: char
 models: verilog
 	cp build/verilog/*.v library/cells/
 
+# the audit of the library just built: a table per cell and rule, JSON and a KLayout marker database
+audit: cells
+	@mkdir -p build/audit
+	@$(call stage,$(PYTHON) -m otlibcheck audit library/otl12t.toml --json build/audit/otl12t.json --markers build/audit/otl12t.lyrdb,audit)
+
 # place and route block/otl12t_block.v with our cells alone, then stream its GDS
 block: char
 	@$(call stage,set -e; mkdir -p build/block; \
@@ -83,7 +88,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-test: cells char verilog block pytest signoff figures pending
+test: cells audit char verilog block pytest signoff figures pending
 
 clean:
 	rm -rf build

@@ -48,7 +48,9 @@ First review
        VPB and VNB are well pins.
      - signoff lef on every cell (passing in CI); tests/test_lefwriter.py.
        The routed block (make block) builds its met1 follow-pins on the
-       rails, and signoff routed passes its DRC and LVS.
+       rails, and signoff routed passes its DRC and LVS. The audit's
+       lef_gds.pin compares rails too, and tests/test_lef_gds.py shows it
+       flagging inv_1 with its VPWR met1 PIN rectangle removed.
    * - DR3
      - In a study window with no tap, Magic's full rules flag nwell.4, LU.2
        and LU.3 around clean pairs.
@@ -86,7 +88,9 @@ First review
      - high
      - pin_access accepts any legal landing. On-track placement is the grid
        check's rule.
-     - Not yet covered (pin_access, grid).
+     - The grid check's landing rule flags pin A moved 5 nm in x and in y
+       (tests/test_grid.py; signoff faults pin_off_track_x and
+       pin_off_track_y, caught in CI). pin_access is not yet covered.
    * - DR7
      - lvtn 0.10 um above the bottom edge passes side margins alone, and two
        such cells sharing VGND put their lvtn 0.20 um apart (lvtn.2 asks

@@ -1,0 +1,118 @@
+otlibcheck
+==========
+
+otlibcheck audits a standard-cell library before a router or a DRC run finds
+its faults. It reads the library's GDS and LEF through klayout.db, runs a set
+of checks against a row template, and reports per cell and per rule what
+failed, where, by how much, and why it matters. Our own library, otl12t, is
+its first customer.
+
+::
+
+   python3 -m otlibcheck audit library/otl12t.toml [--check grid] [--json FILE] [--markers FILE]
+
+The command exits 0 when nothing was found, 1 when a check found something,
+and 2 when an input could not be read. An input that cannot be read is never
+reported as a clean cell: the command names the file, and the line where
+there is one, prints no table and writes no report file.
+
+The manifest
+------------
+
+A manifest names the library's views and its template. Paths are relative to
+the manifest's folder and may use environment variables such as
+``$PDK_ROOT``. A GDS or LEF path with ``{cell}`` names one file a cell, and
+any other path names a file that holds several cells, as the kit's libraries
+do. library/otl12t.toml is ours:
+
+=========  ===============================================================
+key        value
+=========  ===============================================================
+name       otl12t
+template   template/otl12t.toml, the row template
+tech_lef   the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), for layers
+lef        build/lef/unit12t.lef and build/lef/CELL.lef
+gds        build/gds/CELL.gds
+cells      the five cells
+=========  ===============================================================
+
+The checks read every dimension from the template: the manufacturing grid,
+the site, the tracks, the pin layer and landing size, the rail names and the
+GDS layers. A library on another site, height and tracks, such as
+sky130_fd_sc_hd on unithd (0.46 by 2.72 um), therefore needs only its own
+manifest and template. A template key that a check needs and the template
+lacks is an input error naming the file and the key.
+
+The views
+---------
+
+Each GDS is read whole, and each cell of the manifest must be in exactly one
+of them, with a boundary on the template's boundary layer (235/4). The LEF
+files are read by KLayout's LEF reader with the technology LEF, which gives
+each macro its OUTLINE, and PIN, LABEL and OBS shapes per routing layer, with
+the pin's name on every PIN shape. The macro's SITE and SIZE are read from the
+LEF text itself, because the reader keeps no SITE. In the GDS a pin shape
+belongs to the net whose label lies inside it.
+
+The checks
+----------
+
+Two checks are built so far. Every limit is exact, because a cell on a
+template is either on its grid or not, and every comparison is made in
+integer database units (a length of 1.15 um is 1150, never 1149.9999).
+
+=============  =================================================================
+rule           what it holds
+=============  =================================================================
+grid.vertex    every vertex and text of the GDS, and every vertex of the LEF's
+               PIN, OBS, OUTLINE and well shapes, lies on the manufacturing grid
+               (0.005 um); the worst distance a cell and view is reported
+grid.width     the GDS boundary and the LEF SIZE are a whole number of sites wide
+grid.height    the GDS boundary and the LEF SIZE are one row high
+grid.landing   every signal pin has a label, its landing, on a track crossing,
+               and the landing square (0.17 um) around it lies inside the pin
+lef_gds.size   the LEF SIZE and OUTLINE equal the GDS boundary
+lef_gds.site   the macro's SITE is the template's
+lef_gds.pin    each net's GDS pin shapes equal its LEF PIN shapes on li1 and met1,
+               rails included; the XOR area is reported
+lef_gds.obs_cover  every other li1 and met1 shape of the GDS lies under LEF OBS
+lef_gds.obs_extra  no LEF OBS lies where the GDS has no shape on that layer
+=============  =================================================================
+
+The landing rule is where a pin moved off its track is caught. A pin moved
+5 nm along x can still take an mcon on the router's track, so whether it can
+be reached is a question for a pin-access check, but the pin is no longer
+where the template puts it. KLayout's LEF reader puts each LEF label at the
+centre of a pin shape, so LEF labels are not held to the grid.
+
+Planted faults
+--------------
+
+Each fault sits just past its limit. The tests apply the same edit to copies
+of the built views, with a twin just inside the limit that must pass, and
+signoff's faults check plants each in a copy of the project and runs the
+audit there.
+
+====================  =============================================  ===================
+fault                 edit                                           flagged by
+====================  =============================================  ===================
+pin_off_track_x       pin A of xor2_1 moved 5 nm in x                grid.landing
+pin_off_track_y       pin A of xor2_1 moved 5 nm in y                grid.landing
+wider_cell            inv_1 drawn 1.385 um wide                      grid.width
+trimmed_obstruction   one li1 OBS rectangle of xor2_1 5 nm shorter   lef_gds.obs_cover
+====================  =============================================  ===================
+
+The generator refuses pin A moved in y, because its 0.17 um bar would no
+longer hold a whole mcon on the track point. That fault is therefore a script,
+tests/faults/pin_off_track_y.py, which builds the cell and then moves the pin
+in the built GDS and LEF. The others are patches on the generators.
+
+Reports
+-------
+
+The text report has one row for each cell and each rule of the checks that
+ran, with the count of findings, the worst value against its limit, or
+"clean". The findings follow, one a line. The JSON file holds the same, and
+the marker database has one category per check, a subcategory per rule and
+an item per finding, placed on its cell, so that KLayout's marker browser
+steps through them on the layout.

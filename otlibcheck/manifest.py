@@ -1,0 +1,131 @@
+"""Library manifests and the template values that the audit reads from them."""
+
+import glob
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .findings import InputError
+
+MANIFEST_KEYS = {"name", "template", "tech_lef", "lef", "gds", "cells"}
+
+
+def _expand(text, where, base):
+    """A manifest path: $PDK_ROOT and other variables expanded, relative to the manifest's folder."""
+    def variable(match):
+        value = os.environ.get(match[1])
+        if value is None:
+            raise InputError(where, f"${match[1]} is not set")
+        return value
+
+    expanded = re.sub(r"\$\{?([A-Za-z_]\w*)\}?", variable, text)
+    path = Path(expanded)
+    return path if path.is_absolute() else base / path
+
+
+@dataclass
+class Template:
+    """Template values, each looked up by its dotted key, so that a missing one names itself."""
+
+    path: Path
+    data: dict
+
+    def need(self, key):
+        value = self.data
+        for part in key.split("."):
+            if not isinstance(value, dict) or part not in value:
+                raise InputError(self.path, f"the template has no {key}")
+            value = value[part]
+        return value
+
+    def number(self, key, zero=False):
+        """A positive number, or zero too where zero is allowed (a track offset)."""
+        value = self.need(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0 or value == 0 and not zero:
+            raise InputError(self.path, f"{key} must be a {'non-negative' if zero else 'positive'} number, not {value!r}")
+        return float(value)
+
+    def layer(self, name):
+        value = self.need(f"layers.{name}")
+        if not (isinstance(value, list) and len(value) == 2 and all(isinstance(part, int) for part in value)):
+            raise InputError(self.path, f"layers.{name} must be [layer, datatype], not {value!r}")
+        return tuple(value)
+
+
+def load_template(path):
+    try:
+        return Template(Path(path), tomllib.loads(Path(path).read_text()))
+    except OSError as error:
+        raise InputError(path, f"cannot read the template ({error.strerror or error})") from None
+    except tomllib.TOMLDecodeError as error:
+        line = re.search(r"line (\d+)", str(error))
+        raise InputError(path, f"the template is not TOML ({error})", int(line[1]) if line else None) from None
+
+
+@dataclass
+class Manifest:
+    path: Path
+    name: str
+    template: Template
+    tech_lef: Path
+    lef: list
+    gds: list
+    cells: list
+
+
+def _files(patterns, cells, where, base, kind):
+    """Each pattern with {cell} gives one file a cell; any other names one file that holds several cells."""
+    if isinstance(patterns, str):
+        patterns = [patterns]
+    if not isinstance(patterns, list) or not patterns or not all(isinstance(item, str) for item in patterns):
+        raise InputError(where, f"{kind} must be a path or a list of paths")
+    found = []
+    for pattern in patterns:
+        names = [pattern.replace("{cell}", cell) for cell in cells] if "{cell}" in pattern else [pattern]
+        for name in names:
+            path = _expand(name, where, base)
+            if any(mark in str(path) for mark in "*?["):
+                matched = sorted(Path(item) for item in glob.glob(str(path)))
+                if not matched:
+                    raise InputError(where, f"{kind} {name} matches no file")
+                found += matched
+            elif not path.is_file():
+                raise InputError(where, f"{kind} {path} does not exist")
+            else:
+                found.append(path)
+    return list(dict.fromkeys(found))
+
+
+def load_manifest(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise InputError(path, f"cannot read the manifest ({error.strerror or error})") from None
+    except tomllib.TOMLDecodeError as error:
+        line = re.search(r"line (\d+)", str(error))
+        raise InputError(path, f"the manifest is not TOML ({error})", int(line[1]) if line else None) from None
+
+    library = data.get("library")
+    if not isinstance(library, dict):
+        raise InputError(path, "the manifest has no [library] table")
+    unknown = sorted(set(library) - MANIFEST_KEYS)
+    missing = sorted(MANIFEST_KEYS - set(library))
+    if unknown or missing:
+        raise InputError(path, f"[library] {'lacks ' + ', '.join(missing) if missing else ''}"
+                               f"{'; ' if unknown and missing else ''}{'has unknown ' + ', '.join(unknown) if unknown else ''}")
+    cells = library["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
+        raise InputError(path, "cells must be a list of cell names")
+
+    base = path.resolve().parent
+    template_path = _expand(library["template"], path, base)
+    if not template_path.is_file():
+        raise InputError(path, f"template {template_path} does not exist")
+    tech_lef = _expand(library["tech_lef"], path, base)
+    if not tech_lef.is_file():
+        raise InputError(path, f"tech_lef {tech_lef} does not exist")
+    return Manifest(path, str(library["name"]), load_template(template_path), tech_lef,
+                    _files(library["lef"], cells, path, base, "lef"), _files(library["gds"], cells, path, base, "gds"), cells)

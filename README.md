@@ -45,9 +45,18 @@ Both commands do all of their own set-up on a fresh machine (a pip install of
 this package with its test extra).
 
 ```
-make library    # build every cell, its LEF, Liberty and Verilog delays, copy them to lef/, lib/ and library/cells, route the block, run signoff
-make test       # build, extract, characterise, route the block, pytest, the whole signoff run, its spec figures, then signoff/pending
+make audit      # build every cell from source and audit the library: a table per cell and rule
+make test       # build, audit, extract, characterise, route the block, pytest, the whole signoff run, its spec figures, then signoff/pending
 ```
+
+`make audit` runs `python3 -m otlibcheck audit library/otl12t.toml` (also
+installed as the `otlibcheck` command) on the views that `make cells` builds,
+and writes build/audit/otl12t.json and the KLayout marker database
+build/audit/otl12t.lyrdb, which opens in KLayout's marker browser. It exits 0
+when nothing was found, 1 on findings and 2 when an input could not be read.
+doc/otlibcheck.rst describes the manifest and the checks. `make library`
+builds every view, copies LEF, Liberty and Verilog delays to lef/, lib/ and
+library/cells, routes the block and runs signoff.
 
 `make cells` builds build/gds and build/lef alone, and `make extract` writes
 the netlists that signoff extracts, build/extracted/CELL.spice, on which the
@@ -71,11 +80,12 @@ rebuilt one.
 | library/pcells/ | klayout.db PCells: MOS strip, pass stack, inverter pair, tap |
 | library/cells/ | generator, schematic and Verilog model of each cell |
 | block/ | the routed block: netlist, OpenROAD flow and the GDS streaming script |
+| library/otl12t.toml | the audit manifest of our library |
 | library/char/ | the characteriser, the hold-time study and the specify generator |
 | lib/ | generated Liberty, one file for each corner, committed |
 | library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, pass_swing) |
 | lef/ | generated LEF, committed |
-| otlibcheck/ | the audit package (the template loader so far) |
+| otlibcheck/ | the audit package: command line, manifest, views, checks (grid, lef_gds) and reports |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest suites, and faults/ with the deliberate bugs that signoff's faults check plants |
 | doc/ | template, cells, characterisation, the routed block and design review |
