@@ -15,7 +15,7 @@ BLOCK_WIDTH := 59.80
 # prints a stage's wall time after its recipe
 stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells lef extract char liberty verilog models block audit signoff library test pytest figures pending clean
+.PHONY: all setup cells lef extract char liberty verilog models block audit study-abutment signoff library test pytest figures pending clean
 
 all: audit
 
@@ -58,6 +58,10 @@ audit: cells
 	@mkdir -p build/audit
 	@$(call stage,$(PYTHON) -m otlibcheck audit library/otl12t.toml --json build/audit/otl12t.json --markers build/audit/otl12t.lyrdb,audit)
 
+# abutment agreement study: about 200 generated junctions, one Magic and one KLayout run on one array
+study-abutment: cells
+	@$(call stage,$(PYTHON) -m studies.abutment,study-abutment)
+
 # place and route block/otl12t_block.v with our cells alone, then stream its GDS
 block: char
 	@$(call stage,set -e; mkdir -p build/block; \
@@ -88,7 +92,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-test: cells audit char verilog block pytest signoff figures pending
+test: cells audit study-abutment char verilog block pytest signoff figures pending
 
 clean:
 	rm -rf build

@@ -37,8 +37,12 @@ First review
        which shows it failing with either tie's licon cut. The well_tie
        bench has never produced a value (signoff's extracted tap leaves the
        well pins out), so well_tie is open as a tool row in
-       signoff/pending. The otlibcheck test of tap_1 against inv_1 with a
-       5 nm implant gap is not yet covered.
+       signoff/pending. The audit's wells check holds tap_1's islands and
+       bands (tap_edge, implant_band in tests/test_wells.py), and the
+       abutment check flags a 5 nm nsdm gap on tap_1 beside inv_1 in both
+       orders (tests/test_abutment.py). The abutment study's four violating
+       implant_butt cases pass junction() and no reference judges them
+       (otlibcheck:abutment_implant_butt in signoff/pending).
    * - DR2
      - PIN shapes taken only from li1 leave VPWR and VGND with no shape, so
        the rails fall into OBS and follow-pins land on an obstruction.
@@ -57,7 +61,9 @@ First review
      - high
      - Each pair under test is flanked by tap_1 and fill, and only markers
        within 1.27 um of the junction under test count.
-     - Not yet covered (abutment study).
+     - The abutment study flanks every pair with tap_1, and its 18 control
+       pairs show no marker in their windows in Magic or the KLayout deck
+       (doc/agreement.rst); the study fails if one does.
    * - DR4
      - Mirrored poly contacts on edge tracks put two npc shapes 0.09 um
        apart (npc.2 asks 0.27 um) while an audit without npc calls the pair
@@ -65,8 +71,9 @@ First review
      - medium
      - npc joins the abutment rule set, and the template keeps npc
        0.135 um from every edge.
-     - The generator refuses npc inside the margin. Study cases are not yet
-       covered.
+     - The generator refuses npc inside the margin. npc.2 is in the
+       abutment rule set, and the study's npc and npc_margin families
+       (12 cases, judged by the KLayout deck) agree with it.
    * - DR5
      - A state that holds a pass node high draws 1.7 uA after 1 ns and 9 nA
        at DC, and the next edge is 58 ps after a 2 ns hold but 63 ps from DC.
@@ -99,8 +106,12 @@ First review
      - Every layer but the rails, the n-well and the implant bands keeps
        half its spacing rule from all four edges.
      - The generator refuses a shape inside a margin (tests/test_builder.py);
-       signoff abutment, rows above and below (passing in CI). The audit
-       check is not yet covered.
+       signoff abutment, rows above and below (passing in CI). The abutment
+       check settles shared-rail junctions by the template's margins once
+       per cell and checks a cell that breaks one against every cell at
+       every site offset (tests/test_abutment.py, xor2_1 with lvtn 0.1 um
+       from its bottom edge). The study's 28 shared-rail cases agree with
+       both references.
    * - DR8
      - A gate 5 nm too close to a neighbour's lvtn is clean in both the
        kit's KLayout deck and Magic, which check lvtn differently, and a
@@ -109,7 +120,10 @@ First review
      - Each case names its rule and the tools that implement it, and is
        scored only against those. Shorts are scored against Magic's
        extraction.
-     - Not yet covered (abutment study).
+     - The abutment study lists the references of each family and counts
+       the cases each does not judge. Its four disagreements with Magic are
+       the lvtn-to-gate cases that Magic measures gate to gate
+       (doc/agreement.rst).
    * - DR9
      - About 60 tables of 7 x 7 points per corner take 20 to 28 minutes on
        2 cores, past the CI budget.
@@ -128,7 +142,11 @@ First review
        hashing leaves about 620,000 junctions for the Region deck.
      - medium
      - A distance stage clears most pairs without geometry.
-     - Not yet covered (abutment check, hd benchmark).
+     - ``python3 studies/bench_abutment.py`` audited the 739,600 ordered
+       side pairs and flips of 430 sky130_fd_sc_hd cells in 22.0 s on 8
+       workers, with 3,498 pairs (0.47%) at the Region stage. tests/
+       test_abutment.py runs 900 edited pairs through both stages and finds
+       no pair that the distance stage clears and the Region stage flags.
    * - DR11
      - At ss, 1.6 V and -40 C the MT pass node reaches only 0.85 V after
        1 ns, a margin of 0.13 V against 0.21 V at 100 C.

@@ -57,7 +57,8 @@ belongs to the net whose label lies inside it.
 The checks
 ----------
 
-Two checks are built so far. Every limit is exact, because a cell on a
+Four checks are built so far (grid, lef_gds, abutment and wells), and
+pin_access is to come. Every limit is exact, because a cell on a
 template is either on its grid or not, and every comparison is made in
 integer database units (a length of 1.15 um is 1150, never 1149.9999).
 
@@ -79,6 +80,32 @@ lef_gds.obs_cover  every other li1 and met1 shape of the GDS lies under LEF OBS
 lef_gds.obs_extra  no LEF OBS lies where the GDS has no shape on that layer
 =============  =================================================================
 
+The abutment check places every ordered pair of cells side by side, each
+in flip N or FN, and judges the junction in two stages. Each side edge of
+each cell is first reduced to a distance profile: for every layer and every
+5 nm of y, how far its nearest shape lies from the edge. A pair whose
+distances add up to each rule at every y, with each stretch widened by the
+rule distance, is clean without geometry. The rest go to our own klayout.db
+rule set (otlibcheck/rules/sky130.toml, each value with the kit rule it comes
+from) on the shapes within 1.27 um of the seam: spacing, width and notch of
+every front-end and first-metal layer, lvtn to a gate and to pfet diffusion,
+implant enclosure of diffusion, and shorts between the two cells' nets. A
+marker that either cell shows on its own is the cell's own DRC matter and is
+left out. Junctions across a shared rail are settled once per cell by the
+template's half-rule margins from the top and bottom edges, and a cell that
+breaks one is checked against every cell at every site offset. On
+sky130_fd_sc_hd the distance stage cleared all but 0.47% of 739,600 pairs
+(doc/agreement.rst).
+
+The wells check holds each cell to the template's bands and ties: the nwell
+overhangs both side edges by the same 0.19 um and reaches the top, nsdm and
+psdm meet exactly at y_w at both side edges, tap_1's islands keep 0.38 um from
+y_w and the row edges, diffusion, npc and lvtn keep their edge margins, an
+lvt gate lies 0.415 um from any regular gate along a diffusion, tap_1's ties
+reach their rails, and every diffusion lies within the latch-up reach of a
+tie when taps stand at the template's pitch. The tap is the cell whose LEF
+class is CORE WELLTAP.
+
 The landing rule is where a pin moved off its track is caught. A pin moved
 5 nm along x can still take an mcon on the router's track, so whether it can
 be reached is a question for a pin-access check, but the pin is no longer
@@ -99,6 +126,7 @@ fault                 edit                                           flagged by
 pin_off_track_x       pin A of xor2_1 moved 5 nm in x                grid.landing
 pin_off_track_y       pin A of xor2_1 moved 5 nm in y                grid.landing
 wider_cell            inv_1 drawn 1.385 um wide                      grid.width
+well_edge             inv_1's nwell 5 nm short at its right edge     wells.nwell_band
 trimmed_obstruction   one li1 OBS rectangle of xor2_1 5 nm shorter   lef_gds.obs_cover
 ====================  =============================================  ===================
 

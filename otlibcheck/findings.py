@@ -33,4 +33,6 @@ class Finding:
             value = getattr(self, key)
             if value is not None:
                 found[key] = list(value) if isinstance(value, tuple) else value
+        if self.extra:
+            found["extra"] = {key: list(value) if isinstance(value, tuple) else value for key, value in self.extra.items()}
         return found

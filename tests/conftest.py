@@ -1,4 +1,6 @@
 import importlib
+import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -33,3 +35,24 @@ def build_cell(tmp_path, monkeypatch):
         return module.build()
 
     return build
+
+
+def copied_manifest(folder, template=None):
+    """build/gds and build/lef copied into folder, and an audit manifest that names the copies by absolute path."""
+    from otlibcheck.manifest import load_manifest
+
+    manifest = load_manifest(ROOT / "library" / "otl12t.toml")
+    for kind in ("gds", "lef"):
+        shutil.copytree(ROOT / "build" / kind, folder / kind)
+    lines = [
+        "[library]",
+        'name = "otl12t"',
+        f"template = {json.dumps(str(template or manifest.template.path))}",
+        f"tech_lef = {json.dumps(str(manifest.tech_lef))}",
+        f"lef = {json.dumps([str(folder / 'lef' / 'unit12t.lef'), str(folder / 'lef' / '{cell}.lef')])}",
+        f"gds = {json.dumps(str(folder / 'gds' / '{cell}.gds'))}",
+        f"cells = {json.dumps(manifest.cells)}",
+    ]
+    path = folder / "otl12t.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path

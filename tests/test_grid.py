@@ -1,8 +1,6 @@
 """The grid check on the built library and on edited copies of its views."""
 
-import json
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +11,8 @@ from otlibcheck.findings import InputError
 from otlibcheck.manifest import load_manifest
 from otlibcheck.views import load_library
 
+from conftest import copied_manifest
+
 ROOT = Path(__file__).resolve().parents[1]
 MANIFEST = ROOT / "library" / "otl12t.toml"
 TEMPLATE = ROOT / "template" / "otl12t.toml"
@@ -21,22 +21,7 @@ LAYERS = {"li1": (67, 20), "li1_pin": (67, 16), "li1_label": (67, 5), "met1": (6
 
 # copies of the built views
 def copy_library(folder, template=TEMPLATE):
-    """build/gds and build/lef copied into folder, with a manifest that names them by absolute path."""
-    manifest = load_manifest(MANIFEST)
-    for kind in ("gds", "lef"):
-        shutil.copytree(ROOT / "build" / kind, folder / kind)
-    lines = [
-        "[library]",
-        'name = "otl12t"',
-        f"template = {json.dumps(str(template))}",
-        f"tech_lef = {json.dumps(str(manifest.tech_lef))}",
-        f"lef = {json.dumps([str(folder / 'lef' / 'unit12t.lef'), str(folder / 'lef' / '{cell}.lef')])}",
-        f"gds = {json.dumps(str(folder / 'gds' / '{cell}.gds'))}",
-        f"cells = {json.dumps(manifest.cells)}",
-    ]
-    path = folder / "otl12t.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return copied_manifest(folder, template)
 
 
 def audit(manifest):

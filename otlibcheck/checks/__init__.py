@@ -1,8 +1,11 @@
 """The audit's checks. Each takes the loaded library and returns its findings."""
 
-from . import grid, lef_gds
+from . import abutment, grid, lef_gds
+from . import wells
 
 CHECKS = {
     "grid": grid.run,
     "lef_gds": lef_gds.run,
+    "abutment": abutment.run,
+    "wells": wells.run,
 }

@@ -1,0 +1,364 @@
+"""The abutment check on the built library and on edited copies of its cells."""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from otlibcheck.checks import abutment
+from otlibcheck.findings import InputError
+from otlibcheck.rules import load_rules
+from otlibcheck.views import load_library
+
+from conftest import copied_manifest
+
+ROOT = Path(__file__).resolve().parents[1]
+MANIFEST = ROOT / "library" / "otl12t.toml"
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20),
+          "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "boundary": (235, 4)}
+TAP, INV, XOR2 = "otl12t__tap_1", "otl12t__inv_1", "otl12t__xor2_1"
+
+
+# copies of the built views
+def copy_library(folder, edits=()):
+    """build/gds and build/lef copied into folder, each edit applied to its cell's GDS, and a manifest naming them."""
+    path = copied_manifest(folder)
+    for cell, edit in edits:
+        gds = folder / "gds" / f"{cell}.gds"
+        layout = db.Layout()
+        layout.read(str(gds))
+        edit(layout, layout.cell(cell))
+        layout.write(str(gds))
+    return path
+
+
+def add(*shapes):
+    """An edit that adds (layer, [(x, y), ...]) polygons, or (layer, x1, y1, x2, y2) boxes, in um."""
+    def edit(layout, cell):
+        for layer, *rest in shapes:
+            target = cell.shapes(layout.layer(*LAYERS[layer]))
+            if len(rest) == 1:
+                target.insert(db.DPolygon([db.DPoint(x, y) for x, y in rest[0]]))
+            else:
+                target.insert(db.DBox(*rest))
+    return edit
+
+
+def replace(layer, old, new):
+    """An edit that moves the one box of a layer at old (x1, y1, x2, y2) to new, in um."""
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*LAYERS[layer]))
+        [shape] = [shape for shape in shapes.each() if shape.is_box() and shape.dbox == db.DBox(*old)]
+        shape.dbox = db.DBox(*new)
+    return edit
+
+
+def variant(folder, cell, *edits):
+    """One cell of an edited copy of the library, as a view."""
+    library = load_library(copy_library(folder, [(cell, edit) for edit in edits]))
+    return library.cells[cell]
+
+
+def original(name):
+    return load_library(MANIFEST).cells[name]
+
+
+def kit_rules(found):
+    return sorted({finding.extra["kit_rule"] for finding in found})
+
+
+def of_rule(found, name):
+    return [finding for finding in found if finding.extra["kit_rule"] == name]
+
+
+# the built library
+def test_built_library_is_clean():
+    found = abutment.run(load_library(MANIFEST))
+    assert found == []
+    # five cells, each in two flips on either side: (5 x 2) ** 2 ordered pairs
+    assert abutment.statistics["pairs"] == 100
+    assert abutment.statistics["rail_cells"] == 0 and abutment.statistics["rail_pairs"] == 0
+    assert 0 <= abutment.statistics["region_pairs"] <= 100
+
+
+def test_rule_set_names_the_kit_rules():
+    rules = load_rules()
+    assert rules.interaction == 1.27
+    values = {rule.name: rule.value for rule in rules.rules}
+    assert values["li.3"] == 0.17 and values["nwell.2a"] == 1.27 and values["npc.2"] == 0.27
+    assert values["lvtn.3a"] == 0.18 and values["lvtn.3b"] == 0.235 and values["ct.2"] == 0.19
+
+
+# spacing across a side junction
+@pytest.fixture(scope="module")
+def li1_cells(tmp_path_factory):
+    """tap_1 with one li1 bar, 0.08, 0.085 or 0.09 um from both side edges."""
+    cells = {}
+    for margin in (0.08, 0.085, 0.09):
+        folder = tmp_path_factory.mktemp(f"li1_{margin}")
+        cells[margin] = variant(folder, TAP, add(("li1", margin, 1.3, 0.46 - margin, 1.7)))
+    return cells
+
+
+@pytest.mark.parametrize("order", [(0.08, 0.085), (0.085, 0.08)])
+def test_spacing_just_past(li1_cells, order):
+    left, right = (li1_cells[margin] for margin in order)
+    found = abutment.junction(left, right, "N", "N", load_rules())
+    [finding] = found
+    # 0.08 + 0.085 = 0.165 um against li.3, 0.17 um
+    assert (finding.rule, finding.extra["kit_rule"]) == ("spacing", "li.3")
+    assert (finding.measured, finding.limit) == (0.165, 0.17)
+    assert finding.place == (-order[0], 1.3, order[1], 1.7)
+    assert finding.reason.startswith("li.3: li1 0.165 um apart at the side junction otl12t__tap_1 N | otl12t__tap_1 N")
+
+
+@pytest.mark.parametrize("order", [(0.08, 0.09), (0.09, 0.08)])
+def test_spacing_just_inside(li1_cells, order):
+    left, right = (li1_cells[margin] for margin in order)
+    assert abutment.junction(left, right, "N", "N", load_rules()) == []
+
+
+def test_flip_is_checked(li1_cells):
+    with pytest.raises(ValueError):
+        abutment.junction(li1_cells[0.08], li1_cells[0.08], "N", "S", load_rules())
+
+
+# shorts, widths and notches of merged shapes
+def test_short_across_the_junction(tmp_path):
+    cell = variant(tmp_path, TAP, add(("li1", 0.2, 1.3, 0.46, 1.7)))
+    rules = load_rules()
+
+    # mirrored, the bar meets its twin on the seam
+    found = abutment.junction(cell, cell, "N", "FN", rules)
+    assert [(finding.rule, finding.layer) for finding in found] == [("short", "li1")]
+    assert found[0].place == (0.0, 1.3, 0.0, 1.7)
+    assert "li1 of otl12t__tap_1 (signal) touches li1 of otl12t__tap_1 (signal)" in found[0].reason
+    assert abutment.junction(cell, cell, "FN", "N", rules) == []
+
+
+def test_width_of_a_merged_neck(tmp_path):
+    left = variant(tmp_path / "left", TAP, add(("li1", 0.2, 1.3, 0.46, 1.7)))
+    right = variant(tmp_path / "right", TAP, add(("li1", 0.0, 1.6, 0.26, 2.0)))
+    found = abutment.junction(left, right, "N", "N", load_rules())
+    # the bars overlap from 1.6 to 1.7 um on the seam, a 0.1 um neck against li.1, 0.17 um
+    [width] = of_rule(found, "li.1")
+    assert (width.rule, width.measured, width.limit) == ("width", 0.1, 0.17)
+    assert kit_rules(found) == ["li.1", "short"]
+
+
+def test_notch_of_a_merged_shape(tmp_path):
+    left = variant(tmp_path / "left", TAP, add(("npc", 0.1, 1.0, 0.46, 1.6)))
+    step = [(0.0, 1.3), (0.0, 1.6), (0.46, 1.6), (0.46, 1.0), (0.2, 1.0), (0.2, 1.3)]
+    right = variant(tmp_path / "right", TAP, add(("npc", step)))
+    found = abutment.junction(left, right, "N", "N", load_rules())
+    # the right cell's npc steps 0.2 um back from the seam below 1.3 um, where the left cell's reaches it
+    [notch] = found
+    assert (notch.rule, notch.extra["kit_rule"], notch.measured, notch.limit) == ("notch", "npc.2", 0.2, 0.27)
+    assert notch.place == (0.0, 1.0, 0.2, 1.3)
+
+
+# implants
+def test_implant_enclosure_needs_the_neighbour_band(tmp_path):
+    # inv_1's pfet diffusion drawn out to 0.1 um from its right edge
+    cell = variant(tmp_path, INV, add(("diff", 1.055, 2.66, 1.28, 3.66)))
+    rules = load_rules()
+
+    # tap_1 puts nsdm beside it, so psdm ends on the seam 0.1 um from the diffusion
+    [finding] = of_rule(abutment.junction(cell, original(TAP), "N", "N", rules), "psd.5a")
+    assert (finding.rule, finding.measured, finding.limit) == ("enclosure", 0.1, 0.125)
+    assert finding.place[0] == -0.1 and finding.place[2] == 0.0
+
+    # another inv_1 carries the psdm band on
+    assert abutment.junction(cell, original(INV), "N", "N", rules) == []
+
+
+@pytest.mark.parametrize("order", ["tap_left", "tap_right"])
+def test_tap_beside_inverter(tmp_path, order):
+    # the tap's lowest nsdm island pulled 5 nm in from both side edges
+    gap = variant(tmp_path, TAP, replace("nsdm", (0.0, 0.0, 0.46, 0.38), (0.005, 0.0, 0.455, 0.38)))
+    rules = load_rules()
+    pairs = {"tap_left": (gap, original(INV)), "tap_right": (original(INV), gap)}
+    clean = {"tap_left": (original(TAP), original(INV)), "tap_right": (original(INV), original(TAP))}
+
+    assert abutment.junction(*clean[order], "N", "N", rules) == []
+    [finding] = abutment.junction(*pairs[order], "N", "N", rules)
+    assert (finding.rule, finding.extra["kit_rule"]) == ("spacing", "nsd.2")
+    assert (finding.measured, finding.limit) == (0.005, 0.38)
+
+
+# lvtn
+def test_lvtn_to_a_regular_gate(tmp_path):
+    left = variant(tmp_path / "left", TAP, add(("lvtn", 0.0, 1.0, 0.41, 1.5)))
+    right = variant(tmp_path / "right", TAP, add(("diff", 0.1, 1.1, 0.3, 1.4), ("poly", 0.12, 0.9, 0.27, 1.6)))
+    found = abutment.junction(left, right, "N", "N", load_rules())
+    # lvtn 0.05 um from the seam, the gate 0.12 um past it: 0.17 um against lvtn.3a, 0.18 um
+    [finding] = of_rule(found, "lvtn.3a")
+    assert (finding.rule, finding.measured, finding.limit) == ("spacing", 0.17, 0.18)
+    assert finding.layer == "lvtn/regular_gate"
+
+
+# shared rails (DR7)
+def test_bottom_margin_break_is_checked_across_the_rail(tmp_path):
+    # xor2_1's lvtn brought down to 0.1 um above the bottom edge, where its margin is 0.19 um
+    edit = replace("lvtn", (2.155, 0.19, 3.105, 1.2), (2.155, 0.1, 3.105, 1.2))
+    library = load_library(copy_library(tmp_path, [(XOR2, edit)]))
+    found = abutment.run(library)
+
+    [margin] = [finding for finding in found if finding.rule == "margin"]
+    assert (margin.cell, margin.layer, margin.measured, margin.limit) == (XOR2, "lvtn", 0.1, 0.19)
+    assert margin.extra["edge"] == "bottom"
+
+    # offsets run from -floor((w + 1.27) / 0.46) to floor((5.98 + 1.27) / 0.46) = 15 sites: inv_1 21,
+    # tap_1 19, conb_1 22, xor2_1 and gt1_1 31 each, 124 in all, in two flips
+    assert abutment.statistics["rail_cells"] == 1
+    assert abutment.statistics["rail_pairs"] == 248
+
+    rail = [finding for finding in found if finding.extra.get("junction") == "rail"]
+    assert {finding.extra["kit_rule"] for finding in rail} == {"lvtn.2"}
+    # two copies mirrored about the shared VGND rail: 0.1 + 0.1 = 0.2 um against 0.38 um
+    [twin] = [finding for finding in rail if finding.extra["cells"] == (XOR2, XOR2)
+              and finding.extra["flips"] == ("N", "FS") and finding.extra["offset"] == 0]
+    assert (twin.measured, twin.limit) == (0.2, 0.38)
+    assert "across the shared VGND rail, otl12t__xor2_1 N over otl12t__xor2_1 FS at x offset 0 um" in twin.reason
+    # gt1_1 has its lvtn in the same place, 0.19 um up: 0.29 um
+    assert any(finding.extra["cells"] == (XOR2, "otl12t__gt1_1") and finding.measured == 0.29 for finding in rail)
+
+
+def test_one_rail_junction(tmp_path):
+    edited = variant(tmp_path, XOR2, replace("lvtn", (2.155, 0.19, 3.105, 1.2), (2.155, 0.1, 3.105, 1.2)))
+    rules = load_rules()
+    [finding] = abutment.rail_junction(edited, edited, "bottom", "N", 0.0, rules)
+    assert (finding.extra["kit_rule"], finding.measured, finding.limit) == ("lvtn.2", 0.2, 0.38)
+    assert finding.place == (2.155, -0.1, 3.105, 0.1)
+    # Mirrored in x and shifted one site, the lower copy's lvtn spans 0.46 + 5.98 - 3.105 = 3.335 um
+    # onwards: 0.23 um right of the upper one and 0.2 um below, sqrt(0.23^2 + 0.2^2) = 0.305 um apart.
+    corner = abutment.rail_junction(edited, edited, "bottom", "FN", 0.46, rules)
+    assert {finding.measured for finding in corner} == {0.304795}
+    # the built xor2_1 keeps its lvtn 0.19 um up: 0.1 + 0.19 = 0.29 um
+    [unedited] = abutment.rail_junction(edited, original(XOR2), "bottom", "N", 0.0, rules)
+    assert unedited.measured == 0.29
+    assert abutment.rail_junction(edited, original(INV), "bottom", "N", 0.0, rules) == []
+
+
+# the two stages against each other
+@pytest.fixture(scope="module")
+def edited_cells(tmp_path_factory):
+    edits = {
+        "li1_near": (TAP, add(("li1", 0.08, 1.3, 0.38, 1.7))),
+        "li1_far": (TAP, add(("li1", 0.09, 1.3, 0.37, 1.7))),
+        "li1_edge": (TAP, add(("li1", 0.2, 1.3, 0.46, 1.7))),
+        "li1_high": (TAP, add(("li1", 0.0, 1.6, 0.26, 2.0))),
+        "li1_slope": (TAP, add(("li1", [(0.2, 1.3), (0.46, 1.3), (0.46, 1.56)]))),
+        "npc_edge": (TAP, add(("npc", 0.1, 1.0, 0.46, 1.6))),
+        "npc_step": (TAP, add(("npc", [(0.0, 1.3), (0.0, 1.6), (0.46, 1.6), (0.46, 1.0), (0.2, 1.0), (0.2, 1.3)]))),
+        "nsdm_gap": (TAP, replace("nsdm", (0.0, 0.0, 0.46, 0.38), (0.005, 0.0, 0.455, 0.38))),
+        "pdiff_near": (INV, add(("diff", 1.055, 2.66, 1.28, 3.66))),
+        "lvtn_near": (TAP, add(("lvtn", 0.0, 1.0, 0.41, 1.5))),
+        "gate_near": (TAP, add(("diff", 0.1, 1.1, 0.3, 1.4), ("poly", 0.12, 0.9, 0.27, 1.6))),
+        "nwell_notch": (TAP, replace("nwell", (-0.19, 2.21, 0.65, 4.08), (-0.19, 2.6, 0.65, 4.08))),
+    }
+    views = {name: original(name) for name in (TAP, INV, XOR2)}
+    for label, (cell, edit) in edits.items():
+        views[label] = variant(tmp_path_factory.mktemp(label), cell, edit)
+    return views
+
+
+def test_profile_stage_never_clears_a_flagged_pair(edited_cells):
+    geometry = abutment.Geometry(load_rules(), edited_cells[TAP].template)
+    for label, view in edited_cells.items():
+        geometry.add(view, label)
+    profiles = abutment.Profiles(geometry, list(edited_cells))
+
+    outcomes = {}
+    for row, (left, edge) in enumerate(profiles.keys):
+        cleared = profiles.clear(row)
+        for column, (right, other_edge) in enumerate(profiles.keys):
+            left_flip = "N" if edge == "right" else "FN"
+            right_flip = "N" if other_edge == "left" else "FN"
+            flagged = bool(abutment.side_findings(geometry, left, right, left_flip, right_flip))
+            outcomes[left, left_flip, right, right_flip] = (bool(cleared[column]), flagged)
+
+    wrong = [pair for pair, (cleared, flagged) in outcomes.items() if cleared and flagged]
+    assert wrong == []
+    counts = {key: sum(1 for outcome in outcomes.values() if outcome == key)
+              for key in [(True, False), (False, True), (False, False)]}
+    assert len(outcomes) == (2 * len(edited_cells)) ** 2
+    assert counts[True, False] > 0 and counts[False, True] > 0
+    # 0.08 + 0.09 um meets li.3 exactly and is cleared; 0.08 + 0.08 um is not, and is flagged
+    assert outcomes["li1_near", "N", "li1_far", "N"] == (True, False)
+    assert outcomes["li1_near", "N", "li1_near", "N"] == (False, True)
+
+
+def test_stage_two_count(tmp_path):
+    # A sloped li1 shape on tap_1's right edge can only be judged by the Region stage. That edge meets
+    # the seam in 10 pairs as the left cell in N and in 10 as the right cell in FN; tap_1 N | tap_1 FN
+    # is one of each, so 19 pairs in all.
+    edit = add(("li1", [(0.2, 1.3), (0.46, 1.3), (0.46, 1.56)]))
+    abutment.run(load_library(copy_library(tmp_path, [(TAP, edit)])))
+    assert abutment.statistics["region_pairs"] == 19
+
+
+# inputs that cannot be read
+def test_garbled_rule_file(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text(load_rules().path.read_text().replace('value = 0.17    # tech: spacing *locali', 'value = = 0.17'))
+    with pytest.raises(InputError) as error:
+        load_rules(path)
+    assert error.value.line is not None and "not TOML" in str(error.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('layer = "li1"\nvalue = 0.17    # tech: spacing', 'layer = "nokit"\nvalue = 0.17    # tech: spacing',
+     "neither a layer nor a derived layer"),
+    ("interaction = 1.27", "interaction = 1.0", "less than the rule distance"),
+    ('value = 0.19    # tech: spacing mcon', 'value = 0.193    # tech: spacing mcon', "not on the 0.005 um grid"),
+    ('rule = "li.3"', 'name = "li.3"', "has no rule name"),
+])
+def test_wrong_rule_file(tmp_path, old, new, message):
+    text = load_rules().path.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "wrong.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(InputError, match=message):
+        load_rules(path)
+
+
+def test_missing_rule_file(tmp_path):
+    with pytest.raises(InputError, match="cannot read the rule set"):
+        load_rules(tmp_path / "absent.toml")
+
+
+def test_cell_not_one_row_high(tmp_path):
+    library = load_library(copy_library(tmp_path, [(TAP, replace("boundary", (0, 0, 0.46, 4.08),
+                                                                          (0, 0, 0.46, 8.16)))]))
+    with pytest.raises(InputError, match="not one 4.08 um row"):
+        abutment.run(library)
+
+
+def test_cell_without_rail_labels(tmp_path):
+    def strip_labels(layout, cell):
+        for number in ((67, 5), (68, 5)):
+            cell.shapes(layout.layer(*number)).clear()
+    library = load_library(copy_library(tmp_path, [(TAP, strip_labels)]))
+    with pytest.raises(InputError, match="cannot be told from signal shapes"):
+        abutment.run(library)
+
+
+# listed misses
+@pytest.mark.xfail(strict=True, reason="a junction marker that touches a marker the cell shows by itself is "
+                                       "taken for the cell's own and dropped")
+def test_new_violation_beside_an_own_one(tmp_path):
+    # two li1 bars 0.1 um apart inside the left cell, and a bar 0.1 um across the seam from the lower one
+    left = variant(tmp_path / "left", TAP, add(("li1", 0.1, 1.3, 0.41, 1.6), ("li1", 0.1, 1.7, 0.41, 2.0)))
+    right = variant(tmp_path / "right", TAP, add(("li1", 0.05, 1.3, 0.3, 1.6)))
+    found = abutment.junction(left, right, "N", "N", load_rules())
+    assert [(finding.extra["kit_rule"], finding.measured) for finding in found] == [("li.3", 0.1)]
+
+
+@pytest.mark.xfail(strict=True, reason="the rule set has no difftap.9 (n+ diffusion to nwell, 0.34 um), so a "
+                                       "neighbour's nwell overhang onto an nfet diffusion goes unseen")
+def test_nwell_overhang_onto_nfet_diffusion(tmp_path):
+    right = variant(tmp_path, TAP, add(("nwell", -0.19, 0.3, 0.5, 1.1)))
+    # inv_1's nfet diffusion ends 0.325 um from its right edge, 0.135 um from the overhang
+    found = abutment.junction(original(INV), right, "N", "N", load_rules())
+    assert "difftap.9" in kit_rules(found)

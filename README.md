@@ -46,7 +46,7 @@ this package with its test extra).
 
 ```
 make audit      # build every cell from source and audit the library: a table per cell and rule
-make test       # build, audit, extract, characterise, route the block, pytest, the whole signoff run, its spec figures, then signoff/pending
+make test       # build, audit, the abutment study, extract, characterise, route the block, pytest, the whole signoff run, its spec figures, then signoff/pending
 ```
 
 `make audit` runs `python3 -m otlibcheck audit library/otl12t.toml` (also
@@ -60,7 +60,8 @@ library/cells, routes the block and runs signoff.
 
 `make cells` builds build/gds and build/lef alone, and `make extract` writes
 the netlists that signoff extracts, build/extracted/CELL.spice, on which the
-pass_swing hand check runs. `make block` places and routes block/otl12t_block.v in OpenROAD, prints its
+pass_swing hand check runs. `make study-abutment` runs the abutment agreement study (doc/agreement.rst).
+`make block` places and routes block/otl12t_block.v in OpenROAD, prints its
 figures and streams build/block/otl12t_block.gds (doc/block.rst).
 `make char` writes the Liberty files to build/lib and prints the
 ngspice time of each corner, and `make verilog` writes the models with their
@@ -80,12 +81,13 @@ rebuilt one.
 | library/pcells/ | klayout.db PCells: MOS strip, pass stack, inverter pair, tap |
 | library/cells/ | generator, schematic and Verilog model of each cell |
 | block/ | the routed block: netlist, OpenROAD flow and the GDS streaming script |
-| library/otl12t.toml | the audit manifest of our library |
+| library/otl12t.toml | the audit manifest of our library (library/sky130_fd_sc_hd.toml describes the kit's) |
 | library/char/ | the characteriser, the hold-time study and the specify generator |
 | lib/ | generated Liberty, one file for each corner, committed |
 | library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, pass_swing) |
 | lef/ | generated LEF, committed |
-| otlibcheck/ | the audit package: command line, manifest, views, checks (grid, lef_gds) and reports |
+| otlibcheck/ | the audit package: command line, manifest, views, rule set, checks (grid, lef_gds, abutment, wells) and reports |
+| studies/ | the abutment agreement study and the sky130_fd_sc_hd abutment benchmark |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest suites, and faults/ with the deliberate bugs that signoff's faults check plants |
 | doc/ | template, cells, characterisation, the routed block and design review |
