@@ -177,11 +177,11 @@ counted as not audited.
 Results
 -------
 
-The figures below come from one run of ``python3 -m studies.abutment`` on
-commit 85ab739, with the abutment check and its rule set as they stood
-uncommitted in the working tree. The study took 25.1 s on 8 cores: 5.4 s to
-draw the cases, 2.6 s for the array, 14.0 s for Magic and the deck running
-side by side, and 3.2 s for otlibcheck.
+The figures below come from the CI run of commit cb74a7c on a clean clone
+(``make study-abutment`` within ``.ci/run``), and match the first run on the
+working tree that became that commit. The study took 24 s on 8 cores: 6.5 s to
+draw the cases, 2.8 s for the array, 11.2 s for Magic and the deck running
+side by side, and 2.7 s for otlibcheck.
 
 ==================  ======  =====  =========  ==========  ===========
 reference           judged  agree  agreement  not judged  not audited
@@ -230,7 +230,7 @@ Benchmark on sky130_fd_sc_hd
 The distance stage is what makes every ordered pair and flip of a kit
 library affordable. ``python3 studies/bench_abutment.py`` audits all side
 pairs of sky130_fd_sc_hd (library/sky130_fd_sc_hd.toml, the kit's own views in
-place) with the abutment check alone. Its run on the tree of this change, on
+place) with the abutment check alone. Its run on the working tree that became commit cb74a7c, on
 this machine's 8 cores, gave these figures.
 
 =====================================  ==========================
