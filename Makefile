@@ -15,7 +15,7 @@ BLOCK_WIDTH := 59.80
 # prints a stage's wall time after its recipe
 stage = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells lef extract char liberty verilog models block audit study-abutment signoff library test pytest figures pending clean
+.PHONY: all setup cells lef extract char liberty verilog models block audit study-abutment study-pins signoff library test pytest figures pending clean
 
 all: audit
 
@@ -62,6 +62,10 @@ audit: cells
 study-abutment: cells
 	@$(call stage,$(PYTHON) -m studies.abutment,study-abutment)
 
+# pin-access agreement study: about 200 edited pins in one block, one OpenROAD run
+study-pins: cells
+	@$(call stage,$(PYTHON) -m studies.pin_access,study-pins)
+
 # place and route block/otl12t_block.v with our cells alone, then stream its GDS
 block: char
 	@$(call stage,set -e; mkdir -p build/block; \
@@ -92,7 +96,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-test: cells audit study-abutment char verilog block pytest signoff figures pending
+test: cells audit study-abutment study-pins char verilog block pytest signoff figures pending
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ foreach name {TECH_LEF SITE_LEF CELL_LEFS LIBERTY NETLIST TOP OUT TAP_CELL TAP_P
 }
 set out $::env(OUT)
 file mkdir $out
+source [file join [file dirname [info script]] grid.tcl]
 
 # views
 read_lef $::env(TECH_LEF)
@@ -32,13 +33,7 @@ initialize_floorplan -site unit12t \
     -die_area [list 0 0 [expr {$core_right + $x_margin}] [expr {$core_top + $y_margin}]] \
     -core_area [list $x_margin $y_margin $core_right $core_top]
 
-# routing tracks of the kit's technology LEF
-make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
-make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
-make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
-make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
-make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+otl12t_tracks
 
 # Taps at both ends of every row and in a checkerboard between. tapcell's distance is
 # half the in-row pitch, so the template's pitch is halved here.
@@ -46,18 +41,7 @@ tapcell -distance [expr {$::env(TAP_PITCH) / 2.0}] \
     -tapcell_master $::env(TAP_CELL) -endcap_master $::env(TAP_CELL)
 set taps [expr {[llength [$block getInsts]] - $netlist_cells}]
 
-# power: met1 rails under every row, met4 straps
-add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
-add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -name CORE -power VPWR -ground VGND
-define_pdn_grid -name grid -voltage_domains CORE -pins met4
-add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 13.8 -offset 4.6
-add_pdn_connect -grid grid -layers {met1 met4}
-pdngen
+otl12t_power
 
 # pins and placement
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 1.38

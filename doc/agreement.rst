@@ -252,3 +252,222 @@ the list. The 156 junctions with findings are npc.2 notches at the left edge
 of and2_0 (136) and at the edges of conb_1 (20). The kit's KLayout deck, run
 on two of those junctions laid out alone (and3_1 FN beside conb_1 N, decap_4 FN
 beside and2_0 N), flags npc.2 on the same edges.
+
+Pin access
+==========
+
+The pin_access check asks of every signal pin whether a first via can land on
+it, so we hold it to the router that has to do the landing: OpenROAD's
+detailed router, with the views, tracks and settings of block/flow.tcl. The
+study draws 200 case cells, each a copy of one of our cells with one signal
+pin edited just inside or just outside a limit, and places each once in a
+small block in which every signal pin has its own net to a block pin.
+OpenROAD routes the block once. The router's verdict on a pin is whether it
+found an access point for it and routed its net with no violation at the pin.
+otlibcheck's verdict comes from its pin_access check on a manifest of the case
+cells, and the study reports the share of pins where the two agree.
+
+::
+
+   make cells
+   python3 -m studies.pin_access
+
+The case definitions are committed in tests/cases/pin_access/families.toml.
+Everything the study writes goes to build/cases/pin_access.
+
+Cases
+-----
+
+A case is a copy of inv_1, conb_1, xor2_1 or gt1_1, renamed pa_001 to pa_200,
+in which one signal pin is replaced by new li1 in both views: the li1 and li1
+pin shapes and the label in the GDS, the pin's RECTs in the LEF. Added
+obstructions go into the LEF's OBS and onto the GDS's li1 or met1, so that the
+views stay equal. otlibcheck's lef_gds check, run on the study's manifest,
+finds nothing in the 200 cells.
+
+A family names its edit, the limit it is drawn at and a fixed seed, and draws
+its cases alternately clean (just inside the limit) and violating (5 nm
+outside). The cell and the pin are drawn too. A draw is kept only when:
+
+* the new li1 keeps li.3 (0.17 um) from every other net of the cell and the
+  template's side margin,
+* any new met1 keeps m1.2 (0.14 um) from the rails and stays far enough from
+  every other pin that none of their landings is lost, and
+* every other signal pin keeps an on-track landing whose cut lies 0.26 um or
+  more from the new li1, so that no pad of theirs can meet a pad on the edited
+  pin.
+
+The last rule is there because the router judges a cell's pins together.
+With B of gt1_1 cut to one column under A, each pin can be reached alone but
+not both at once, and pin access stops with DRT-0085.
+
+===========  =====  ===============  ===============================================
+family       cases  clean/violating  edit
+===========  =====  ===============  ===============================================
+narrow       40     0.17/0.165 um    the pin cut to one landing column (or row) on its
+                                     own track, this wide
+offtrack     40     0.17/0.165 um    a landing column this wide, its centre 5 nm to
+                                     0.2 um off the track (DR6)
+rail         32     0.14/0.135 um    a stub 0.17 to 0.3 um high beside a rail, whose
+                                     best landing has its met1 pad this far from the
+                                     rail, with an li1 guard
+rail_open    12     0.14/0.135 um    as rail, with no guard
+crowd_met1   40     0.14/0.135 um    a 0.17 um stub on a track crossing, and a met1
+                                     bar this far from the landing's pad on one side,
+                                     with an li1 guard opposite
+crowd_li1    16     0.17/0.165 um    the same stub and an li1 bar this far from it
+split        20     0.17/0.165 um    two pieces at li.3, one 0.165 um and the other
+                                     this wide, across the pin or along it
+total        200
+===========  =====  ===============  ===============================================
+
+The router does not need the mcon inside the pin. When no landing inside it is
+legal, the router lands on the nearest track and lets the via's li1 (mcon has
+no li1 enclosure) hang past the pin's edge, or runs a short li1 jog to a
+half-track just beyond the pin. A guard is an li1 bar at exactly li.3 beyond
+the stub's far side, which leaves room for neither, so that rail and
+crowd_met1 measure the limit they are drawn at. rail_open leaves the guard
+out, to show what the router does with free li1 around a pin. A guard is
+legal li1 and takes no landing away. The met1 bars fit only beside the Y pins
+of xor2_1 and gt1_1, because everywhere else another pin lies within their
+reach.
+
+The block
+---------
+
+The cases are placed in the order drawn, fixed, in block.def: rows of 200
+unit12t sites, alternately N and FS, with one row of
+margin above and below and five sites at the sides, as in block/flow.tcl. Six
+empty sites lie on each side of every case cell. tap_1 stands at both ends of
+every row and in a gap wherever the next cell would end more than the
+template's 62 sites from the last tap. The 200 cases take 17 rows, 85 taps and
+535 block pins.
+
+studies/pin_access/route.tcl reads the kit's technology LEF, our site LEF, the
+tap and case LEFs and the DEF, makes the tracks and the power grid of
+block/flow.tcl, puts the block pins on met2 and met3 one track apart, and
+routes on met1 to met4 with one thread. Pin access stops with an error once
+it has tried every cell: DRT-0073 names each pin with no access point, and
+DRT-0085 each cell whose pins it can reach one by one but not together. The
+script disconnects each pin named (for DRT-0085 the cell's edited pin first,
+then its other pins) and runs pin access again, at most once for each pin of
+the block. global_route and detailed_route then run once, as in
+block/flow.tcl. The script prints the access points of every pin still
+connected and writes the routed DEF and the DRC report of detailed_route.
+
+==========  ===================================================  =====================================
+verdict     when                                                  reason printed
+==========  ===================================================  =====================================
+flagged     DRT-0073 names the pin                                no access point
+flagged     DRT-0085 names the cell, and the pin was              no access pattern with the cell's
+            disconnected for it                                   other pins
+flagged     a marker within 0.3 um of the pin names its net       routed with a violation at the pin
+            or its cell
+not judged  a marker within 0.3 um names neither                  a marker of other nets lies at the pin
+not judged  the net's li1 (its first vias and li1 jogs) does     the routed net does not reach the pin
+            not touch the pin
+clean       otherwise                                             access point at (x, y) in the cell,
+                                                                  routed
+==========  ===================================================  =====================================
+
+report.json keeps, for every pin, the router's messages: its DRT-0073 or
+DRT-0085 line and the round, its access points in the cell's coordinates, and
+every marker within the window.
+
+otlibcheck's verdict
+--------------------
+
+The study writes an audit manifest of the case cells with absolute paths
+(build/cases/pin_access/pin_access.toml), loads it with
+``otlibcheck.views.load_library()`` and calls
+``otlibcheck.checks.pin_access.run()``. A pin is flagged when a finding names
+its cell (``Finding.cell``) and pin (``Finding.extra["pin"]``), and clean
+otherwise. The headline figure is over the edited pin of each case. The other
+signal pins of the case cells are scored on a line of their own, and both
+sides are also compared with the verdict each edited pin was drawn for.
+
+==================  =============================================================
+file                contents
+==================  =============================================================
+cases.json          the drawn cases: cell, pin, new shapes, obstructions, labels
+cells/              each case cell's GDS and LEF
+pin_access.toml     the audit manifest of the case cells
+block.def           the placed block, before routing
+route.log           OpenROAD's log, with a ``route:`` line for each pin
+route_drc.rpt       the DRC report of detailed_route
+route.def           the routed block
+report.json         verdicts, reasons, the router's messages and the scores
+==================  =============================================================
+
+The study exits 1, and scores nothing, when it cannot run: a case definition
+is missing or garbled, a family cannot place a case in 200 draws, a built view
+or the technology LEF is missing, openroad is not on PATH, OpenROAD exits with
+an error or stops before the script's last line, a pin has no result, the
+DRT-0073 and DRT-0085 messages differ from the pins the script disconnected,
+the DRC report holds another number of markers than the router counted, a
+line of the log, the DRC report or the routed DEF cannot be read, or
+otlibcheck has no pin_access check, crashes, or names a pin that no case has.
+The agreement figure is a score and not a gate, so a low figure still exits 0.
+
+Results
+-------
+
+The study ran twice on the same 200 cases. The first run, on commit a36b510
+with the check as it was first written, gave 86.0%. Every disagreement was a
+pin that otlibcheck flagged and the router reached, in the two rail
+families:
+
+* The 16 clean rail cases. Their best landing is the stub's enclosure point,
+  at y = 0.495 um over VGND or 3.585 um under VPWR, whose pad keeps exactly
+  0.14 um from the rail, 15 nm off met1 track 1 (or 10). The router landed
+  there (its access points are in report.json) and routed the net. The check
+  then required a landing on a met1 track, and on the track the mcon would
+  reach 15 nm past the stub.
+* The 12 rail_open cases, for the same reason on their clean half.
+
+The check was then changed to take what the router was seen to do: a landing
+may lie off the met1 track, at the pin's centre or at its enclosure points,
+as OpenROAD's pin access tries them. A second change, letting the mcon hang
+past the pin where li1 spacing allows, brought the agreement down to 75.0%,
+because the router refused every narrow, off-track and split pin whose only
+landing would hang 5 nm past it, and it was taken back. The figures below are
+those of the kept change, from ``python3 -m studies.pin_access`` on the tree
+that became the commit adding this section. They were measured on the cases
+that led to the change, so they are no independent measure of the check.
+
+===========  ======  =====  =========  ==========  ===========
+pins         judged  agree  agreement  not judged  not audited
+===========  ======  =====  =========  ==========  ===========
+edited pins  200     194    97.0%      0           0
+other pins   335     335    100.0%     0           0
+===========  ======  =====  =========  ==========  ===========
+
+The run took 49.7 s on this machine, most of it OpenROAD on one thread. The six
+disagreements are the violating half of rail_open, which otlibcheck flags and
+the router reaches:
+
+======  ===========  ===  =========  =========  ================
+case    cell         pin  family     drawn      router's landing
+======  ===========  ===  =========  =========  ================
+pa_114  gt1_1        B    rail_open  violating  (1.150, 0.510)
+pa_116  conb_1       HI   rail_open  violating  (1.610, 3.570)
+pa_118  gt1_1        B    rail_open  violating  (1.610, 0.510)
+pa_120  gt1_1        B    rail_open  violating  (1.610, 0.510)
+pa_122  gt1_1        B    rail_open  violating  (5.290, 3.570)
+pa_124  xor2_1       B    rail_open  violating  (5.520, 3.570)
+======  ===========  ===  =========  =========  ================
+
+With no li1 guard beyond the stub, the router lands on track 1 or 10 and lets
+the mcon hang 20 nm past the stub, along li1's preferred vertical direction,
+while it refused a 5 nm overhang across the pin in the narrow family. The
+check requires the mcon inside the pin, so it flags these pins. Which
+overhangs the router takes is not modelled yet, and the cases stay in the set
+(otlibcheck:pin_access_overhang in signoff/pending).
+
+Against the verdict each case was drawn for, the router matched 186 of the
+200 edited pins. Besides the six violating rail_open cases, both sides reach
+the eight violating crowd_li1 cases, whose li1 bar lies 0.165 um from the
+stub. li.3 between a pin and an obstruction of its own cell is a DRC fault of
+the cell, which the router takes as drawn and which the pin_access check does
+not hold either. All 20 clean offtrack cases, with the landing column's
+centre 5 nm to 0.2 um off its track, are reached by both sides, so DR6 holds.

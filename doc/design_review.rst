@@ -97,7 +97,9 @@ First review
        check's rule.
      - The grid check's landing rule flags pin A moved 5 nm in x and in y
        (tests/test_grid.py; signoff faults pin_off_track_x and
-       pin_off_track_y, caught in CI). pin_access is not yet covered.
+       pin_off_track_y, caught in CI), and pin_access passes both
+       (tests/test_pin_access.py). The pin-access study's 40 off-track cases
+       agree with OpenROAD (doc/agreement.rst).
    * - DR7
      - lvtn 0.10 um above the bottom edge passes side margins alone, and two
        such cells sharing VGND put their lvtn 0.20 um apart (lvtn.2 asks

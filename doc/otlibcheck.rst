@@ -57,8 +57,8 @@ belongs to the net whose label lies inside it.
 The checks
 ----------
 
-Four checks are built so far (grid, lef_gds, abutment and wells), and
-pin_access is to come. Every limit is exact, because a cell on a
+Five checks are built: grid, lef_gds, abutment, wells and pin_access. The
+whole audit of otl12t takes 2 s (``make audit`` on this machine). Every limit is exact, because a cell on a
 template is either on its grid or not, and every comparison is made in
 integer database units (a length of 1.15 um is 1150, never 1149.9999).
 
@@ -78,6 +78,7 @@ lef_gds.pin    each net's GDS pin shapes equal its LEF PIN shapes on li1 and met
                rails included; the XOR area is reported
 lef_gds.obs_cover  every other li1 and met1 shape of the GDS lies under LEF OBS
 lef_gds.obs_extra  no LEF OBS lies where the GDS has no shape on that layer
+pin_access.landing  every signal pin takes a legal first via somewhere
 =============  =================================================================
 
 The abutment check places every ordered pair of cells side by side, each
@@ -105,6 +106,18 @@ lvt gate lies 0.415 um from any regular gate along a diffusion, tap_1's ties
 reach their rails, and every diffusion lies within the latch-up reach of a
 tie when taps stand at the template's pitch. The tap is the cell whose LEF
 class is CORE WELLTAP.
+
+The pin_access check asks of every signal pin whether a first via can land
+on it as OpenROAD's pin access would place one. For an li1 pin it tries an
+mcon at every track, half-track, centre and enclosure point of each rectangle
+of the pin. The mcon must lie inside the pin, its met1 pad (the long
+enclosure along x on tracks 1 and 10) must keep m1.2 from the rails and from
+every other met1 and LEF obstruction, the mcon must keep ct.2 from every other
+mcon, and both pads must stay inside the cell. The pad may lie off the met1
+track, because the router lands there too and jogs. A met1 pin takes the
+kit's via to met2 in the same way. A finding names the pin, how many landings
+were tried, the best three and what stopped each. doc/agreement.rst measures
+the check against OpenROAD's detailed router.
 
 The landing rule is where a pin moved off its track is caught. A pin moved
 5 nm along x can still take an mcon on the router's track, so whether it can

@@ -56,3 +56,34 @@ def copied_manifest(folder, template=None):
     path = folder / "otl12t.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def broken_template(folder, line, fault):
+    """template/otl12t.toml with one line dropped ("missing") or its value made a table ("garbled")."""
+    text = TEMPLATE.read_text()
+    assert text.count(f"\n{line}\n") == 1, f"the template has no single line {line!r}"
+    name = line.split(" = ")[0]
+    replacement = "" if fault == "missing" else f"{name} = {{ wide = true }}"
+    path = folder / "template.toml"
+    path.write_text(text.replace(f"\n{line}\n", f"\n{replacement}\n"))
+    return path
+
+
+def edit_gds(folder, cell, edit):
+    """edit(layout, cell) applied to the copied GDS of one cell."""
+    import klayout.db as db
+
+    path = folder / "gds" / f"{cell}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    edit(layout, layout.cell(cell))
+    layout.write(str(path))
+
+
+def edit_lef(folder, cell, edit):
+    """edit(text) applied to the copied LEF of one cell, which it must change."""
+    path = folder / "lef" / f"{cell}.lef"
+    text = path.read_text()
+    changed = edit(text)
+    assert changed != text, f"the edit left {path.name} as it was"
+    path.write_text(changed)

@@ -11,7 +11,7 @@ from otlibcheck.findings import InputError
 from otlibcheck.manifest import load_manifest
 from otlibcheck.views import load_library
 
-from conftest import copied_manifest
+from conftest import broken_template, copied_manifest, edit_gds, edit_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 MANIFEST = ROOT / "library" / "otl12t.toml"
@@ -30,22 +30,6 @@ def audit(manifest):
 
 def summary(found):
     return [(finding.cell, finding.rule, finding.measured, finding.place) for finding in found]
-
-
-def edit_gds(folder, cell, edit):
-    path = folder / "gds" / f"{cell}.gds"
-    layout = db.Layout()
-    layout.read(str(path))
-    edit(layout, layout.cell(cell))
-    layout.write(str(path))
-
-
-def edit_lef(folder, cell, edit):
-    path = folder / "lef" / f"{cell}.lef"
-    text = path.read_text()
-    changed = edit(text)
-    assert changed != text, f"the edit left {path.name} as it was"
-    path.write_text(changed)
 
 
 def shapes(layout, cell, key):
@@ -292,12 +276,7 @@ def test_pin_with_no_label(tmp_path):
 ])
 @pytest.mark.parametrize("fault", ["missing", "garbled"])
 def test_template_key_missing_or_garbled(tmp_path, key, line, fault):
-    text = TEMPLATE.read_text()
-    assert text.count(f"\n{line}\n") == 1
-    name = line.split(" = ")[0]
-    replacement = "" if fault == "missing" else f"{name} = {{ wide = true }}"
-    template = tmp_path / "template.toml"
-    template.write_text(text.replace(f"\n{line}\n", f"\n{replacement}\n"))
+    template = broken_template(tmp_path, line, fault)
     manifest = copy_library(tmp_path, template)
     with pytest.raises(InputError, match=re.escape(key)):
         audit(manifest)

@@ -2,10 +2,12 @@
 
 from . import abutment, grid, lef_gds
 from . import wells
+from . import pin_access
 
 CHECKS = {
     "grid": grid.run,
     "lef_gds": lef_gds.run,
     "abutment": abutment.run,
     "wells": wells.run,
+    "pin_access": pin_access.run,
 }

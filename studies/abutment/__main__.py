@@ -5,11 +5,11 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from otlibcheck.template import TemplateError, load_template
 
+from ..stages import Stages
 from . import array as array_module
 from . import audit, references, score
 from .cases import generate, load_definitions
@@ -42,15 +42,8 @@ def families_table(definitions):
 
 
 def study(arguments):
-    times = {}
-    started = tick = time.perf_counter()
-
-    def stage(name):
-        nonlocal tick
-        now = time.perf_counter()
-        times[name] = round(now - tick, 1)
-        print(f"stage {name}: {times[name]:.1f} s", flush=True)
-        tick = now
+    stage = Stages()
+    times = stage.times
 
     try:
         template = load_template(arguments.template)
@@ -93,7 +86,7 @@ def study(arguments):
     print()
     print(score.text_report(run, cases, table, intent, controls, families_table(definitions), rail))
 
-    times["total"] = round(time.perf_counter() - started, 1)
+    stage.total()
     payload = {
         "run": run, "seconds": times, "window": definitions.window, "rail_junctions": rail,
         "references": table, "as_drawn": intent, "controls_flagged": controls,

@@ -46,7 +46,7 @@ this package with its test extra).
 
 ```
 make audit      # build every cell from source and audit the library: a table per cell and rule
-make test       # build, audit, the abutment study, extract, characterise, route the block, pytest, the whole signoff run, its spec figures, then signoff/pending
+make test       # build, audit, both agreement studies, extract, characterise, route the block, pytest, the whole signoff run, its spec figures, then signoff/pending
 ```
 
 `make audit` runs `python3 -m otlibcheck audit library/otl12t.toml` (also
@@ -60,7 +60,8 @@ library/cells, routes the block and runs signoff.
 
 `make cells` builds build/gds and build/lef alone, and `make extract` writes
 the netlists that signoff extracts, build/extracted/CELL.spice, on which the
-pass_swing hand check runs. `make study-abutment` runs the abutment agreement study (doc/agreement.rst).
+pass_swing hand check runs. `make study-abutment` and `make study-pins` run the agreement studies against
+Magic, the kit's KLayout deck and OpenROAD (doc/agreement.rst).
 `make block` places and routes block/otl12t_block.v in OpenROAD, prints its
 figures and streams build/block/otl12t_block.gds (doc/block.rst).
 `make char` writes the Liberty files to build/lib and prints the
@@ -86,8 +87,8 @@ rebuilt one.
 | lib/ | generated Liberty, one file for each corner, committed |
 | library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, pass_swing) |
 | lef/ | generated LEF, committed |
-| otlibcheck/ | the audit package: command line, manifest, views, rule set, checks (grid, lef_gds, abutment, wells) and reports |
-| studies/ | the abutment agreement study and the sky130_fd_sc_hd abutment benchmark |
+| otlibcheck/ | the audit package: command line, manifest, views, rule set, checks (grid, lef_gds, abutment, wells, pin_access) and reports |
+| studies/ | the abutment and pin-access agreement studies and the sky130_fd_sc_hd abutment benchmark |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest suites, and faults/ with the deliberate bugs that signoff's faults check plants |
 | doc/ | template, cells, characterisation, the routed block and design review |
