@@ -431,9 +431,9 @@ as OpenROAD's pin access tries them. A second change, letting the mcon hang
 past the pin where li1 spacing allows, brought the agreement down to 75.0%,
 because the router refused every narrow, off-track and split pin whose only
 landing would hang 5 nm past it, and it was taken back. The figures below are
-those of the kept change, from ``python3 -m studies.pin_access`` on the tree
-that became the commit adding this section. They were measured on the cases
-that led to the change, so they are no independent measure of the check.
+those of the kept change, from the CI run of commit 68c3bd0 on a clean clone
+(``make study-pins`` within ``.ci/run``). They were measured on the cases that
+led to the change, so they are no independent measure of the check.
 
 ===========  ======  =====  =========  ==========  ===========
 pins         judged  agree  agreement  not judged  not audited
@@ -442,7 +442,7 @@ edited pins  200     194    97.0%      0           0
 other pins   335     335    100.0%     0           0
 ===========  ======  =====  =========  ==========  ===========
 
-The run took 49.7 s on this machine, most of it OpenROAD on one thread. The six
+The study took 51 s in that run, 46.6 s of it OpenROAD on one thread. The six
 disagreements are the violating half of rail_open, which otlibcheck flags and
 the router reaches:
 
