@@ -98,9 +98,10 @@ Every output transition in the tables must lie within max_transition, and the
 characteriser stops with an error when one does not. The SPL cells meet it
 only up to 11 fF. At ss_n40C_1v60 the lvt pass device lifts X slowly towards
 VDD minus its threshold, so the output inverter's nfet turns on weakly and Y
-falls slowly. The xor2_1 fall transition from a 10 ps input was 1.517 ns at
-12 fF and 2.708 ns at 30 fF in the runs that set the limit. inv_1 reaches
-60 fF.
+falls slowly. ``python3 -m library.char`` stopped on this limit with
+max_capacitance at 0.030 pF and then 0.012 pF, reporting the xor2_1 fall
+transition from a 10 ps input as 2.708 ns at 30 fF and 1.517 ns at 12 fF.
+inv_1 reaches 60 fF.
 
 ==============  ================  ==============================
 cell            max_capacitance   what limits it

@@ -166,24 +166,16 @@ def landing_findings(view, rules):
     def um(point):
         return in_um(point[0], dbu), in_um(point[1], dbu)
 
-    # pin shapes and the nets whose labels they hold
+    # pin shapes and the nets whose labels they hold; a rail's shapes are labelled too
     labels = [(net, x, y) for net, x, y in view.gds_texts(rules.label_key) if net not in rules.rails]
-    polygons = list(view.gds_region(rules.pin_key).merged().each())
-    owners = [{net for net, x, y in labels if polygon.inside(db.Point(x, y))} for polygon in polygons]
-    pins = {}
-    for polygon, nets in zip(polygons, owners):
-        for net in nets:
-            pins.setdefault(net, db.Region()).insert(polygon)
-
-    # rail labels count as owners too, so a rail's pin shapes are not taken for unlabelled ones
-    rail_points = [db.Point(x, y) for net, x, y in view.gds_texts(rules.label_key) if net in rules.rails]
-    for polygon, nets in zip(polygons, owners):
-        if not nets and not any(polygon.inside(point) for point in rail_points):
-            box = polygon.bbox()
-            found.append(Finding(view.name, CHECK, "landing",
-                                 f"a {rules.pin_key} shape has no label on {rules.label_key}",
-                                 place=(*um((box.left, box.bottom)), *um((box.right, box.top))),
-                                 layer=rules.pin_key))
+    nets, unlabelled, _ = view.gds_pins(rules.layer)
+    pins = {net: region for net, region in nets.items() if net not in rules.rails}
+    for polygon in unlabelled.each():
+        box = polygon.bbox()
+        found.append(Finding(view.name, CHECK, "landing",
+                             f"a {rules.pin_key} shape has no label on {rules.label_key}",
+                             place=(*um((box.left, box.bottom)), *um((box.right, box.top))),
+                             layer=rules.pin_key))
 
     labelled = {net for net, x, y in labels}
     for net, region in sorted(view.lef_pins(rules.layer).items()):

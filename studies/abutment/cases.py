@@ -9,15 +9,15 @@ kept, so the case's own rule is met or broken by exactly the drawn distance.
 import math
 import random
 import re
-import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from .geometry import GRID, CellShapes, StudyError, dbu, distance, placement, um
+from studies.definitions import CaseError, read_definitions
+from studies.definitions import number as _number
+from .geometry import GRID, CellShapes, dbu, distance, placement, um
 
-DEFINITIONS = "families.toml"
 KINDS = ("spacing", "diagonal", "rail_via", "nwell_gap", "implant_bay", "implant_butt", "short", "lvtn_gate", "control")
 TOOLS = ("magic", "klayout", "extraction")
 SIDE_FLIPS = ("N", "FN")
@@ -27,9 +27,6 @@ RAILS = ("VPWR", "VGND")
 ATTEMPTS = 400
 PLACEMENTS = 80
 
-
-class CaseError(StudyError):
-    pass
 
 
 @dataclass
@@ -109,15 +106,7 @@ class Case:
 
 # definitions
 def load_definitions(folder, template):
-    path = Path(folder) / DEFINITIONS
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CaseError(f"{path}: cannot read the case definitions ({error.strerror or error})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise CaseError(f"{path}: the case definitions are not TOML ({error})") from None
+    path, data = read_definitions(folder)
 
     study = data.get("study")
     if not isinstance(study, dict):
@@ -149,9 +138,6 @@ def load_definitions(folder, template):
     return Definitions(path, cells, study["tap"], float(study["window"]), float(study["gap"]), study["columns"],
                        families)
 
-
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def _family(path, index, entry, cells, template):

@@ -2,23 +2,20 @@
 
 import random
 import re
-import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from studies.abutment.geometry import GRID, StudyError, dbu, um
+from studies.definitions import CaseError, read_definitions
+from studies.definitions import number as _number
+from studies.abutment.geometry import GRID, dbu, um
 
-DEFINITIONS = "families.toml"
 KINDS = ("narrow", "offtrack", "rail", "crowd", "split")
 SIDES = ("left", "right", "below", "above")
 ATTEMPTS = 200
 PLACEMENTS = 400
 
-
-class CaseError(StudyError):
-    pass
 
 
 @dataclass
@@ -93,15 +90,7 @@ class Case:
 
 # definitions
 def load_definitions(folder):
-    path = Path(folder) / DEFINITIONS
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CaseError(f"{path}: cannot read the case definitions ({error.strerror or error})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise CaseError(f"{path}: the case definitions are not TOML ({error})") from None
+    path, data = read_definitions(folder)
 
     study = _table(data, "study", path)
     for key in ("cells", "tap", "prefix", "spacing", "row_sites", "window"):
@@ -153,9 +142,6 @@ def _table(data, name, path):
         raise CaseError(f"{path}: no [{name}] table")
     return table
 
-
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def _family(path, index, entry, cells):
