@@ -14,7 +14,14 @@ its first customer.
 The command exits 0 when nothing was found, 1 when a check found something,
 and 2 when an input could not be read. An input that cannot be read is never
 reported as a clean cell: the command names the file, and the line where
-there is one, prints no table and writes no report file.
+there is one, prints no table and writes no report file. Unreadable input
+includes a template value of ``nan`` or ``inf`` (both are legal TOML floats),
+which is refused with its key when the template loads, and a LEF PIN, OBS or
+antenna statement on a layer that neither the technology LEF nor a LEF of the
+manifest defines (``LAYER li7``), which is refused with the LEF's file and
+line. A cell that is drawn wrong but can be read is a finding. A cell 5 nm
+taller than the row, for example, is reported by grid.height and by
+abutment.placement, and the audit exits 1.
 
 The manifest
 ------------
@@ -72,6 +79,9 @@ grid.width     the GDS boundary and the LEF SIZE are a whole number of sites wid
 grid.height    the GDS boundary and the LEF SIZE are one row high
 grid.landing   every signal pin has a label, its landing, on a track crossing,
                and the landing square (0.17 um) around it lies inside the pin
+abutment.placement  the cell is one row high, so that it can be placed in
+               every junction; a cell that is not takes this finding and is left
+               out of every pair
 lef_gds.size   the LEF SIZE and OUTLINE equal the GDS boundary
 lef_gds.site   the macro's SITE is the template's
 lef_gds.pin    each net's GDS pin shapes equal its LEF PIN shapes on li1 and met1,
@@ -105,7 +115,11 @@ y_w and the row edges, diffusion, npc and lvtn keep their edge margins, an
 lvt gate lies 0.415 um from any regular gate along a diffusion, tap_1's ties
 reach their rails, and every diffusion lies within the latch-up reach of a
 tie when taps stand at the template's pitch. The tap is the cell whose LEF
-class is CORE WELLTAP.
+class is CORE WELLTAP. Each nwell finding measures how far the drawn well lies
+from its band. An nwell whose top edge is 5 nm low leaves the band uncovered
+by 5 nm and also has no overhang over those 5 nm, and the finding reports the
+5 nm gap, because a missing overhang counts only where the cell's own band
+reaches the edge.
 
 The pin_access check asks of every signal pin whether a first via can land
 on it as OpenROAD's pin access would place one. For an li1 pin it tries an
@@ -153,7 +167,29 @@ Reports
 
 The text report has one row for each cell and each rule of the checks that
 ran, with the count of findings, the worst value against its limit, or
-"clean". The findings follow, one a line. The JSON file holds the same, and
-the marker database has one category per check, a subcategory per rule and
-an item per finding, placed on its cell, so that KLayout's marker browser
-steps through them on the layout.
+"clean". A rule that a check does not run on a cell reads "n/a", with the
+reason in the note column, and is never shown as clean. The findings follow,
+one a line. The JSON file holds the same (a ``not_applicable`` entry in the
+cell's summary row, and a list of every n/a row with its reason), and the
+marker database has one category per check, a subcategory per rule and an
+item per finding, placed on its cell, so that KLayout's marker browser steps
+through them on the layout. An n/a row is an item of its own there, tagged
+"n/a" and holding the reason.
+
+=================  ========================  ==================================
+rule               n/a on                    reason
+=================  ========================  ==================================
+wells.tap_edge     every cell but the taps   tap islands are checked on tap
+                                             cells only
+wells.tie          every cell but the taps   ties are checked on tap cells only
+wells.reach        the taps                  the reach is measured from them
+grid.landing       a cell with no signal     nothing to land on
+                   pin on the pin layer
+abutment rules     a cell that is not one    it was placed in no junction
+but placement      row high
+=================  ========================  ==================================
+
+A check says which rules it leaves out through a ``not_applicable(library)``
+function beside its ``run``, returning one record for each cell and rule. The
+audit refuses a check that reports findings of a rule on a cell where it says
+the rule did not run.

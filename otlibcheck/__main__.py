@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import report
 from .checks import CHECKS
-from .findings import Finding, InputError
+from .findings import Finding, InputError, NotApplicable
 from .views import load_library
 
 
@@ -28,11 +28,15 @@ def parser():
     return parser
 
 
+def module_of(run):
+    return sys.modules.get(run.__module__)
+
+
 def declared_rules(run):
     """A check's RULES, from the function or else from its module; None where there are none."""
     rules = getattr(run, "RULES", None)
     if rules is None:
-        rules = getattr(sys.modules.get(run.__module__), "RULES", None)
+        rules = getattr(module_of(run), "RULES", None)
     return None if rules is None else list(rules)
 
 
@@ -52,20 +56,44 @@ def problem(finding, name):
     return None
 
 
-def run_check(name, library):
+def skip_problem(record, name, cells):
+    if not isinstance(record, NotApplicable):
+        return f"gave {record!r} as a rule that did not run, which is not a NotApplicable"
+    if record.check != name:
+        return f"gave a rule of check {record.check} as one that did not run"
+    if not (isinstance(record.rule, str) and record.rule and isinstance(record.reason, str) and record.reason):
+        return f"says rule {record.rule!r} did not run on {record.cell} without a rule name and a reason"
+    if record.cell not in cells:
+        return f"says rule {record.rule} did not run on {record.cell!r}, which the manifest does not list"
+    return None
+
+
+def called(name, library, function):
     try:
-        found = list(CHECKS[name](library))
+        return list(function(library))
     except InputError as error:
         raise AuditError(f"{error} (check {name})") from None
     except Exception as error:
         # a crash is a bug in the check, so its traceback goes out with the one-line verdict
         traceback.print_exc()
         raise AuditError(f"{library.manifest.path}: check {name} failed: {type(error).__name__}: {error}") from None
+
+
+def run_check(name, library):
+    """(findings, rules that did not run) of one check. A check module may define not_applicable(library)."""
+    run = CHECKS[name]
+    found = called(name, library, run)
     for finding in found:
         wrong = problem(finding, name)
         if wrong:
             raise AuditError(f"{library.manifest.path}: check {name} {wrong}")
-    return found
+    skipping = getattr(module_of(run), "not_applicable", None)
+    skipped = called(name, library, skipping) if skipping else []
+    for record in skipped:
+        wrong = skip_problem(record, name, library.cells)
+        if wrong:
+            raise AuditError(f"{library.manifest.path}: check {name} {wrong}")
+    return found, skipped
 
 
 def audit(manifest, names):
@@ -77,12 +105,17 @@ def audit(manifest, names):
         traceback.print_exc()
         raise AuditError(f"{manifest}: the library could not be loaded: {type(error).__name__}: {error}") from None
 
-    declared, findings = {}, []
+    declared, findings, skipped = {}, [], []
     for name in names:
         declared[name] = declared_rules(CHECKS[name])
-        findings += run_check(name, library)
-    return report.Audit(library.manifest.name, str(library.manifest.path), list(names), list(library.cells),
-                        declared, findings)
+        found, not_run = run_check(name, library)
+        findings += found
+        skipped += not_run
+    try:
+        return report.Audit(library.manifest.name, str(library.manifest.path), list(names), list(library.cells),
+                            declared, findings, skipped)
+    except ValueError as error:
+        raise AuditError(f"{library.manifest.path}: {error}") from None
 
 
 def write(writer, result, path):

@@ -36,3 +36,16 @@ class Finding:
         if self.extra:
             found["extra"] = {key: list(value) if isinstance(value, tuple) else value for key, value in self.extra.items()}
         return found
+
+
+@dataclass(frozen=True)
+class NotApplicable:
+    """A rule that a check did not run on a cell, and why. Reports show it as n/a, never as clean."""
+
+    cell: str
+    check: str
+    rule: str
+    reason: str
+
+    def as_dict(self):
+        return {"cell": self.cell, "check": self.check, "rule": self.rule, "reason": self.reason}

@@ -1,6 +1,7 @@
 """Library manifests and the template values that the audit reads from them."""
 
 import glob
+import math
 import os
 import re
 import tomllib
@@ -54,14 +55,32 @@ class Template:
         return tuple(value)
 
 
+def non_finite(data, prefix=""):
+    """Dotted keys of the nan and inf values in a TOML table, which TOML reads as floats."""
+    found = []
+    items = data.items() if isinstance(data, dict) else enumerate(data)
+    for key, value in items:
+        name = f"{prefix}.{key}" if isinstance(data, dict) and prefix else f"{prefix}[{key}]" if prefix else str(key)
+        if isinstance(value, float) and not math.isfinite(value):
+            found.append((name, value))
+        elif isinstance(value, (dict, list)):
+            found += non_finite(value, name)
+    return found
+
+
 def load_template(path):
     try:
-        return Template(Path(path), tomllib.loads(Path(path).read_text()))
+        data = tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise InputError(path, f"cannot read the template ({error.strerror or error})") from None
     except tomllib.TOMLDecodeError as error:
         line = re.search(r"line (\d+)", str(error))
         raise InputError(path, f"the template is not TOML ({error})", int(line[1]) if line else None) from None
+    bad = non_finite(data)
+    if bad:
+        raise InputError(path, "the template gives " + ", ".join(f"{key} = {value}" for key, value in bad)
+                               + ", and every length must be a finite number")
+    return Template(Path(path), data)
 
 
 @dataclass

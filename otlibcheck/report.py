@@ -1,7 +1,7 @@
 """Audit reports: a text table per cell and rule, JSON, and a KLayout marker database."""
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 import klayout.rdb as rdb
@@ -9,7 +9,8 @@ import klayout.rdb as rdb
 
 @dataclass
 class Audit:
-    """What one audit ran and found. declared maps each check to its RULES, or to None where it has none."""
+    """What one audit ran and found. declared maps each check to its RULES, or to None where it has none,
+    and not_applicable holds the rules that a check did not run on a cell."""
 
     library: str
     manifest: str
@@ -17,19 +18,33 @@ class Audit:
     cells: list
     declared: dict
     findings: list
+    not_applicable: list = field(default_factory=list)
 
     def __post_init__(self):
         # a rule that a check reports but does not declare still gets its rows
-        self.checks = list(dict.fromkeys(list(self.checks) + [finding.check for finding in self.findings]))
+        records = list(self.findings) + list(self.not_applicable)
+        self.checks = list(dict.fromkeys(list(self.checks) + [record.check for record in records]))
         self.rules = {check: list(self.declared.get(check) or []) for check in self.checks}
-        for finding in self.findings:
-            if finding.rule not in self.rules[finding.check]:
-                self.rules[finding.check].append(finding.rule)
+        for record in records:
+            if record.rule not in self.rules[record.check]:
+                self.rules[record.check].append(record.rule)
         self.undeclared = [check for check in self.checks if self.declared.get(check) is None]
+        self.skipped = {}
+        for record in self.not_applicable:
+            key = (record.cell, record.check, record.rule)
+            if key in self.skipped and self.skipped[key].reason != record.reason:
+                raise ValueError(f"check {record.check} gives rule {record.rule} two reasons for not running "
+                                 f"on {record.cell}")
+            self.skipped[key] = record
+        for finding in self.findings:
+            if (finding.cell, finding.check, finding.rule) in self.skipped:
+                raise ValueError(f"check {finding.check} reports findings of rule {finding.rule} on {finding.cell}, "
+                                 f"where it says the rule did not run")
 
     def rows(self):
-        """[(cell, label, findings)] for each cell and each check.rule, in manifest and check order."""
-        cells = list(dict.fromkeys(self.cells + [finding.cell for finding in self.findings]))
+        """[(cell, label, findings, NotApplicable or None)] for each cell and each check.rule, in manifest and
+        check order."""
+        cells = list(dict.fromkeys(self.cells + [record.cell for record in self.findings + self.not_applicable]))
         grouped = {}
         for finding in self.findings:
             grouped.setdefault((finding.cell, finding.check, finding.rule), []).append(finding)
@@ -38,11 +53,12 @@ class Audit:
             for check in self.checks:
                 # a check with no rules at all still gets its row, so that every cell is listed
                 for rule in self.rules[check] or [None]:
-                    rows.append((cell, label(check, rule), grouped.get((cell, check, rule), [])))
+                    rows.append((cell, label(check, rule), grouped.get((cell, check, rule), []),
+                                 self.skipped.get((cell, check, rule))))
         return rows
 
     def ordered_findings(self):
-        return [finding for _, _, found in self.rows() for finding in found]
+        return [finding for _, _, found, _ in self.rows() for finding in found]
 
 
 def label(check, rule):
@@ -109,14 +125,18 @@ def text(audit):
     lines.append("")
 
     table = [("cell", "rule", "findings", "worst", "limit")]
-    for cell, name, found in audit.rows():
-        if not found:
-            table.append((cell, name, "clean", "", ""))
-            continue
-        top = worst(found)
-        table.append((cell, name, str(len(found)),
-                      number(top.measured, top.unit) if top else "-",
-                      number(top.limit, top.unit) if top else "-"))
+    if audit.skipped:
+        table[0] += ("note",)
+    for cell, name, found, skipped in audit.rows():
+        if skipped:
+            row = (cell, name, "n/a", "", "", skipped.reason)
+        elif not found:
+            row = (cell, name, "clean", "", "")
+        else:
+            top = worst(found)
+            row = (cell, name, str(len(found)), number(top.measured, top.unit) if top else "-",
+                   number(top.limit, top.unit) if top else "-")
+        table.append(row + ("",) * (len(table[0]) - len(row)))
     lines += columns(table)
 
     findings = audit.ordered_findings()
@@ -126,6 +146,9 @@ def text(audit):
                            value_text(finding), finding.reason) for finding in findings])
 
     lines.append("")
+    if audit.skipped:
+        lines.append(f"otlibcheck: {len(audit.skipped)} rows n/a, where a check did not run the rule on the cell "
+                     f"(the note says why)")
     cells = {finding.cell for finding in findings}
     if findings:
         noun = "finding" if len(findings) == 1 else "findings"
@@ -138,12 +161,14 @@ def text(audit):
 # JSON
 def as_json(audit):
     summary = {}
-    for cell, name, found in audit.rows():
+    for cell, name, found, skipped in audit.rows():
         top = worst(found)
         summary.setdefault(cell, {})[name] = {
             "findings": len(found),
             "worst": None if top is None else {"measured": top.measured, "limit": top.limit, "unit": top.unit},
         }
+        if skipped:
+            summary[cell][name]["not_applicable"] = skipped.reason
     return {
         "library": audit.library,
         "manifest": audit.manifest,
@@ -152,6 +177,7 @@ def as_json(audit):
         "rules": {check: list(audit.rules[check]) for check in audit.checks},
         "undeclared_rules": list(audit.undeclared),
         "findings": [finding.as_dict() for finding in audit.ordered_findings()],
+        "not_applicable": [skipped.as_dict() for _, _, _, skipped in audit.rows() if skipped],
         "summary": summary,
     }
 
@@ -179,9 +205,18 @@ def markers(audit):
             categories[check, rule] = database.create_category(parent, rule)
 
     cells = {}
-    for cell, _, _ in audit.rows():
+    for cell, _, _, _ in audit.rows():
         if cell not in cells:
             cells[cell] = database.create_cell(cell)
+
+    # a rule that did not run on a cell is an item of its own, tagged n/a, so the browser shows it beside the findings
+    if audit.skipped:
+        tag = database.tag_id("n/a")
+        for cell, _, _, skipped in audit.rows():
+            if skipped:
+                item = database.create_item(cells[cell].rdb_id(), categories[skipped.check, skipped.rule].rdb_id())
+                item.add_tag(tag)
+                item.add_value(f"n/a: {skipped.reason}")
 
     for finding in audit.ordered_findings():
         item = database.create_item(cells[finding.cell].rdb_id(), categories[finding.check, finding.rule].rdb_id())

@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .manifest import non_finite
+
 
 class TemplateError(Exception):
     def __init__(self, path, message):
@@ -98,6 +100,10 @@ def load_template(path):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(path, f"not valid TOML: {error}") from None
+
+    bad = non_finite(data)
+    if bad:
+        raise TemplateError(path, ", ".join(f"{key} = {value}" for key, value in bad) + " is not a finite number")
 
     for section, keys in REQUIRED.items():
         table = data if section == "" else data.get(section)

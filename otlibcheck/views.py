@@ -11,6 +11,9 @@ from .manifest import load_manifest
 
 PIN_PROPERTY = "pin"
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", re.M | re.S)
+# a layer is defined by its name alone on the LAYER line, and used as LAYER name ... ;
+LAYER_DEFINITION = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*$", re.M)
+LAYER_USE = re.compile(r"\bLAYER[ \t]+([^\s;]+)")
 
 
 def micron(value, dbu):
@@ -37,6 +40,25 @@ def macro_facts(text):
         except ValueError:
             dimensions = None
         found[match[1]] = Macro(site[1] if site else None, dimensions, line)
+    return found
+
+
+def lef_text(path, what="LEF"):
+    """A LEF file's text with its comments blanked, so that line numbers still hold."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(path, f"cannot read the {what} text ({getattr(error, 'strerror', None) or error})") from None
+    return re.sub(r"#[^\n]*", "", text)
+
+
+def undefined_layers(text, defined):
+    """[(line, macro, layer)] of each LAYER that a macro uses and no LEF defines."""
+    found = []
+    for macro in MACRO.finditer(text):
+        for use in LAYER_USE.finditer(macro[2]):
+            if use[1] not in defined:
+                found.append((text.count("\n", 0, macro.start(2) + use.start()) + 1, macro[1], use[1]))
     return found
 
 
@@ -161,13 +183,19 @@ def load_library(manifest_path):
 
     lef = db.Layout()
     options, facts, owners = _lef_options(manifest.tech_lef), {}, {}
+    texts = {path: lef_text(path) for path in manifest.lef}
+    defined = set(LAYER_DEFINITION.findall(lef_text(manifest.tech_lef, "technology LEF")))
+    for text in texts.values():
+        defined |= set(LAYER_DEFINITION.findall(text))
     for path in manifest.lef:
         before = {cell.name for cell in lef.each_cell()}
         _read(lef, path, options)
-        try:
-            text = path.read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise InputError(path, f"cannot read the LEF text ({error})") from None
+        text = texts[path]
+        undefined = undefined_layers(text, defined)
+        if undefined:
+            line, macro, layer = undefined[0]
+            raise InputError(path, f"macro {macro} uses LAYER {layer}, which neither the technology LEF "
+                                   f"{manifest.tech_lef} nor any LEF of the manifest defines", line)
         for name, macro in macro_facts(text).items():
             if name in owners:
                 raise InputError(path, f"macro {name} is also in {owners[name]}", macro.line)

@@ -1,5 +1,6 @@
 """The abutment check on the built library and on edited copies of its cells."""
 
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -328,11 +329,30 @@ def test_missing_rule_file(tmp_path):
         load_rules(tmp_path / "absent.toml")
 
 
-def test_cell_not_one_row_high(tmp_path):
+@pytest.mark.parametrize("height", [8.16, 4.085, 4.075])
+def test_cell_not_one_row_high(tmp_path, height):
     library = load_library(copy_library(tmp_path, [(TAP, replace("boundary", (0, 0, 0.46, 4.08),
-                                                                          (0, 0, 0.46, 8.16)))]))
-    with pytest.raises(InputError, match="not one 4.08 um row"):
-        abutment.run(library)
+                                                                          (0, 0, 0.46, height)))]))
+    [finding] = abutment.run(library)
+    assert (finding.cell, finding.rule) == (TAP, "placement")
+    assert finding.measured == pytest.approx(abs(height - 4.08)) and finding.limit == 0.0
+    assert f"{height:g} um high, not one 4.08 um row" in finding.reason
+    skipped = abutment.not_applicable(library)
+    assert {(record.cell, record.rule) for record in skipped} == {
+        (TAP, rule) for rule in abutment.RULES if rule != "placement"}
+
+
+def taller(layout, cell):
+    [shape] = list(cell.shapes(layout.layer(*LAYERS["boundary"])).each())
+    shape.dbox = db.DBox(shape.dbox.left, shape.dbox.bottom, shape.dbox.right, shape.dbox.top + 0.005)
+
+
+def test_every_cell_off_the_row_height(tmp_path):
+    cells = tomllib.loads(MANIFEST.read_text())["library"]["cells"]
+    library = load_library(copy_library(tmp_path, [(cell, taller) for cell in cells]))
+    found = abutment.run(library)
+    assert sorted(finding.cell for finding in found) == sorted(cells)
+    assert {finding.rule for finding in found} == {"placement"}
 
 
 def test_cell_without_rail_labels(tmp_path):

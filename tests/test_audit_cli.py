@@ -1,13 +1,16 @@
+import json
 import re
 import shutil
+import sys
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from otlibcheck.__main__ import main
 from otlibcheck.checks import CHECKS
-from otlibcheck.findings import Finding
+from otlibcheck.findings import Finding, NotApplicable
 from otlibcheck.manifest import load_manifest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -161,3 +164,58 @@ def test_check_returning_no_finding_exits_2(views, monkeypatch, capsys):
     assert main(["audit", str(views()), "--check", "probe"]) == 2
     out, err = capsys.readouterr()
     assert out == "" and "is not a Finding" in err
+
+
+# rules that do not run on a cell read n/a, never clean
+def test_rules_that_do_not_apply_read_n_a(tmp_path, capsys):
+    json_path, markers = tmp_path / "audit.json", tmp_path / "audit.lyrdb"
+    assert main(["audit", str(MANIFEST), "--json", str(json_path), "--markers", str(markers)]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^otl12t__inv_1\s+wells\.tie\s+n/a\s+ties are checked on tap cells only$", out, re.M)
+    assert re.search(r"^otl12t__tap_1\s+wells\.reach\s+n/a\s+a tap cell is where the reach is measured from$",
+                     out, re.M)
+    assert re.search(r"^otl12t__tap_1\s+wells\.tie\s+clean$", out, re.M)
+    assert re.search(r"^otl12t__inv_1\s+wells\.reach\s+clean$", out, re.M)
+
+    summary = json.loads(json_path.read_text())["summary"]
+    assert summary["otl12t__inv_1"]["wells.tie"]["not_applicable"] == "ties are checked on tap cells only"
+    assert "not_applicable" not in summary["otl12t__tap_1"]["wells.tie"]
+    database = rdb.ReportDatabase()
+    database.load(str(markers))
+    cells = {database.cell_by_id(item.cell_id()).name() for item in database.category_by_path("wells.tie").each_item()}
+    assert cells == {"otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"}
+
+
+def boundary_height(gds, cell, height):
+    layout = db.Layout()
+    layout.read(str(gds))
+    shapes = layout.cell(cell).shapes(layout.find_layer(235, 4))
+    width = db.Region(shapes).bbox().width()
+    shapes.clear()
+    shapes.insert(db.DBox(0, 0, width * layout.dbu, height))
+    layout.write(str(gds))
+
+
+@pytest.mark.parametrize("height, placed", [(4.085, False), (4.075, False), (4.08, True)])
+def test_cell_off_the_row_height_is_a_finding(views, tmp_path, capsys, height, placed):
+    boundary_height(tmp_path / "gds" / "otl12t__conb_1.gds", "otl12t__conb_1", height)
+    assert main(["audit", str(views())]) == (0 if placed else 1)
+    out = capsys.readouterr().out
+    table = out.split("\n\n")[1].splitlines()
+    rows = {tuple(line.split()[:2]): line.split()[2:] for line in table if line.startswith("otl12t__conb_1 ")}
+    if placed:
+        assert rows["otl12t__conb_1", "abutment.placement"] == ["clean"]
+        return
+    assert rows["otl12t__conb_1", "grid.height"][:2] == ["1", "0.005"]
+    assert rows["otl12t__conb_1", "abutment.placement"][:2] == ["1", "0.005"]
+    assert rows["otl12t__conb_1", "abutment.spacing"][0] == "n/a"
+    assert f"the cell is {height:g} um high, not one 4.08 um row" in out
+
+
+def test_check_that_skips_a_cell_the_manifest_lacks(views, monkeypatch, capsys):
+    module = sys.modules[__name__]
+    monkeypatch.setitem(CHECKS, "probe", stub())
+    monkeypatch.setattr(module, "not_applicable", lambda library: [NotApplicable("otl12t__nokit_1", "probe", "edge",
+                                                                                 "probe")], raising=False)
+    assert main(["audit", str(views()), "--check", "probe"]) == 2
+    assert "otl12t__nokit_1" in capsys.readouterr().err

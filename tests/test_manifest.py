@@ -141,3 +141,59 @@ def test_template_offset_may_be_zero(tmp_path, value, accepted):
             template.number("tracks.vertical_offset", zero=True)
     with pytest.raises(InputError, match="positive"):
         template.number("tracks.vertical_offset")
+
+
+# nan and inf are TOML floats, refused where the template loads
+@pytest.mark.parametrize("old, new, key", [
+    ("height = 4.08\n", "height = nan\n", "site.height = nan"),
+    ("height = 4.08\n", "height = +inf\n", "site.height = inf"),
+    ("ptap_island = [0.38, 1.83]\n", "ptap_island = [0.38, -inf]\n", "wells.tap.ptap_island[1] = -inf"),
+])
+def test_template_with_a_non_finite_number(tmp_path, old, new, key):
+    template = tmp_path / "template.toml"
+    text = TEMPLATE.read_text()
+    assert text.count(old) == 1
+    template.write_text(text.replace(old, new))
+    with pytest.raises(InputError) as caught:
+        load_template(template)
+    assert str(caught.value).startswith(f"{template}: ") and key in str(caught.value)
+
+
+def test_non_finite_template_fails_the_audit(tmp_path, capsys):
+    from otlibcheck.__main__ import main
+    template = tmp_path / "template.toml"
+    template.write_text(TEMPLATE.read_text().replace("height = 4.08\n", "height = nan\n"))
+    assert main(["audit", str(write(tmp_path, manifest_text(template=f'"{template}"')))]) == 2
+    error = capsys.readouterr().err
+    assert str(template) in error and "site.height = nan" in error
+
+
+# a LEF layer that no LEF defines
+def lef_with(tmp_path, old, new):
+    text = (ROOT / "build" / "lef" / "otl12t__inv_1.lef").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "otl12t__inv_1.lef"
+    path.write_text(text.replace(old, new))
+    line = text[:text.index(old)].count("\n") + 1 + old[:old.index("LAYER")].count("\n")
+    return path, line
+
+
+@pytest.mark.parametrize("old, new", [
+    ("    PORT\n      LAYER li1 ;\n        RECT 0.145", "    PORT\n      LAYER li7 ;\n        RECT 0.145"),
+    ("ANTENNAGATEAREA 0.247500 LAYER li1 ;", "ANTENNAGATEAREA 0.247500 LAYER li7 ;"),
+])
+def test_lef_layer_that_is_not_defined(tmp_path, capsys, old, new):
+    from otlibcheck.__main__ import main
+    lef, line = lef_with(tmp_path, old, new)
+    manifest = write(tmp_path, manifest_text(lef=f'["{ROOT}/build/lef/unit12t.lef", "{lef}"]'))
+    assert main(["audit", str(manifest)]) == 2
+    assert f"{lef}:{line}: macro otl12t__inv_1 uses LAYER li7" in capsys.readouterr().err
+
+
+def test_lef_layer_defined_in_a_manifest_lef(tmp_path):
+    lef, _ = lef_with(tmp_path, "    PORT\n      LAYER li1 ;\n        RECT 0.145", "    PORT\n      LAYER li7 ;\n        RECT 0.145")
+    extra = tmp_path / "li7.lef"
+    extra.write_text("VERSION 5.7 ;\nLAYER li7\n  TYPE ROUTING ;\n  DIRECTION VERTICAL ;\n  PITCH 0.46 ;\n"
+                     "  WIDTH 0.17 ;\nEND li7\n\nEND LIBRARY\n")
+    library = load_library(write(tmp_path, manifest_text(lef=f'["{extra}", "{ROOT}/build/lef/unit12t.lef", "{lef}"]')))
+    assert "A" in library.cells["otl12t__inv_1"].lef_pins("li7")

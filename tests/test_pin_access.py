@@ -416,13 +416,12 @@ def test_garbled_lef(tmp_path):
         audit(manifest)
 
 
-def test_pin_on_a_layer_the_reader_drops(tmp_path):
-    # the LEF reader skips a layer the technology LEF does not name, so pin A has no shape left
+def test_pin_on_a_layer_the_technology_lef_lacks(tmp_path):
+    # KLayout's LEF reader would drop the shape and leave pin A with none, so the views refuse the LEF
     manifest = copied_manifest(tmp_path)
     set_pin(tmp_path, INV, "A", [("nokit", SQUARE_TRACK_6[1])])
-    [finding] = audit(manifest)
-    assert (finding.extra, finding.measured) == ({"pin": "A", "tried": 0, "stopped_by": "pin"}, None)
-    assert finding.reason == "pin A has no li1 or met1 shape to land on"
+    with pytest.raises(InputError, match=rf"{INV}.lef:\d+: macro {INV} uses LAYER nokit"):
+        audit(manifest)
 
 
 def test_technology_lef_without_the_mcon_enclosure(tmp_path):

@@ -4,7 +4,7 @@ import re
 import klayout.rdb as rdb
 import pytest
 
-from otlibcheck.findings import Finding
+from otlibcheck.findings import Finding, NotApplicable
 from otlibcheck.report import Audit, text, write_json, write_markers
 
 CELLS = ["t__inv_1", "t__xor2_1", "t__tap_1"]
@@ -14,9 +14,13 @@ def finding(rule, measured=None, limit=None, cell="t__xor2_1", check="wells", pl
     return Finding(cell, check, rule, f"{rule} probe", place=place, measured=measured, limit=limit, **more)
 
 
-def audit(findings, declared=None):
+def audit(findings, declared=None, skipped=()):
     declared = {"wells": ("nwell_edge", "implant_edge"), "grid": None} if declared is None else declared
-    return Audit("probe", "probe.toml", list(declared), CELLS, declared, findings)
+    return Audit("probe", "probe.toml", list(declared), CELLS, declared, findings, list(skipped))
+
+
+def skip(rule, cell="t__inv_1", reason="runs on taps only"):
+    return NotApplicable(cell, "wells", rule, reason)
 
 
 def table(report):
@@ -122,3 +126,50 @@ def test_marker_database(tmp_path):
         "box: (0.1,0.2;0.5,0.8)", "text: 'nwell_edge probe'", "text: 'measured 0.185 um, limit 0.19 um'"]
     assert items["wells.nwell_edge", "t__inv_1"][0] == "box: (0.3,0.4;0.3,0.4)"
     assert items["wells.implant_edge", "t__xor2_1"] == ["text: 'implant_edge probe'"]
+
+
+# rules that did not run on a cell
+def test_not_applicable_row_reads_n_a_with_its_reason():
+    report = text(audit([finding("nwell_edge", 0.185, 0.19)], skipped=[skip("implant_edge")]))
+    lines = report.split("\n\n")[1].splitlines()
+    assert lines[0].split() == ["cell", "rule", "findings", "worst", "limit", "note"]
+    rows = {tuple(re.split(r"\s{2,}", line)[:2]): re.split(r"\s{2,}", line)[2:] for line in lines[1:]}
+    assert rows["t__inv_1", "wells.implant_edge"] == ["n/a", "runs on taps only"]
+    assert rows["t__xor2_1", "wells.implant_edge"] == ["clean"]
+    assert rows["t__xor2_1", "wells.nwell_edge"] == ["1", "0.185 um", "0.19 um"]
+    assert "otlibcheck: 1 rows n/a" in report
+    assert report.splitlines()[-1] == "otlibcheck: 1 finding in 1 of 3 cells"
+
+
+def test_not_applicable_in_json(tmp_path):
+    path = tmp_path / "audit.json"
+    write_json(audit([], skipped=[skip("implant_edge"), skip("nwell_edge", cell="t__tap_1", reason="a tap")]), path)
+    data = json.loads(path.read_text())
+    assert data["summary"]["t__inv_1"]["wells.implant_edge"] == {
+        "findings": 0, "worst": None, "not_applicable": "runs on taps only"}
+    assert data["summary"]["t__inv_1"]["wells.nwell_edge"] == {"findings": 0, "worst": None}
+    assert data["not_applicable"] == [
+        {"cell": "t__inv_1", "check": "wells", "rule": "implant_edge", "reason": "runs on taps only"},
+        {"cell": "t__tap_1", "check": "wells", "rule": "nwell_edge", "reason": "a tap"}]
+
+
+def test_not_applicable_in_the_marker_database(tmp_path):
+    path = tmp_path / "audit.lyrdb"
+    write_markers(audit([finding("nwell_edge", 0.185, 0.19)], skipped=[skip("implant_edge")]), path)
+    database = rdb.ReportDatabase()
+    database.load(str(path))
+    [item] = list(database.category_by_path("wells.implant_edge").each_item())
+    assert database.cell_by_id(item.cell_id()).name() == "t__inv_1"
+    assert [value.to_s() for value in item.each_value()] == ["text: 'n/a: runs on taps only'"]
+    assert item.has_tag(database.tag_id("n/a"))
+    assert database.category_by_path("wells.nwell_edge").num_items() == 1
+
+
+def test_not_applicable_rule_with_findings_is_refused():
+    with pytest.raises(ValueError, match="where it says the rule did not run"):
+        audit([finding("implant_edge", cell="t__inv_1")], skipped=[skip("implant_edge")])
+
+
+def test_two_reasons_for_one_row_are_refused():
+    with pytest.raises(ValueError, match="two reasons"):
+        audit([], skipped=[skip("implant_edge"), skip("implant_edge", reason="other")])

@@ -121,3 +121,13 @@ def test_lvt_gate_distance_under_kit_rule(tmp_path):
 
 def test_lvt_gate_distance_at_kit_rule(template):
     assert template["lvtn"]["gate_distance_along_diffusion"] == 0.415
+
+
+# nan and inf are TOML floats
+@pytest.mark.parametrize("old, new, key", [
+    ("height = 4.08\n", "height = nan\n", "site.height"),
+    ("y_w = 2.21\n", "y_w = inf\n", "wells.y_w"),
+    ("ptap_island = [0.38, 1.83]\n", "ptap_island = [0.38, -inf]\n", r"wells.tap.ptap_island\[1\]"),
+])
+def test_non_finite_length(tmp_path, old, new, key):
+    refused(variant(tmp_path, (old, new)), f"{key} = .* is not a finite number")

@@ -170,17 +170,33 @@ def test_nwell_past_the_top_edge(views):
     assert finding.place == (-0.19, 4.08, 1.57, 4.085)
 
 
-def test_nwell_short_of_the_top_edge(views):
+@pytest.mark.parametrize("band, gap", [((2.21, 4.075), (0.0, 4.075, 1.38, 4.08)),
+                                       ((2.215, 4.08), (0.0, 2.21, 1.38, 2.215))])
+def test_nwell_band_edge_5nm_short(views, band, gap):
+    # the overhang is missing only where the band is, so the 5 nm gap is the whole fault
+    views.replace(INV, "nwell", box(-0.19, band[0], 1.57, band[1]))
+    [finding] = views.audit()
+    assert (finding.cell, finding.rule) == (INV, "nwell_band")
+    assert "uncovered" in finding.reason
+    assert finding.measured == pytest.approx(0.005)
+    assert finding.place == gap
+
+
+def test_nwell_short_of_the_top_edge_in_the_report(views, capsys):
     views.replace(INV, "nwell", box(-0.19, 2.21, 1.57, 4.075))
+    assert main(["audit", str(views.manifest()), "--check", "wells"]) == 1
+    row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith(f"{INV} ")
+               and "wells.nwell_band" in line)
+    assert row.split()[2:5] == ["1", "0.005", "um"]
+
+
+def test_nwell_overhang_too_far_where_the_band_stops_short(views):
+    # over the top 5 nm only the left overhang is drawn, and it reaches 0.195 um
+    views.replace(INV, "nwell", box(-0.19, 2.21, 1.57, 4.075), box(-0.195, 4.075, 0.0, 4.08))
     found = views.audit()
-    assert rules_of(found) == [(INV, "nwell_band")]
-    [missing] = [finding for finding in found if "uncovered" in finding.reason]
-    assert missing.measured == pytest.approx(0.005)
-    assert missing.place == (0.0, 4.075, 1.38, 4.08)
-    # over the top 5 nm the nwell no longer overhangs either side
-    [overhang] = [finding for finding in found if "overhangs" in finding.reason]
-    assert overhang.measured == pytest.approx(0.19)
-    assert "the left edge by 0 to 0.19 um" in overhang.reason
+    overhang = [finding for finding in found if "overhangs" in finding.reason]
+    assert [finding.measured for finding in overhang] == [pytest.approx(0.005)]
+    assert "the left edge by 0.19 to 0.195 um" in overhang[0].reason
 
 
 def test_cell_without_nwell(views):

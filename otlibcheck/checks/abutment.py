@@ -8,11 +8,11 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import numpy as np
 
-from ..findings import Finding, InputError
+from ..findings import Finding, InputError, NotApplicable
 from ..rules import DERIVED, load_rules
 
 CHECK = "abutment"
-RULES = ("spacing", "width", "notch", "enclosure", "short", "margin", "overlap")
+RULES = ("placement", "spacing", "width", "notch", "enclosure", "short", "margin", "overlap")
 
 # flips of a cell in a row: N as drawn, FN mirrored about its vertical centre line
 FLIPS = ("N", "FN")
@@ -841,19 +841,27 @@ def audit(library, rules=None, workers=1):
     geometry = Geometry(rules, library.template)
     for view in library.cells.values():
         geometry.add(view)
-    names = list(library.cells)
     site = round(library.template.number("site.width") / DBU)
     row = round(library.template.number("site.height") / DBU)
+
+    # a cell that is not one row high takes a finding and no junction
+    found, misfits = [], unplaceable(library)
+    for name, box in misfits.items():
+        found.append(Finding(
+            name, CHECK, "placement",
+            f"the cell is {um(box.height()):g} um high, not one {um(row):g} um row, so it was placed in no "
+            f"junction and no pair with it was checked",
+            place=(um(box.left), um(box.bottom), um(box.right), um(box.top)),
+            measured=um(abs(box.height() - row)), limit=0.0))
+    names = [name for name in library.cells if name not in misfits]
+    if not names:
+        return found, {"cells": 0, "pairs": 0, "seconds": time.perf_counter() - started}
     for name in names:
-        height = geometry.cell(name).box.height()
-        if height != row:
-            raise InputError(library.cells[name].gds_file,
-                             f"cell {name} is {um(height):g} um high, not one {um(row):g} um row; the abutment "
-                             f"check places single-row cells only")
+        geometry.cell(name)
     profiles = Profiles(geometry, names)
     built = time.perf_counter()
 
-    found, breaks = [], {}
+    breaks = {}
     for name in names:
         for edge, layer, distance, margin, box in margin_breaks(geometry, name):
             breaks.setdefault(name, set()).add(edge)
@@ -891,6 +899,25 @@ def audit(library, rules=None, workers=1):
             figures[key] = figures.get(key, 0) + value
     figures["seconds"] = time.perf_counter() - started
     return found, figures
+
+
+def unplaceable(library):
+    """{cell: boundary box in DBU} of each cell that is not exactly one row high."""
+    row = round(library.template.number("site.height") / DBU)
+    found = {}
+    for name, view in library.cells.items():
+        box = view.gds_boundary()
+        if abs(view.gds.dbu - DBU) > 1e-12:
+            box = box.transformed(db.ICplxTrans(view.gds.dbu / DBU))
+        if box.height() != row:
+            found[name] = box
+    return found
+
+
+def not_applicable(library):
+    """Every rule but placement on a cell that could not be placed."""
+    return [NotApplicable(name, CHECK, rule, "the cell was placed in no junction (see abutment.placement)")
+            for name in unplaceable(library) for rule in RULES if rule != "placement"]
 
 
 def run(library):

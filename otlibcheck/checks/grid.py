@@ -5,7 +5,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from ..findings import Finding, InputError
+from ..findings import Finding, InputError, NotApplicable
 
 CHECK = "grid"
 RULES = ("vertex", "width", "height", "landing")
@@ -227,4 +227,16 @@ def run(library):
                                f"boundary {'/'.join(map(str, library.template.layer('boundary')))}")
         found += size_findings(view, "LEF SIZE", view.lef_outline(), view.lef.dbu, rules, "OUTLINE")
         found += landing_findings(view, rules)
+    return found
+
+
+def not_applicable(library):
+    """The landing rule on a cell with no signal pin shape, label or LEF pin on the pin layer."""
+    rules = Rules(library.template)
+    found = []
+    for name, view in library.cells.items():
+        nets, unlabelled, _ = view.gds_pins(rules.layer)
+        signals = set(nets) | {net for net, x, y in view.gds_texts(rules.label_key)} | set(view.lef_pins(rules.layer))
+        if unlabelled.is_empty() and not signals - rules.rails:
+            found.append(NotApplicable(name, CHECK, "landing", f"the cell has no signal pin on {rules.layer}"))
     return found

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..findings import Finding, InputError
+from ..findings import Finding, InputError, NotApplicable
 from ..views import MACRO, micron
 from .grid import exact
 
@@ -208,13 +208,15 @@ def polygon_distance(first, second):
 
 # nwell band
 def overhang_strips(cell, nwell, side, low, high):
-    """[(y0, y1, near, far)]: for each stretch of the band rows, how far the nwell joined to the side edge
-    reaches past it, and how far any nwell does."""
+    """[(y0, y1, near, far, banded)]: for each stretch of the band rows, how far the nwell joined to the side
+    edge reaches past it, how far any nwell does, and whether the cell's own band meets the edge there."""
     edge = cell.edge(side)
     zone = db.Box(edge - FAR, low, edge, high) if side == "left" else db.Box(edge, low, edge + FAR, high)
     beyond = (nwell & db.Region(zone)).merged()
+    line = db.Box(edge, low, edge + 1, high) if side == "left" else db.Box(edge - 1, low, edge, high)
+    inside = (nwell & db.Region(line)).merged()
     ys = {low, high}
-    for polygon in beyond.each():
+    for polygon in list(beyond.each()) + list(inside.each()):
         ys.update(point.y for item in polygon.each_edge() for point in (item.p1, item.p2))
     ys = sorted(y for y in ys if low <= y <= high)
 
@@ -228,16 +230,23 @@ def overhang_strips(cell, nwell, side, low, high):
             extents = [(box.right - edge, box.left == edge) for box in pieces]
         near = max((extent for extent, joined in extents if joined), default=0)
         far = max((extent for extent, joined in extents), default=0)
-        strips.append((y0, y1, near, far))
+        banded = not (inside & db.Region(db.Box(line.left, y0, line.right, y1))).is_empty()
+        strips.append((y0, y1, near, far, banded))
     return strips
 
 
 def worst_side(sides, overhang):
-    """(side, deviation, extent, y) of the side whose overhang lies furthest from the template's."""
+    """(side, deviation, extent, y) of the side whose overhang lies furthest from the template's, or None.
+
+    Where the cell's own band stops short of a stretch, its missing overhang is part of that
+    gap, which the band's cover measures, so only an overhang that reaches too far counts there.
+    """
     worst = None
     for side, strips in sides.items():
-        for y0, y1, near, far in strips:
+        for y0, y1, near, far, banded in strips:
             for extent in (near, far):
+                if not banded and extent <= overhang:
+                    continue
                 deviation = abs(extent - overhang)
                 if worst is None or deviation > worst[1]:
                     worst = (side, deviation, extent, (y0 + y1) // 2)
@@ -253,11 +262,12 @@ def nwell_band(cell):
 
     # the same overhang at both side edges
     sides = {side: overhang_strips(cell, nwell, side, low, high) for side in SIDES}
-    side, deviation, extent, y = worst_side(sides, overhang)
+    side, deviation, extent, y = worst_side(sides, overhang) or (None, 0, 0, 0)
     if deviation:
         def reach(strips):
-            least = min(near for y0, y1, near, far in strips)
-            most = max(far for y0, y1, near, far in strips)
+            strips = [strip for strip in strips if strip[4] or strip[3] > overhang] or strips
+            least = min(near for y0, y1, near, far, banded in strips)
+            most = max(far for y0, y1, near, far, banded in strips)
             return f"{text(cell.um(least))} um" if least == most else \
                 f"{text(cell.um(least))} to {text(cell.um(most))} um"
         x = cell.edge(side) - extent if side == "left" else cell.edge(side) + extent
@@ -691,4 +701,18 @@ def run(library):
         if name not in taps:
             for tap in taps:
                 found += reach(cell, cells[tap], ties[tap])
+    return found
+
+
+def not_applicable(library):
+    """The tap rules on logic cells, and the reach on taps, which run() leaves out."""
+    rules = Rules(library.template)
+    taps = tap_names(library, rules)
+    found = []
+    for name in library.cells:
+        if name in taps:
+            found.append(NotApplicable(name, CHECK, "reach", "a tap cell is where the reach is measured from"))
+            continue
+        found.append(NotApplicable(name, CHECK, "tap_edge", "tap islands are checked on tap cells only"))
+        found.append(NotApplicable(name, CHECK, "tie", "ties are checked on tap cells only"))
     return found
