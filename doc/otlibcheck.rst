@@ -86,10 +86,15 @@ in flip N or FN, and judges the junction in two stages. Each side edge of
 each cell is first reduced to a distance profile: for every layer and every
 5 nm of y, how far its nearest shape lies from the edge. A pair whose
 distances add up to each rule at every y, with each stretch widened by the
-rule distance, is clean without geometry. The rest go to our own klayout.db
+rule distance, is clean without geometry. For poly.7 and poly.8 a pair is
+passed on wherever one cell's poly or diffusion meets the other's, because a
+neighbour's shapes anywhere else can only lengthen what a gate already has
+past its edges. The rest go to our own klayout.db
 rule set (otlibcheck/rules/sky130.toml, each value with the kit rule it comes
 from) on the shapes within 1.27 um of the seam: spacing, width and notch of
 every front-end and first-metal layer, lvtn to a gate and to pfet diffusion,
+n+ diffusion to nwell (difftap.9), a diffusion contact to a gate (licon.11),
+the diffusion and poly that a gate needs past its edges (poly.7, poly.8),
 implant enclosure of diffusion, and shorts between the two cells' nets. A
 marker that either cell shows on its own is the cell's own DRC matter and is
 left out. Junctions across a shared rail are settled once per cell by the

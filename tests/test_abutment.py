@@ -1,5 +1,6 @@
 """The abutment check on the built library and on edited copies of its cells."""
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -14,9 +15,9 @@ from conftest import copied_manifest
 
 ROOT = Path(__file__).resolve().parents[1]
 MANIFEST = ROOT / "library" / "otl12t.toml"
-LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20),
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
           "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "boundary": (235, 4)}
-TAP, INV, XOR2 = "otl12t__tap_1", "otl12t__inv_1", "otl12t__xor2_1"
+TAP, INV, XOR2, GT1 = "otl12t__tap_1", "otl12t__inv_1", "otl12t__xor2_1", "otl12t__gt1_1"
 
 
 # copies of the built views
@@ -87,6 +88,10 @@ def test_rule_set_names_the_kit_rules():
     values = {rule.name: rule.value for rule in rules.rules}
     assert values["li.3"] == 0.17 and values["nwell.2a"] == 1.27 and values["npc.2"] == 0.27
     assert values["lvtn.3a"] == 0.18 and values["lvtn.3b"] == 0.235 and values["ct.2"] == 0.19
+    assert values["difftap.9"] == 0.34 and values["licon.11"] == 0.055
+    assert values["poly.7"] == 0.25 and values["poly.8"] == 0.13
+    [endcap] = rules.named("poly.8")
+    assert (endcap.kind, endcap.layers) == ("extension", ("poly", "gate", "diff"))
 
 
 # spacing across a side junction
@@ -197,6 +202,133 @@ def test_lvtn_to_a_regular_gate(tmp_path):
     assert finding.layer == "lvtn/regular_gate"
 
 
+# difftap.9: n+ diffusion against the neighbour's nwell
+NDIFF = add(("diff", 0.91, 1.43, 1.21, 1.83))
+
+
+def tongue(depth):
+    """gt1_1's nwell carried down to y = 1.71 um, 0.86 um wide and depth um in from its left edge."""
+    return add(("nwell", depth, 1.71, depth + 0.86, 2.21))
+
+
+@pytest.fixture(scope="module")
+def tongue_cells(tmp_path_factory):
+    cells = {"ndiff": variant(tmp_path_factory.mktemp("ndiff"), INV, NDIFF)}
+    for depth in (0.165, 0.17):
+        cells[depth] = variant(tmp_path_factory.mktemp(f"tongue_{depth}"), GT1, tongue(depth))
+    return cells
+
+
+def tongue_pair(cells, depth, order):
+    """inv_1's new diffusion at the seam with gt1_1's tongue beside it, the nwell in the right or the left cell."""
+    if order == "nwell_right":
+        return cells["ndiff"], cells[depth], "N", "N"
+    return cells[depth], cells["ndiff"], "FN", "FN"
+
+
+@pytest.mark.parametrize("order", ["nwell_right", "nwell_left"])
+def test_difftap9_just_past(tongue_cells, order):
+    # the junction reported in issue 16: the diffusion 0.17 um from the seam, the tongue 0.165 um past it
+    found = abutment.junction(*tongue_pair(tongue_cells, 0.165, order), load_rules())
+    [finding] = found
+    assert (finding.rule, finding.extra["kit_rule"], finding.layer) == ("spacing", "difftap.9", "nwell/ndiff")
+    assert (finding.measured, finding.limit) == (0.335, 0.34)
+    assert finding.reason.startswith("difftap.9: nwell 0.335 um from ndiff")
+
+
+@pytest.mark.parametrize("order", ["nwell_right", "nwell_left"])
+def test_difftap9_just_inside(tongue_cells, order):
+    assert abutment.junction(*tongue_pair(tongue_cells, 0.17, order), load_rules()) == []
+
+
+def test_difftap9_cells_alone_are_clean(tongue_cells):
+    rules = load_rules()
+    assert abutment.junction(tongue_cells["ndiff"], original(GT1), "N", "N", rules) == []
+    assert abutment.junction(original(INV), tongue_cells[0.165], "N", "N", rules) == []
+
+
+@pytest.mark.parametrize("left, expected", [(-0.19, 0.135), (-0.4, 0.0)])
+def test_nwell_overhang_onto_nfet_diffusion(tmp_path, left, expected):
+    # inv_1's nfet diffusion ends 0.325 um from its right edge; tap_1's nwell reaches 0.19 um short of it,
+    # or 0.075 um over it, where the diffusion left outside the nwell touches its edge
+    right = variant(tmp_path, TAP, add(("nwell", left, 0.3, 0.5, 1.1)))
+    found = of_rule(abutment.junction(original(INV), right, "N", "N", load_rules()), "difftap.9")
+    assert {finding.measured for finding in found} == {expected}
+
+
+# gate rules between one cell's poly and the other's diffusion
+def gate_cells(folder, reach=0.5, endcap=0.2, contact=None):
+    """tap_1 with a diffusion reaching reach um past its right edge, and tap_1 with a poly bar across it.
+
+    The bar lies 0.1 to 0.25 um in from the second cell's left edge, endcap um past the diffusion below
+    it and 0.2 um above. contact puts a licon on the diffusion with its right edge this far from the gate.
+    """
+    shapes = [("diff", 0.06, 1.3, 0.46 + reach, 1.75)]
+    if contact is not None:
+        right = 0.56 - contact
+        shapes.append(("licon", right - 0.17, 1.44, right, 1.61))
+    diffusion = variant(folder / "diffusion", TAP, add(*shapes))
+    poly = variant(folder / "poly", TAP, add(("poly", 0.1, 1.3 - endcap, 0.25, 1.95)))
+    return diffusion, poly
+
+
+def gate_pair(cells, order):
+    diffusion, poly = cells
+    return (diffusion, poly, "N", "N") if order == "diffusion_left" else (poly, diffusion, "FN", "FN")
+
+
+ORDERS = ["diffusion_left", "diffusion_right"]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("reach, expected", [(0.5, None), (0.495, 0.245)])
+def test_diffusion_past_the_gate(tmp_path, order, reach, expected):
+    # the gate ends 0.25 um in from the seam, so the diffusion reaches reach - 0.25 um past it
+    found = of_rule(abutment.junction(*gate_pair(gate_cells(tmp_path, reach=reach), order), load_rules()),
+                    "poly.7")
+    assert [(finding.rule, finding.measured) for finding in found] == ([] if expected is None
+                                                                       else [("extension", expected)])
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("endcap, expected", [(0.13, None), (0.125, 0.125)])
+def test_poly_endcap(tmp_path, order, endcap, expected):
+    found = of_rule(abutment.junction(*gate_pair(gate_cells(tmp_path, endcap=endcap), order), load_rules()),
+                    "poly.8")
+    assert [finding.measured for finding in found] == ([] if expected is None else [expected])
+    if found:
+        assert found[0].reason.startswith("poly.8: poly reaches 0.125 um past the gate edge on diff")
+        assert found[0].limit == 0.13
+
+
+def test_gate_without_extensions(tmp_path):
+    # The bar starts flush with the bottom of the diffusion, and the diffusion ends flush with the bar.
+    # Each flush edge of the gate lies on a poly edge and a diffusion edge at once, so it breaks both rules.
+    diffusion = variant(tmp_path / "diffusion", TAP, add(("diff", 0.06, 1.3, 0.71, 1.75)))
+    poly = variant(tmp_path / "poly", TAP, add(("poly", 0.1, 1.3, 0.25, 1.95)))
+    found = abutment.junction(diffusion, poly, "N", "N", load_rules())
+    found = of_rule(found, "poly.7") + of_rule(found, "poly.8")
+    assert sorted((finding.extra["kit_rule"], finding.measured, finding.place) for finding in found) == [
+        ("poly.7", 0.0, (0.1, 1.05, 0.25, 1.3)), ("poly.7", 0.0, (0.25, 1.3, 0.5, 1.75)),
+        ("poly.8", 0.0, (0.1, 1.17, 0.25, 1.3)), ("poly.8", 0.0, (0.25, 1.3, 0.38, 1.75))]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("contact, expected", [(0.055, None), (0.05, 0.05)])
+def test_contact_beside_the_neighbours_gate(tmp_path, order, contact, expected):
+    found = of_rule(abutment.junction(*gate_pair(gate_cells(tmp_path, contact=contact), order), load_rules()),
+                    "licon.11")
+    assert [(finding.rule, finding.measured) for finding in found] == ([] if expected is None
+                                                                       else [("spacing", expected)])
+
+
+def test_gate_cells_alone_are_clean(tmp_path):
+    diffusion, poly = gate_cells(tmp_path, reach=0.495, endcap=0.125, contact=0.05)
+    rules = load_rules()
+    for pair in ((diffusion, original(TAP)), (original(TAP), poly)):
+        assert not {"poly.7", "poly.8", "licon.11"} & set(kit_rules(abutment.junction(*pair, "N", "N", rules)))
+
+
 # shared rails (DR7)
 def test_bottom_margin_break_is_checked_across_the_rail(tmp_path):
     # xor2_1's lvtn brought down to 0.1 um above the bottom edge, where its margin is 0.19 um
@@ -256,6 +388,10 @@ def edited_cells(tmp_path_factory):
         "lvtn_near": (TAP, add(("lvtn", 0.0, 1.0, 0.41, 1.5))),
         "gate_near": (TAP, add(("diff", 0.1, 1.1, 0.3, 1.4), ("poly", 0.12, 0.9, 0.27, 1.6))),
         "nwell_notch": (TAP, replace("nwell", (-0.19, 2.21, 0.65, 4.08), (-0.19, 2.6, 0.65, 4.08))),
+        "ndiff_edge": (INV, NDIFF),
+        "nwell_tongue": (GT1, tongue(0.165)),
+        "diff_reach": (TAP, add(("diff", 0.06, 1.3, 0.955, 1.75), ("licon", 0.34, 1.44, 0.51, 1.61))),
+        "poly_bar": (TAP, add(("poly", 0.1, 1.175, 0.25, 1.95))),
     }
     views = {name: original(name) for name in (TAP, INV, XOR2)}
     for label, (cell, edit) in edits.items():
@@ -263,11 +399,12 @@ def edited_cells(tmp_path_factory):
     return views
 
 
-def test_profile_stage_never_clears_a_flagged_pair(edited_cells):
-    geometry = abutment.Geometry(load_rules(), edited_cells[TAP].template)
-    for label, view in edited_cells.items():
+def profile_outcomes(views, rules):
+    """{(left, flip, right, flip): (cleared by the profiles, flagged by the Region deck)} of every side pair."""
+    geometry = abutment.Geometry(rules, views[TAP].template)
+    for label, view in views.items():
         geometry.add(view, label)
-    profiles = abutment.Profiles(geometry, list(edited_cells))
+    profiles = abutment.Profiles(geometry, list(views))
 
     outcomes = {}
     for row, (left, edge) in enumerate(profiles.keys):
@@ -275,8 +412,14 @@ def test_profile_stage_never_clears_a_flagged_pair(edited_cells):
         for column, (right, other_edge) in enumerate(profiles.keys):
             left_flip = "N" if edge == "right" else "FN"
             right_flip = "N" if other_edge == "left" else "FN"
-            flagged = bool(abutment.side_findings(geometry, left, right, left_flip, right_flip))
-            outcomes[left, left_flip, right, right_flip] = (bool(cleared[column]), flagged)
+            found = abutment.side_findings(geometry, left, right, left_flip, right_flip)
+            outcomes[left, left_flip, right, right_flip] = (bool(cleared[column]), found)
+    return outcomes
+
+
+def test_profile_stage_never_clears_a_flagged_pair(edited_cells):
+    outcomes = {pair: (cleared, bool(found))
+                for pair, (cleared, found) in profile_outcomes(edited_cells, load_rules()).items()}
 
     wrong = [pair for pair, (cleared, flagged) in outcomes.items() if cleared and flagged]
     assert wrong == []
@@ -287,6 +430,35 @@ def test_profile_stage_never_clears_a_flagged_pair(edited_cells):
     # 0.08 + 0.09 um meets li.3 exactly and is cleared; 0.08 + 0.08 um is not, and is flagged
     assert outcomes["li1_near", "N", "li1_far", "N"] == (True, False)
     assert outcomes["li1_near", "N", "li1_near", "N"] == (False, True)
+
+
+def cut_rules(folder, names):
+    """The shipped rule set with only the named rules left, written to folder."""
+    text = load_rules().path.read_text()
+    head = text[:text.index("[[width]]")]
+    entries = [entry for entry in re.findall(r"^\[\[\w+\]\]\n(?:.+\n)+", text, re.M)
+               if re.search(r'^rule = "([^"]+)"', entry, re.M)[1] in names]
+    assert len(entries) == len(names)
+    path = folder / "cut.toml"
+    path.write_text(head + "\n".join(entries))
+    return load_rules(path)
+
+
+# Each rule is held alone, so that no older rule of the set keeps the pair from being cleared.
+@pytest.mark.parametrize("rule, left, right", [
+    ("difftap.9", "ndiff_edge", "nwell_tongue"),
+    ("poly.7", "diff_reach", "poly_bar"),
+    ("poly.8", "diff_reach", "poly_bar"),
+    ("licon.11", "diff_reach", "poly_bar"),
+])
+def test_profile_stage_holds_each_new_rule(edited_cells, tmp_path, rule, left, right):
+    views = {name: edited_cells[name] for name in (TAP, INV, left, right)}
+    outcomes = profile_outcomes(views, cut_rules(tmp_path, [rule]))
+    assert [pair for pair, (cleared, found) in outcomes.items() if cleared and found] == []
+    for pair in [(left, "N", right, "N"), (right, "FN", left, "FN")]:
+        cleared, found = outcomes[pair]
+        assert not cleared and kit_rules(found) == [rule]
+    assert any(cleared for cleared, _ in outcomes.values())
 
 
 def test_stage_two_count(tmp_path):
@@ -311,6 +483,10 @@ def test_garbled_rule_file(tmp_path):
     ('layer = "li1"\nvalue = 0.17    # tech: spacing', 'layer = "nokit"\nvalue = 0.17    # tech: spacing',
      "neither a layer nor a derived layer"),
     ("interaction = 1.27", "interaction = 1.0", "less than the rule distance"),
+    ('edge = "poly"\nvalue = 0.25', 'value = 0.25', "poly.7.edge names None"),
+    ('edge = "poly"\nvalue = 0.25', 'edges = "poly"\nvalue = 0.25', "poly.7 has unknown keys edges"),
+    ('outer = "poly"\ninner = "gate"', 'outer = "poly"\ninner = "nokit"', "poly.8.inner names 'nokit'"),
+    ('value = 0.13    # tech: overhang', 'value = 0.132    # tech: overhang', "poly.8 0.132 is not on the 0.005 um grid"),
     ('value = 0.19    # tech: spacing mcon', 'value = 0.193    # tech: spacing mcon', "not on the 0.005 um grid"),
     ('rule = "li.3"', 'name = "li.3"', "has no rule name"),
 ])
@@ -353,12 +529,3 @@ def test_new_violation_beside_an_own_one(tmp_path):
     right = variant(tmp_path / "right", TAP, add(("li1", 0.05, 1.3, 0.3, 1.6)))
     found = abutment.junction(left, right, "N", "N", load_rules())
     assert [(finding.extra["kit_rule"], finding.measured) for finding in found] == [("li.3", 0.1)]
-
-
-@pytest.mark.xfail(strict=True, reason="the rule set has no difftap.9 (n+ diffusion to nwell, 0.34 um), so a "
-                                       "neighbour's nwell overhang onto an nfet diffusion goes unseen")
-def test_nwell_overhang_onto_nfet_diffusion(tmp_path):
-    right = variant(tmp_path, TAP, add(("nwell", -0.19, 0.3, 0.5, 1.1)))
-    # inv_1's nfet diffusion ends 0.325 um from its right edge, 0.135 um from the overhang
-    found = abutment.junction(original(INV), right, "N", "N", load_rules())
-    assert "difftap.9" in kit_rules(found)

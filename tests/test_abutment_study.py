@@ -37,6 +37,43 @@ def test_family_without_its_distance_fails(tmp_path):
         load_definitions(tmp_path, load_template(TEMPLATE))
 
 
+def committed_text(old, new):
+    text = (CASES / "families.toml").read_text()
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('violating = { "poly.7" = 0.245, "poly.8" = 0.125, "licon.11" = 0.05 }',
+     'violating = { "poly.7" = 0.245, "poly.8" = 0.125 }', "violating must give a length for each of the modes"),
+    ('audit = ["poly.7", "poly.8", "licon.11"]', 'audit = ["poly.7", "poly.8"]', "audit does not name the mode licon.11"),
+    ("spare = [0.3, 0.2]\n", "", "a gate family needs spare"),
+    ("tongue = 0.86\n", "", "a nwell_tongue family needs tongue"),
+    ("tongue = 0.86\n", "tongue = -0.86\n", "tongue must be a positive length"),
+])
+def test_garbled_gate_and_tongue_families_fail(tmp_path, old, new, message):
+    (tmp_path / "families.toml").write_text(committed_text(old, new))
+    with pytest.raises(StudyError, match=message):
+        load_definitions(tmp_path, load_template(TEMPLATE))
+
+
+def test_gate_cases_take_their_rules_in_turn():
+    template = load_template(TEMPLATE)
+    definitions = load_definitions(CASES, template)
+    definitions.families = [family for family in definitions.families if family.name in ("gate", "ndiff_nwell")]
+    cases = [case.as_dict() for case in generate(definitions, GDS, template)]
+    gate = [case for case in cases if case["family"] == "gate"]
+    assert [case["rule"] for case in gate[:6]] == ["poly.7", "poly.7", "poly.8", "poly.8", "licon.11", "licon.11"]
+    assert [case["distance"] for case in gate[:6]] == [0.25, 0.245, 0.13, 0.125, 0.055, 0.05]
+    assert all(case["judges"] == {"magic": [case["rule"]]} and case["audit"] == [case["rule"]] for case in gate)
+    tongue = [case for case in cases if case["family"] == "ndiff_nwell"]
+    assert {case["distance"] for case in tongue} == {0.34, 0.335}
+    assert all(case["judges"] == {"magic": ["diff/tap.9"]} for case in tongue)
+    # each tongue case adds an n+ diffusion to the edited cell and nwell to the other
+    assert all(sorted((edit["slot"] == case["edited"], edit["layer"]) for edit in case["edits"])
+               == [(False, "nwell"), (True, "diff")] for case in tongue)
+
+
 # windows
 JUNCTION = Junction(10.0, 20.0, 10.0, 24.08)
 
@@ -127,7 +164,7 @@ def test_committed_families_draw_about_two_hundred_cases():
     template = load_template(TEMPLATE)
     definitions = load_definitions(CASES, template)
     counts = [family.count for family in definitions.families]
-    assert 190 <= sum(counts) <= 220
+    assert 200 <= sum(counts) <= 240
     drawn = [family for family in definitions.families if family.kind != "control"]
     assert all(family.count % 2 == 0 for family in drawn)
 

@@ -12,7 +12,7 @@ from ..findings import Finding, InputError
 from ..rules import DERIVED, load_rules
 
 CHECK = "abutment"
-RULES = ("spacing", "width", "notch", "enclosure", "short", "margin", "overlap")
+RULES = ("spacing", "width", "notch", "enclosure", "extension", "short", "margin", "overlap")
 
 # flips of a cell in a row: N as drawn, FN mirrored about its vertical centre line
 FLIPS = ("N", "FN")
@@ -34,7 +34,13 @@ COVER = {
     "pdifftap": "difftap",
     "poly_licon": "licon",
     "difftap_licon": "licon",
+    "ndiff": "pwell_diff",   # whatever implant a neighbour brings
 }
+
+# Ingredients that only cut a derived layer back. A neighbour's overhang of one
+# can take area away from the cell's own derived shapes but never add any, so
+# the profile stage does not hold it against them.
+CUTS = {"ndiff": ("nwell",)}
 
 # figures of the last run(), for the benchmark
 statistics = {}
@@ -99,6 +105,10 @@ def derive(get, name):
         region = get("difftap") & get("nsdm")
     elif name == "pdifftap":
         region = get("difftap") & get("psdm")
+    elif name == "ndiff":
+        region = (get("diff") & get("nsdm")) - get("nwell")
+    elif name == "pwell_diff":
+        region = get("diff") - get("nwell")
     else:
         raise KeyError(name)
     return region.merged()
@@ -273,6 +283,16 @@ def rule_markers(rule, get, grow=None):
         region = grow(outer) if grow else get(outer)
         return edge_markers(rule, "enclosure", region.enclosing_check(get(inner), distance, False, euclidian),
                             f"{inner} enclosed by {outer}")
+    if rule.kind == "extension":
+        outer, inner, edge = rule.layers
+        cover = get(outer)
+        found = []
+        for side in (get(inner).edges() & get(edge).edges()).each():
+            short = db.Edges(side).extended_out(distance) - cover
+            for polygon in short.merged().each():
+                reach = min(segment_distance(side, other) for other in polygon.each_edge())
+                found.append(Marker(rule, "extension", reach, polygon.bbox(), polygon, f"{outer} past {inner}"))
+        return found
     if rule.kind == "overlap":
         region = get(rule.layers[0])
         for name in rule.layers[1:]:
@@ -420,6 +440,8 @@ def describe(marker, where):
         what = f"{rule.layers[0]} {measured:g} um apart"
     elif rule.kind == "cross":
         what = f"{rule.layers[0]} {measured:g} um from {rule.layers[1]}"
+    elif rule.kind == "extension":
+        what = f"{rule.layers[0]} reaches {measured:g} um past the {rule.layers[1]} edge on {rule.layers[2]}"
     else:
         what = f"{rule.layers[1]} enclosed by {rule.layers[0]} by {measured:g} um"
     return f"{rule.name}: {what} {where}, under {rule.value:g} um"
@@ -553,6 +575,14 @@ class Profiles:
             self.margins[inner] = max(self.margins.get(inner, 0), value)
             for outer in outers:
                 self.cross.append((inner, outer, value, rule))
+        # A neighbour can change a gate edge only where its poly or diffusion
+        # meets the cell's own, because an outer layer that it adds only
+        # lengthens an extension.
+        for rule in rules.of("extension"):
+            names = sorted(drawn(rule.layers[1]) | drawn(rule.layers[2]))
+            for index, first in enumerate(names):
+                for second in names[index:]:
+                    self.cross.append((first, second, 1, rule))
         for rule in rules.of("overlap"):
             names = [COVER.get(name, name) for name in rule.layers]
             for index, first in enumerate(names):
@@ -561,16 +591,21 @@ class Profiles:
                     if not (first in outers and second in outers):
                         self.cross.append((first, second, 1, rule))
 
-        # layers that another cell's overhang could change, by the cross rule that reads them
+        # Layers that another cell's overhang could change, by the cross rule that
+        # reads them. Where the overhanging shape is part of its own cell's cover
+        # (a diffusion reaching under the neighbour's poly makes a gate inside
+        # it), the new piece is held against that cell's other layer as well.
         self.overhang = []
         for rule in rules.of("cross"):
-            for name in rule.layers:
-                for ingredient in DERIVED.get(name, ()):
+            for name, other in (rule.layers, rule.layers[::-1]):
+                cover = COVER.get(name, name)
+                for ingredient in [part for part in DERIVED.get(name, ()) if part not in CUTS.get(name, ())]:
+                    own = COVER.get(other, other) if ingredient in drawn(cover) else None
                     self.overhang.append((ingredient, COVER.get(rule.layers[0], rule.layers[0]),
-                                          COVER.get(rule.layers[1], rule.layers[1]), round(rule.value / DBU)))
+                                          COVER.get(rule.layers[1], rule.layers[1]), round(rule.value / DBU), own))
 
         layers = set(self.same) | set(self.margins) | {ingredient for ingredient, *_ in self.overhang}
-        for first, second, *_ in self.cross + [(a, b) for _, a, b, _ in self.overhang]:
+        for first, second, *_ in self.cross + [(a, b) for _, a, b, *_ in self.overhang]:
             layers |= {first, second}
         self.layers = sorted(layers)
         count = len(self.rows)
@@ -655,13 +690,17 @@ class Profiles:
             mine, theirs = self.distance[first_layer], self.distance[second_layer]
             ok &= self.sums(value - slide_min(mine[first], steps), theirs)
             ok &= self.sums(value - slide_min(theirs[first], steps), mine)
-        for ingredient, first_layer, second_layer, value in self.overhang:
+        for ingredient, first_layer, second_layer, value, own in self.overhang:
             theirs = self.reach_in[ingredient]
             mine = self.reach_in[ingredient][first]
             ok &= ~((theirs > 0) & (self.nearest[first_layer][first] < theirs + value)
                     & (self.nearest[second_layer][first] < theirs + value))
             if mine > 0:
                 ok &= ~((self.nearest[first_layer] < mine + value) & (self.nearest[second_layer] < mine + value))
+            if own is not None:
+                ok &= ~((theirs > 0) & (self.nearest[own] < theirs + value))
+                if mine > 0 and self.nearest[own][first] < mine + value:
+                    ok[:] = False
         return ok
 
     @staticmethod

@@ -20,14 +20,20 @@ DERIVED = {
     "difftap_licon": ("licon", "diff", "tap"),
     "ndifftap": ("diff", "tap", "nsdm"),
     "pdifftap": ("diff", "tap", "psdm"),
+    "ndiff": ("diff", "nsdm", "nwell"),
+    "pwell_diff": ("diff", "nwell"),
 }
 TOP_KEYS = {"kit", "interaction", "grid", "layers", "labels", "connect", "width", "spacing", "cross", "enclosure",
-            "overlap"}
+            "extension", "overlap"}
 
 
 @dataclass(frozen=True)
 class Rule:
-    """One kit rule: its name and layers, its distance in um (0 for an overlap), and whether shapes may touch."""
+    """One kit rule: its name and layers, its distance in um (0 for an overlap), and whether shapes may touch.
+
+    An extension names its layers (outer, inner, edge): outer must reach value past every edge of inner
+    that lies on an edge of the edge layer.
+    """
 
     name: str
     kind: str
@@ -159,6 +165,12 @@ def _parse(data, where):
         only(entry, "enclosure", {"rule", "outer", "inner", "value"})
         rules.append(Rule(rule, "enclosure", (layer(entry.get("outer"), f"{rule}.outer"),
                                               layer(entry.get("inner"), f"{rule}.inner")),
+                          _number(entry.get("value"), where, f"{rule}.value")))
+    for entry in _entries(data, "extension", where):
+        rule = name_of(entry, "extension")
+        only(entry, "extension", {"rule", "outer", "inner", "edge", "value"})
+        rules.append(Rule(rule, "extension", tuple(layer(entry.get(key), f"{rule}.{key}")
+                                                   for key in ("outer", "inner", "edge")),
                           _number(entry.get("value"), where, f"{rule}.value")))
     for entry in _entries(data, "overlap", where):
         rule = name_of(entry, "overlap")

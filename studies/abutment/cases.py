@@ -18,7 +18,8 @@ from studies.definitions import CaseError, read_definitions
 from studies.definitions import number as _number
 from .geometry import GRID, CellShapes, dbu, distance, placement, um
 
-KINDS = ("spacing", "diagonal", "rail_via", "nwell_gap", "implant_bay", "implant_butt", "short", "lvtn_gate", "control")
+KINDS = ("spacing", "diagonal", "rail_via", "nwell_gap", "implant_bay", "implant_butt", "short", "lvtn_gate",
+         "nwell_tongue", "gate", "control")
 TOOLS = ("magic", "klayout", "extraction")
 SIDE_FLIPS = ("N", "FN")
 RAILS = ("VPWR", "VGND")
@@ -26,6 +27,23 @@ RAILS = ("VPWR", "VGND")
 # draws a case may take before its family is called impossible
 ATTEMPTS = 400
 PLACEMENTS = 80
+
+# What each new shape of a gate case keeps from the shapes that the two cells
+# already hold, in um: difftap.3, poly.4, licon.14, lvtn.3a and difftap.9 for
+# the diffusion, poly.2 and poly.4 for the poly bar, licon.2 and licon.13 for
+# the contact, li.3 for its li1 pad. The bar and the contact keep 0.1 um from
+# contacts and poly that they are not measured against.
+GATE_KEEPOUTS = {
+    "diff": {"diff": 0.27, "tap": 0.27, "poly": 0.075, "licon": 0.19, "lvtn": 0.38, "nwell": 0.34},
+    "poly": {"poly": 0.21, "diff": 0.075, "tap": 0.075, "licon": 0.1},
+    "licon": {"licon": 0.17, "npc": 0.09, "poly": 0.1},
+    "li1": {"li1": 0.17},
+}
+# li.5 and licon.5c: the contact's li1 pad reaches 0.08 um past it along the
+# junction, and the diffusion holds it with this much to spare on every side
+LI_PAD = 0.08
+CONTACT_ENCLOSURE = 0.06
+LICON = 0.17
 
 
 
@@ -53,6 +71,8 @@ class Family:
     implant: bool = False
     height: list = None
     modes: list = None
+    tongue: float = None
+    spare: list = None
 
 
 @dataclass
@@ -192,7 +212,7 @@ def _family(path, index, entry, cells, template):
                     seed=entry["seed"], judges=judges, audit=entry.get("audit", [entry["rule"]]),
                     cells=names("cells", cells), neighbours=names("neighbours", cells))
     for key in ("orientation", "layer", "targets", "clean", "violating", "edit", "target", "partner", "margin",
-                "keepout", "implant", "height", "modes"):
+                "keepout", "implant", "height", "modes", "tongue", "spare"):
         if key in entry:
             setattr(family, key, entry[key])
 
@@ -219,12 +239,16 @@ def _family(path, index, entry, cells, template):
         "implant_butt": ("clean", "violating", "modes"),
         "short": ("layer", "clean", "violating"),
         "lvtn_gate": ("clean", "violating"),
+        "nwell_tongue": ("clean", "violating", "edit", "tongue", "margin"),
+        "gate": ("clean", "violating", "edit", "spare", "modes"),
         "control": (),
     }[family.kind]
     for key in need:
         if getattr(family, key) is None:
             raise CaseError(f"{where}: a {family.kind} family needs {key}")
-    if family.kind == "diagonal":
+    if family.kind == "gate":
+        _gate_family(family, where)
+    elif family.kind == "diagonal":
         for key in ("clean", "violating"):
             value = getattr(family, key)
             if not (isinstance(value, list) and len(value) == 2 and all(_number(item) for item in value)):
@@ -233,7 +257,11 @@ def _family(path, index, entry, cells, template):
         for key in ("clean", "violating"):
             if not _number(getattr(family, key)):
                 raise CaseError(f"{where}: {key} must be a length")
-    for key in ("edit", "partner", "height"):
+    if family.tongue is not None and (not _number(family.tongue) or family.tongue <= 0):
+        raise CaseError(f"{where}: tongue must be a positive length")
+    if family.kind in ("nwell_tongue", "gate") and family.orientation != "side":
+        raise CaseError(f"{where}: a {family.kind} family draws side junctions only")
+    for key in ("edit", "partner", "height", "spare"):
         value = getattr(family, key)
         pair = isinstance(value, list) and len(value) == 2 and all(_number(item) for item in value)
         if value is not None and not pair:
@@ -247,6 +275,22 @@ def _family(path, index, entry, cells, template):
         if family.margin is None:
             raise CaseError(f"{where}: give margin, the partner's distance from the junction")
     return family
+
+
+def _gate_family(family, where):
+    """One family, several rules: each mode names a rule, its clean and violating distances, and its judges."""
+    modes = family.modes
+    if not (isinstance(modes, list) and modes and all(isinstance(mode, str) for mode in modes)):
+        raise CaseError(f"{where}: modes must be a list of the rule names the family draws")
+    for key in ("clean", "violating"):
+        value = getattr(family, key)
+        if not (isinstance(value, dict) and set(value) == set(modes) and all(_number(item) for item in value.values())):
+            raise CaseError(f"{where}: {key} must give a length for each of the modes {', '.join(modes)}")
+    for mode in modes:
+        if mode not in family.audit:
+            raise CaseError(f"{where}: audit does not name the mode {mode}")
+    if family.count % (2 * len(modes)):
+        raise CaseError(f"{where}: count must give each mode as many clean cases as violating ones")
 
 
 # drawing frame
@@ -381,14 +425,19 @@ class Generator:
         offset = rng.choice(offsets)
         return Pair(self.shapes, "vertical", cells, {"lower": lower, "upper": upper}, offset), edited
 
-    def _case(self, family, name, intent, pair, edited, value, edits, labels=()):
-        return Case(name=name, family=family.name, kind=family.kind, rule=family.rule, intent=intent,
+    def _case(self, family, name, intent, pair, edited, value, edits, labels=(), mode=None):
+        # a family of several rules judges each case by its own rule alone
+        rule, judges, audit = family.rule, family.judges, family.audit
+        if mode is not None:
+            rule, audit = mode, [mode]
+            judges = {tool: [mode] for tool, names in family.judges.items() if mode in names}
+        return Case(name=name, family=family.name, kind=family.kind, rule=rule, intent=intent,
                     distance=value, orientation=pair.orientation,
                     cells={slot: pair.cells[slot] for slot in pair.slots},
                     flips={slot: pair.flips[slot] for slot in pair.slots},
                     offset=um(pair.offset), edits=[self._edit(pair, *item) for item in edits],
                     labels=[Label(text, layer, um(x), um(y)) for text, layer, x, y in labels],
-                    judges=family.judges, audit=family.audit, edited=edited)
+                    judges=judges, audit=audit, edited=edited)
 
     def _edit(self, pair, slot, layer, op, box):
         local = pair.local(slot, box)
@@ -792,6 +841,99 @@ class Generator:
             return None
         edits = [(edited, "lvtn", "add", box)]
         return self._case(family, name, intent, pair, edited, um(drawn), edits)
+
+    # an n+ diffusion in one cell, and the neighbour's nwell carried down beside it
+    def _draw_nwell_tongue(self, family, rng, name, intent):
+        pair, edited = self._pair(family, rng)
+        neighbour = other(edited)
+        drawn = self._drawn(family, intent)
+        rule = self._drawn(family, "clean")
+        width, height = dbu(family.edit[0]), dbu(family.edit[1])
+        depth = _grid(rng.uniform(dbu(family.margin), drawn))
+        start = _grid(rng.uniform(0, self.y_w - rule - height))
+        diffusion = frame(edited, depth, depth + width, start, start + height)
+        bottom = _grid(rng.uniform(start + GRID, start + height - GRID))
+        tongue = frame(neighbour, drawn - depth, drawn - depth + dbu(family.tongue), bottom, self.y_w)
+        if not (self._inside_boundary(pair, edited, diffusion) and self._inside_boundary(pair, neighbour, tongue)):
+            return None
+
+        # each cell stays clean alone
+        shape, well = db.Region(diffusion), db.Region(tongue)
+        nwell = pair.both("nwell")
+        if not self._keepouts(family, pair, diffusion):
+            return None
+        if not (db.Region(diffusion.enlarged(125, 125)) - pair.both("nsdm")).is_empty():
+            return None
+        if distance(shape, nwell, rule) is not None:
+            return None
+        outside = (pair.both("diff") - nwell) + (pair.both("tap") - nwell)
+        if distance(well, outside, rule) is not None:
+            return None
+
+        found = distance(shape, (nwell + well).merged(), drawn + 1)
+        if found is None or abs(found - drawn) > 0.01:
+            return None
+        edits = [(edited, "diff", "add", diffusion), (neighbour, "nwell", "add", tongue)]
+        return self._case(family, name, intent, pair, edited, um(drawn), edits)
+
+    # a transistor across the junction: one cell's diffusion reaches under a poly bar of the other
+    def _draw_gate(self, family, rng, name, intent):
+        pair, edited = self._pair(family, rng)
+        neighbour = other(edited)
+        number = int(name.rsplit("_", 1)[1]) - 1
+        mode = family.modes[(number // 2) % len(family.modes)]
+        drawn = dbu((family.clean if intent == "clean" else family.violating)[mode])
+        length, width = dbu(family.edit[0]), dbu(family.edit[1])
+        extension, endcap = dbu(family.spare[0]), dbu(family.spare[1])
+
+        # the gate's near edge lies this far into the neighbour; one side or end is the measured one
+        near = _grid(rng.uniform(0, 250))
+        start = _grid(rng.uniform(0, self.y_w - width))
+        sides = {"near": extension, "far": extension}
+        ends = {"low": endcap, "high": endcap}
+        side, end = rng.choice(tuple(sides)), rng.choice(tuple(ends))
+        if mode == "poly.7":
+            sides[side] = drawn
+        elif mode == "poly.8":
+            ends[end] = drawn
+        if near - sides["near"] >= 0:
+            return None
+        diffusion = frame(neighbour, near - sides["near"], near + length + sides["far"], start, start + width)
+        bar = frame(neighbour, near, near + length, start - ends["low"], start + width + ends["high"])
+        shapes = [("diff", edited, diffusion), ("poly", neighbour, bar)]
+        if mode == "licon.11":
+            middle = start + (width - dbu(LICON)) // 2
+            contact = frame(neighbour, near - drawn - dbu(LICON), near - drawn, middle, middle + dbu(LICON)) \
+                if side == "near" else frame(neighbour, near + length + drawn, near + length + drawn + dbu(LICON),
+                                             middle, middle + dbu(LICON))
+            pad = contact.enlarged(0, dbu(LI_PAD))
+            if not (db.Region(contact.enlarged(dbu(CONTACT_ENCLOSURE), dbu(CONTACT_ENCLOSURE)))
+                    - db.Region(diffusion)).is_empty():
+                return None
+            shapes += [("licon", edited, contact), ("li1", edited, pad)]
+        union = pair.boundary(edited) + pair.boundary(neighbour)
+        if not all(union.contains(box.p1) and union.contains(box.p2) for _, _, box in shapes):
+            return None
+
+        # each new shape clean against what the cells hold, the diffusion in one implant
+        for layer, _, box in shapes:
+            for other_layer, limit in GATE_KEEPOUTS[layer].items():
+                if distance(db.Region(box), pair.both(other_layer), dbu(limit)) is not None:
+                    return None
+        if not (db.Region(diffusion.enlarged(125, 125)) - pair.both("nsdm")).is_empty():
+            return None
+
+        # the drawn distance, measured
+        gate = db.Region(diffusion) & db.Region(bar)
+        measured = {
+            "poly.7": min(sides.values()),
+            "poly.8": min(ends.values()),
+            "licon.11": distance(db.Region(shapes[2][2]), gate, drawn + 1) if mode == "licon.11" else None,
+        }[mode]
+        if measured is None or abs(measured - drawn) > 0.01:
+            return None
+        edits = [(slot, layer, "add", box) for layer, slot, box in shapes]
+        return self._case(family, name, intent, pair, edited, um(drawn), edits, mode=mode)
 
     # clean pairs, no edit
     def _draw_control(self, family, rng, name, intent):

@@ -243,6 +243,48 @@ seed = 1114
 magic = ["lvtn.3a"]
 audit = ["lvtn.3a"]
 
+# difftap.9: an n+ diffusion edge-on to the neighbour's nwell, carried down from
+# its band as a tongue 0.86 um wide (nwell.1 is 0.84). margin is the least
+# distance of the diffusion from the junction. The KLayout deck has no difftap.9.
+[[family]]
+name = "ndiff_nwell"
+kind = "nwell_tongue"
+rule = "difftap.9"
+clean = 0.34
+violating = 0.335
+edit = [0.3, 0.4]
+tongue = 0.86
+margin = 0.135
+keepout = { diff = 0.27, tap = 0.27, poly = 0.075, licon = 0.19, lvtn = 0.38 }
+cells = ["otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"]
+neighbours = ["otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"]
+count = 10
+seed = 1118
+magic = ["diff/tap.9"]
+audit = ["difftap.9", "diff/tap.9"]
+
+# A transistor across the junction: one cell's n+ diffusion reaches under a poly
+# bar of the other. Each case measures one rule, taken in turn: the diffusion past
+# the bar (poly.7), the bar past the diffusion (poly.8), or a contact on the
+# diffusion beside the gate (licon.11). edit is the gate [length, width] and
+# spare the extension and endcap drawn where they are not measured. The KLayout
+# deck has none of the three rules.
+[[family]]
+name = "gate"
+kind = "gate"
+rule = "poly.7/8, licon.11"
+modes = ["poly.7", "poly.8", "licon.11"]
+clean = { "poly.7" = 0.25, "poly.8" = 0.13, "licon.11" = 0.055 }
+violating = { "poly.7" = 0.245, "poly.8" = 0.125, "licon.11" = 0.05 }
+edit = [0.15, 0.42]
+spare = [0.3, 0.2]
+cells = ["otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"]
+neighbours = ["otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"]
+count = 12
+seed = 1119
+magic = ["poly.7", "poly.8", "licon.11"]
+audit = ["poly.7", "poly.8", "licon.11"]
+
 # DR1: a tap's implant island butts the neighbour's opposite band; no DRC rule sees a gap or an overlap
 [[family]]
 name = "implant_butt"
