@@ -3,7 +3,7 @@ Agreement of the abutment check with Magic and KLayout
 
 The abutment check judges each junction of two cells by its own rule set, so
 we hold it to the tools a library designer already trusts. The study draws
-about 200 junctions, each a pair of our cells with one edit near the meeting
+about 230 junctions, each a pair of our cells with one edit near the meeting
 edge, drawn either just inside one kit rule or just outside it. All of them
 are laid out in one array, which Magic (full DRC and extraction) and the
 kit's KLayout deck each check once. otlibcheck's verdict on every case comes
@@ -50,6 +50,17 @@ Edits are one of these:
 * An li1 strip from a shape of the edited cell, or a met1 route from an mcon
   on one of its pin landings, reaches across the junction and either touches
   the other cell's li1 (or a landing pad on its pin) or stops 5 nm short.
+* An n+ diffusion 0.3 by 0.4 um is added to the edited cell in its nsdm band,
+  0.135 um or more from the junction, and the other cell's nwell is carried
+  down from its band as a tongue 0.86 um wide (nwell.1 is 0.84 um) whose side
+  faces the diffusion at 0.34 or 0.335 um (difftap.9).
+* The edited cell's n+ diffusion reaches across the junction under a poly bar
+  added to the other cell, which makes a transistor 0.15 um long and 0.42 um
+  wide. Each case measures one rule: the diffusion past the bar (poly.7, 0.25
+  or 0.245 um), the bar past the diffusion (poly.8, 0.13 or 0.125 um), or a
+  contact with its li1 pad on the diffusion beside the gate (licon.11, 0.055 or
+  0.05 um). The extension and endcap that a case does not measure are drawn at
+  0.3 and 0.2 um.
 
 Pairs across a shared rail (DR7) put one cell above the other, with one row
 mirrored about the x axis (FS, also called MX), at a random site offset.
@@ -72,6 +83,9 @@ nsdm_bay         8      nsdm.1           KLayout deck
 psdm_bay         8      psdm.1           KLayout deck
 lvtn             10     lvtn.2           KLayout deck
 lvtn_gate        8      lvtn.3a          Magic DRC
+ndiff_nwell      10     difftap.9        Magic DRC
+gate             12     poly.7, poly.8,  Magic DRC
+                        licon.11
 implant_butt     8      implant butting  none
 li1_short        10     short            Magic extraction
 met1_short       8      short            Magic extraction
@@ -81,11 +95,23 @@ rail_lvtn        6      lvtn.2           KLayout deck
 rail_npc         4      npc.2            KLayout deck
 control          12     any              all three
 rail_control     6      any              all three
-total            204
+total            226
 ===============  =====  ===============  ====================================
 
 The npc family faces inv_1's poly contact, whose npc lies 0.245 um from the
 cell's left edge. This is the junction of DR4.
+
+Two cells that keep the template's edge margins can never break difftap.9,
+poly.7, poly.8 or licon.11 between them. No gate lies nearer than 0.135 um to a
+side edge and no contact nearer than 0.085 um, and the nwell that a neighbour
+carries past the edge lies within the cell's own nwell band. So the
+ndiff_nwell and gate families draw a shape past the margins, either across the
+junction or down from the nwell band. Each added shape keeps the kit's rules
+to the shapes that both cells already hold (difftap.3, difftap.9, poly.2,
+poly.4, licon.2, licon.14 and li.3), so that only the measured distance can be
+at fault. The gate family takes its three rules in turn, one clean and one
+violating case each, and every case is judged and scored by its own rule
+alone.
 
 Which reference judges what
 ---------------------------
@@ -97,16 +123,42 @@ type the devices, and it reads licon only over poly or diffusion. The npc,
 implant bay, bare licon and bare lvtn families are therefore the KLayout deck's
 alone. The deck checks lvtn only for width and spacing, and Magic measures
 lvtn.3a from an lvt gate to a regular gate (0.36 um), so the lvtn_gate family
-is Magic's alone. No DRC tool calls a short an error, so shorts are judged by
-Magic's extraction of the array. A short case is flagged when the labels that
-the study puts on the two nets end up on one node. Neither tool sees a 5 nm
-implant gap or overlap with no diffusion near it, so implant_butt is judged by
-no reference. Its cases are counted as not judged and listed in the report.
+is Magic's alone. The deck has no difftap.9, poly.7, poly.8 or licon.11 either,
+though the kit's other KLayout script (lydrc in our rule set's notes) has all
+four, so the ndiff_nwell and gate families are Magic's alone as well. Magic
+prints them as diff/tap.9, poly.7, poly.8 and licon.11. No DRC tool calls a
+short an error, so shorts are judged by Magic's extraction of the array. A
+short case is flagged when the labels that the study puts on the two nets end
+up on one node. Neither tool sees a 5 nm implant gap or overlap with no
+diffusion near it, so implant_butt is judged by no reference. Its cases are
+counted as not judged and listed in the report.
 
 A case that a reference does not judge is counted under "not judged" for that
 reference, never dropped. The printed report gives the count, and report.json
 names the cases. "Not audited" counts the cases that a reference judges and
 otlibcheck does not.
+
+Rules left out of the junction deck
+-----------------------------------
+
+The junction deck holds the kit's rules that two cells can break between them.
+The table names the kit's rules on our cells' layers that it leaves out, each
+with the reason. It is not yet the full list of what the deck lacks.
+
+=======================  ======================================================
+rules                    why the deck leaves them out
+=======================  ======================================================
+li.6, m1.6 (area)        An area rule is never broken by a merge at a seam,
+                         because a merge only adds area to a shape that each
+                         cell already holds.
+li.5, ct.4, m1.4, m1.5   These hold the li1 and met1 around a contact. The
+                         contact and the shapes that enclose it lie in one
+                         cell, and a neighbour can only add to them.
+LU.2, LU.3 (latch-up)    The wells check holds each cell's diffusion within a
+                         tie's reach with taps at the template's pitch.
+off-grid vertices        The grid check holds every vertex of each cell, and a
+                         cell is placed at whole sites of 0.46 um.
+=======================  ======================================================
 
 The array
 ---------
@@ -169,7 +221,8 @@ and views of the two cells, each edited copy read from its own GDS. The views
 carry no LEF, because the check reads only the GDS. A case is flagged when a
 finding's kit rule is one of the family's audit names (li.3, or nsd.2 for the
 nsdm bays, which the deck reports as nsdm.1), and a control is flagged by any
-finding. For a pair across a rail the study uses the check's own rail
+finding. A case of the gate family is flagged only by a finding of its own
+rule. For a pair across a rail the study uses the check's own rail
 placement (``rail_pair`` and ``verdicts``), with the edited cell taken as the
 cell that breaks its margin. Were those helpers gone, such cases would be
 counted as not audited.
@@ -177,19 +230,36 @@ counted as not audited.
 Results
 -------
 
-The figures below come from the CI run of commit cb74a7c on a clean clone
-(``make study-abutment`` within ``.ci/run``), and match the first run on the
-working tree that became that commit. The study took 24 s on 8 cores: 6.5 s to
-draw the cases, 2.8 s for the array, 11.2 s for Magic and the deck running
-side by side, and 2.7 s for otlibcheck.
+The figures below come from the run of ``python3 -m studies.abutment`` on the
+clean working tree of commit 9825e26, and the commit that holds this text
+changes only documents. The study took 25.1 s on 8 cores: 6.6 s to draw the
+cases, 2.0 s for the array, 12.3 s for Magic and the deck running side by side,
+and 4.2 s for otlibcheck. The 204 cases of the earlier families are drawn as
+before, each family from its own seed, and give the same figures as the run of
+commit cb74a7c.
 
 ==================  ======  =====  =========  ==========  ===========
 reference           judged  agree  agreement  not judged  not audited
 ==================  ======  =====  =========  ==========  ===========
-Magic DRC           120     116    96.7%      84          0
-KLayout deck        170     170    100.0%     34          0
-Magic extraction    36      36     100.0%     168         0
+Magic DRC           142     138    97.2%      84          0
+KLayout deck        170     170    100.0%     56          0
+Magic extraction    36      36     100.0%     190         0
 ==================  ======  =====  =========  ==========  ===========
+
+The two new families agree with Magic on every case, and the KLayout deck
+judges none of them:
+
+============  =====  ============  =====  =========================
+family        cases  Magic judged  agree  Magic's markers
+============  =====  ============  =====  =========================
+ndiff_nwell   10     10            10     diff/tap.9 on the 5
+                                          violating cases, none on
+                                          the clean ones
+gate          12     12            12     poly.7, poly.8, licon.11
+                                          on the 2 violating cases
+                                          of each, none on the clean
+                                          ones
+============  =====  ============  =====  =========================
 
 Every disagreement was with Magic DRC, and every one is in the lvtn_gate family:
 
@@ -212,7 +282,7 @@ from the two forms of the rule, and the cases stay in the set.
 
 Against the verdict each case was drawn for, the KLayout deck and Magic's
 extraction matched every case they judge, and Magic DRC every case but the four
-above. otlibcheck matched 200 of 204. The four it missed are the violating
+above. otlibcheck matched 222 of 226. The four it missed are the violating
 implant_butt cases (two gaps, two overlaps), because ``junction()`` has no
 butting rule. The wells check holds DR1 per cell (its tap_edge rule), and no
 reference judges these cases, so they do not enter any agreement figure. No
@@ -222,7 +292,8 @@ Side effects of an edit show in the windows too, and do not count. Each
 violating nwell case also has Magic's hvi.5 (HVI or nwell to nwell, 0.7 um).
 The clean short cases have the li.3 or m1.2 marker of their 5 nm gap, and
 four li1 short cases an li.1 marker where the strip meets its source shape.
-report.json keeps every marker of every window, by tool.
+The windows of the ndiff_nwell and gate cases hold no marker of any other
+rule. report.json keeps every marker of every window, by tool.
 
 Benchmark on sky130_fd_sc_hd
 ----------------------------
@@ -230,8 +301,8 @@ Benchmark on sky130_fd_sc_hd
 The distance stage is what makes every ordered pair and flip of a kit
 library affordable. ``python3 studies/bench_abutment.py`` audits all side
 pairs of sky130_fd_sc_hd (library/sky130_fd_sc_hd.toml, the kit's own views in
-place) with the abutment check alone. Its run on the working tree that became commit cb74a7c, on
-this machine's 8 cores, gave these figures.
+place) with the abutment check alone. Its run on the clean working tree of
+commit 9825e26, on this machine's 8 cores, gave these figures.
 
 =====================================  ==========================
 figure                                 value
@@ -240,9 +311,9 @@ cells                                  430
 ordered side pairs with flips          739,600
 pairs at the Region stage              3,498 (0.47%)
 pairs with findings                    156, all npc.2
-load                                   1.8 s
-audit on 8 workers                     20.2 s
-total                                  22.0 s, against one minute
+load                                   2.4 s
+audit on 8 workers                     35.2 s
+total                                  37.6 s, against one minute
 =====================================  ==========================
 
 Seven lpflow_lsbuf cells are two rows high and were left out. Ten cells (the
@@ -252,6 +323,12 @@ the list. The 156 junctions with findings are npc.2 notches at the left edge
 of and2_0 (136) and at the edges of conb_1 (20). The kit's KLayout deck, run
 on two of those junctions laid out alone (and3_1 FN beside conb_1 N, decap_4 FN
 beside and2_0 N), flags npc.2 on the same edges.
+
+The rules that commit 9825e26 added (difftap.9, licon.11, poly.7 and poly.8)
+left the same number of pairs to the Region stage and found nothing new, and
+they made the audit slower. The run on the working tree that became commit
+cb74a7c took 22.0 s in all, and a run of the 9825e26 code before it was
+committed took 30.5 s.
 
 Pin access
 ==========
