@@ -109,9 +109,9 @@ ndiff_nwell and gate families draw a shape past the margins, either across the
 junction or down from the nwell band. Each added shape keeps the kit's rules
 to the shapes that both cells already hold (difftap.3, difftap.9, poly.2,
 poly.4, licon.2, licon.14 and li.3), so that only the measured distance can be
-at fault. The gate family takes its three rules in turn, one clean and one
-violating case each, and every case is judged and scored by its own rule
-alone.
+at fault. The gate family takes its three rules in turn, so each rule has two
+clean and two violating cases, and every case is judged and scored by its own
+rule alone.
 
 Which reference judges what
 ---------------------------
