@@ -55,16 +55,22 @@ class Template:
         return tuple(value)
 
 
-def non_finite(data, prefix=""):
-    """Dotted keys of the nan and inf values in a TOML table, which TOML reads as floats."""
+# 2**31 database units of 1 nm, the most that a layout coordinate holds
+LARGEST = 1e6
+
+
+def unusable(data, prefix=""):
+    """(dotted key, value) of each number in a TOML table that is nan, inf (both legal TOML floats) or too
+    large for any layout."""
     found = []
     items = data.items() if isinstance(data, dict) else enumerate(data)
     for key, value in items:
         name = f"{prefix}.{key}" if isinstance(data, dict) and prefix else f"{prefix}[{key}]" if prefix else str(key)
-        if isinstance(value, float) and not math.isfinite(value):
+        if isinstance(value, (int, float)) and not isinstance(value, bool) \
+                and not (math.isfinite(value) and abs(value) <= LARGEST):
             found.append((name, value))
         elif isinstance(value, (dict, list)):
-            found += non_finite(value, name)
+            found += unusable(value, name)
     return found
 
 
@@ -76,10 +82,10 @@ def load_template(path):
     except tomllib.TOMLDecodeError as error:
         line = re.search(r"line (\d+)", str(error))
         raise InputError(path, f"the template is not TOML ({error})", int(line[1]) if line else None) from None
-    bad = non_finite(data)
+    bad = unusable(data)
     if bad:
         raise InputError(path, "the template gives " + ", ".join(f"{key} = {value}" for key, value in bad)
-                               + ", and every length must be a finite number")
+                               + f", and every number must be finite and within {LARGEST:g}")
     return Template(Path(path), data)
 
 

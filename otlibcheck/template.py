@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .manifest import non_finite
+from .manifest import LARGEST, unusable
 
 
 class TemplateError(Exception):
@@ -101,9 +101,10 @@ def load_template(path):
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(path, f"not valid TOML: {error}") from None
 
-    bad = non_finite(data)
+    bad = unusable(data)
     if bad:
-        raise TemplateError(path, ", ".join(f"{key} = {value}" for key, value in bad) + " is not a finite number")
+        raise TemplateError(path, ", ".join(f"{key} = {value}" for key, value in bad)
+                                  + f" is not a finite number within {LARGEST:g}")
 
     for section, keys in REQUIRED.items():
         table = data if section == "" else data.get(section)

@@ -11,9 +11,10 @@ from .manifest import load_manifest
 
 PIN_PROPERTY = "pin"
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", re.M | re.S)
-# a layer is defined by its name alone on the LAYER line, and used as LAYER name ... ;
-LAYER_DEFINITION = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*$", re.M)
-LAYER_USE = re.compile(r"\bLAYER[ \t]+([^\s;]+)")
+# Outside a macro a layer is defined by a LAYER block that ends in END and its name.
+# Inside one, every LAYER statement uses a layer, and LEF lets it run over lines.
+LAYER_DEFINITION = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*\n.*?^[ \t]*END[ \t]+\1\b", re.M | re.S)
+LAYER_USE = re.compile(r"\bLAYER\s+([^\s;]+)")
 
 
 def micron(value, dbu):
@@ -50,6 +51,10 @@ def lef_text(path, what="LEF"):
     except (OSError, UnicodeDecodeError) as error:
         raise InputError(path, f"cannot read the {what} text ({getattr(error, 'strerror', None) or error})") from None
     return re.sub(r"#[^\n]*", "", text)
+
+
+def defined_layers(text):
+    return {match[1] for match in LAYER_DEFINITION.finditer(MACRO.sub("", text))}
 
 
 def undefined_layers(text, defined):
@@ -184,9 +189,9 @@ def load_library(manifest_path):
     lef = db.Layout()
     options, facts, owners = _lef_options(manifest.tech_lef), {}, {}
     texts = {path: lef_text(path) for path in manifest.lef}
-    defined = set(LAYER_DEFINITION.findall(lef_text(manifest.tech_lef, "technology LEF")))
+    defined = defined_layers(lef_text(manifest.tech_lef, "technology LEF"))
     for text in texts.values():
-        defined |= set(LAYER_DEFINITION.findall(text))
+        defined |= defined_layers(text)
     for path in manifest.lef:
         before = {cell.name for cell in lef.each_cell()}
         _read(lef, path, options)

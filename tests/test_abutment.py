@@ -393,6 +393,11 @@ def edited_cells(tmp_path_factory):
         "nwell_tongue": (GT1, tongue(0.165)),
         "diff_reach": (TAP, add(("diff", 0.06, 1.3, 0.955, 1.75), ("licon", 0.34, 1.44, 0.51, 1.61))),
         "poly_bar": (TAP, add(("poly", 0.1, 1.175, 0.25, 1.95))),
+        "npc_beyond": (TAP, add(("npc", 0.495, 1.38, 0.765, 1.955))),
+        "ndiff_at_y_w": (INV, add(("diff", 1.0, 1.9, 1.18, 2.21))),
+        "ndiff_deep": (INV, add(("diff", 0.91, 1.5, 1.21, 1.85))),
+        "poly_butt": (TAP, add(("poly", -0.135, 1.2, 0.2, 1.85))),
+        "diff_butt": (INV, add(("diff", 1.0, 1.3, 1.245, 1.75))),
     }
     views = {name: original(name) for name in (TAP, INV, XOR2)}
     for label, (cell, edit) in edits.items():
@@ -490,6 +495,9 @@ def test_garbled_rule_file(tmp_path):
     ('value = 0.13    # tech: overhang', 'value = 0.132    # tech: overhang', "poly.8 0.132 is not on the 0.005 um grid"),
     ('value = 0.19    # tech: spacing mcon', 'value = 0.193    # tech: spacing mcon', "not on the 0.005 um grid"),
     ('rule = "li.3"', 'name = "li.3"', "has no rule name"),
+    ('touching_along = "gate"', 'touching_along = "nokit"', "poly.4.touching_along names 'nokit'"),
+    ('touching_along = "gate"', 'touching_along = "gate"\ntouching_ok = true',
+     "poly.4 gives both touching_ok and touching_along"),
 ])
 def test_wrong_rule_file(tmp_path, old, new, message):
     text = load_rules().path.read_text()
@@ -549,3 +557,49 @@ def test_new_violation_beside_an_own_one(tmp_path):
     right = variant(tmp_path / "right", TAP, add(("li1", 0.05, 1.3, 0.3, 1.6)))
     found = abutment.junction(left, right, "N", "N", load_rules())
     assert [(finding.extra["kit_rule"], finding.measured) for finding in found] == [("li.3", 0.1)]
+
+
+# cases that a probe of the check found
+@pytest.mark.parametrize("top, flagged", [(1.40, 0.0), (2.185, 0.335), (2.19, None)])
+def test_nwell_over_a_whole_n_diffusion(edited_cells, tmp_path, top, flagged):
+    # inv_1's added n+ diffusion spans y 1.5 to 1.85; gt1_1's nwell tongue comes down to y = top
+    left = edited_cells["ndiff_deep"]
+    right = variant(tmp_path, GT1, add(("nwell", -0.6, top, 0.24, 2.21)))
+    found = abutment.junction(left, right, "N", "N", load_rules())
+    if flagged is None:
+        assert found == []
+        return
+    assert set(kit_rules(found)) == {"difftap.9"}
+    assert min(finding.measured for finding in found) == pytest.approx(flagged)
+
+
+def test_poly_butting_a_diffusion_edge(edited_cells, tmp_path):
+    # tap_1's poly ends on inv_1's added diffusion edge at x = -0.135 without crossing it
+    found = abutment.junction(edited_cells["diff_butt"], edited_cells["poly_butt"], "N", "N", load_rules())
+    assert kit_rules(found) == ["poly.4"]
+    assert [finding.place for finding in found] == [(-0.135, 1.3, -0.135, 1.75)]
+    # twin: the poly kept 0.075 um from the diffusion
+    apart = variant(tmp_path, TAP, add(("poly", -0.06, 1.2, 0.2, 1.85)))
+    assert abutment.junction(edited_cells["diff_butt"], apart, "N", "N", load_rules()) == []
+
+
+def test_shapes_wholly_past_the_seam(edited_cells):
+    # npc 0.035 um past tap_1's right edge on both sides of the pair, 0.07 um apart
+    found = abutment.junction(edited_cells["npc_beyond"], edited_cells["npc_beyond"], "N", "FN", load_rules())
+    assert [(finding.extra["kit_rule"], finding.measured) for finding in found] == [("npc.2", 0.07)]
+
+
+def test_own_fault_on_one_line_stays_the_cell_own(edited_cells):
+    # the added n+ diffusion butts inv_1's own nwell at y_w, which the cell shows alone
+    for other in (TAP, INV):
+        assert abutment.junction(edited_cells["ndiff_at_y_w"], original(other), "N", "N", load_rules()) == []
+
+
+@pytest.mark.xfail(strict=True, reason="the profile stage reads a shape that crosses the seam only where it meets the "
+                                       "seam, so a tongue 0.6 um past it that makes a notch with the neighbour's "
+                                       "nwell is cleared (otlibcheck:abutment_deep_crossing)")
+def test_profile_stage_and_a_shape_deep_past_the_seam(edited_cells, tmp_path):
+    views = {TAP: edited_cells[TAP], "nwell_notch": edited_cells["nwell_notch"],
+             "nwell_cover": variant(tmp_path, GT1, add(("nwell", -0.6, 1.40, 0.24, 2.21)))}
+    outcomes = profile_outcomes(views, load_rules())
+    assert [pair for pair, (cleared, found) in outcomes.items() if cleared and found] == []

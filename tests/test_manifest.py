@@ -148,8 +148,10 @@ def test_template_offset_may_be_zero(tmp_path, value, accepted):
     ("height = 4.08\n", "height = nan\n", "site.height = nan"),
     ("height = 4.08\n", "height = +inf\n", "site.height = inf"),
     ("ptap_island = [0.38, 1.83]\n", "ptap_island = [0.38, -inf]\n", "wells.tap.ptap_island[1] = -inf"),
+    ("landing_size = 0.17\n", "landing_size = 1e300\n", "pins.landing_size = 1e+300"),
+    ("landing_size = 0.17\n", "landing_size = 1000000.005\n", "pins.landing_size = 1000000.005"),
 ])
-def test_template_with_a_non_finite_number(tmp_path, old, new, key):
+def test_template_with_an_unusable_number(tmp_path, old, new, key):
     template = tmp_path / "template.toml"
     text = TEMPLATE.read_text()
     assert text.count(old) == 1
@@ -197,3 +199,9 @@ def test_lef_layer_defined_in_a_manifest_lef(tmp_path):
                      "  WIDTH 0.17 ;\nEND li7\n\nEND LIBRARY\n")
     library = load_library(write(tmp_path, manifest_text(lef=f'["{extra}", "{ROOT}/build/lef/unit12t.lef", "{lef}"]')))
     assert "A" in library.cells["otl12t__inv_1"].lef_pins("li7")
+
+
+def test_template_number_at_the_largest_loads(tmp_path):
+    template = tmp_path / "template.toml"
+    template.write_text(TEMPLATE.read_text().replace("landing_size = 0.17\n", "landing_size = 1000000.0\n"))
+    assert load_template(template).number("pins.landing_size") == 1e6

@@ -128,6 +128,8 @@ def test_lvt_gate_distance_at_kit_rule(template):
     ("height = 4.08\n", "height = nan\n", "site.height"),
     ("y_w = 2.21\n", "y_w = inf\n", "wells.y_w"),
     ("ptap_island = [0.38, 1.83]\n", "ptap_island = [0.38, -inf]\n", r"wells.tap.ptap_island\[1\]"),
+    ("nwell_side_overhang = 0.19\n", "nwell_side_overhang = 1e300\n", "wells.nwell_side_overhang"),
+    ("pitch_sites = 62\n", "pitch_sites = 1_000_001\n", "taps.pitch_sites"),
 ])
 def test_non_finite_length(tmp_path, old, new, key):
-    refused(variant(tmp_path, (old, new)), f"{key} = .* is not a finite number")
+    refused(variant(tmp_path, (old, new)), f"{key} = .* is not a finite number within 1e\\+06")

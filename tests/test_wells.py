@@ -3,6 +3,7 @@
 import importlib.util
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -505,16 +506,47 @@ def test_template_value_garbled(views, old, new, message):
         views.audit()
 
 
-def test_cell_too_low_for_y_w(views):
-    path = views.folder / "gds" / f"{INV}.gds"
+def boundary(views, cell, width, height):
+    path = views.folder / "gds" / f"{cell}.gds"
     layout = db.Layout()
     layout.read(str(path))
-    shapes = layout.cell(INV).shapes(layout.layer(235, 4))
+    shapes = layout.cell(cell).shapes(layout.layer(235, 4))
     shapes.clear()
-    shapes.insert(box(0, 0, 1.38, 2.0))
+    shapes.insert(box(0, 0, width, height))
     layout.write(str(path))
-    with pytest.raises(InputError, match="is 2 um high, so y_w lies outside it"):
-        views.audit()
+
+
+@pytest.mark.parametrize("height, holds", [(2.21, False), (2.215, True)])
+def test_cell_too_low_for_y_w(views, height, holds):
+    # a cell that can be read is judged as far as it can be, never refused
+    boundary(views, INV, 1.38, height)
+    found = views.audit()
+    skipped = wells.not_applicable(load_library(views.manifest()))
+    mine = {record.rule: record.reason for record in skipped if record.cell == INV}
+    if holds:
+        assert INV in {finding.cell for finding in found}
+        assert set(mine) == {"tap_edge", "tie"}
+        return
+    assert INV not in {finding.cell for finding in found}
+    assert set(mine) == set(wells.RULES)
+    assert mine["margin"] == f"the cell is {height:g} um high, so y_w (2.21 um) lies outside it (see grid.height)"
+
+
+def test_tap_too_low_for_y_w(views):
+    boundary(views, TAP, 0.46, 2.0)
+    assert views.audit() == []
+    skipped = wells.not_applicable(load_library(views.manifest()))
+    reach = {record.cell: record.reason for record in skipped if record.rule == "reach"}
+    assert set(reach) == set(CELLS)
+    assert reach[INV].startswith("no tap cell holds y_w, so no tie could be read (the cell is 2 um high")
+
+
+def test_cell_too_low_for_y_w_in_the_report(views, capsys):
+    boundary(views, INV, 1.38, 2.0)
+    assert main(["audit", str(views.manifest())]) == 1
+    out = capsys.readouterr().out
+    assert re.search(rf"^{INV}\s+wells\.nwell_band\s+n/a\s+the cell is 2 um high", out, re.M)
+    assert re.search(rf"^{INV}\s+grid\.height\s+1\s+2\.08 um", out, re.M)
 
 
 def test_garbled_gds_fails(views, capsys):

@@ -34,13 +34,12 @@ COVER = {
     "pdifftap": "difftap",
     "poly_licon": "licon",
     "difftap_licon": "licon",
-    "ndiff": "pwell_diff",   # whatever implant a neighbour brings
 }
 
-# Ingredients that only cut a derived layer back. A neighbour's overhang of one
-# can take area away from the cell's own derived shapes but never add any, so
-# the profile stage does not hold it against them.
-CUTS = {"ndiff": ("nwell",)}
+# Derived layers that each cell forms from its own shapes before the merge. A
+# neighbour's nwell over an n+ diffusion must still count as nwell at no
+# distance from it, not take the diffusion away.
+OWN = ("ndiff",)
 
 # figures of the last run(), for the benchmark
 statistics = {}
@@ -69,12 +68,16 @@ class Placed:
     rails: dict
     sign: int = 0
     derived: dict = field(default_factory=dict)
+    parts: tuple = ()
 
     def layer(self, name):
         if name in self.layers:
             return self.layers[name]
         if name not in self.derived:
-            self.derived[name] = derive(self.layer, name)
+            if name in OWN and self.parts:
+                self.derived[name] = sum((part.layer(name) for part in self.parts), db.Region()).merged()
+            else:
+                self.derived[name] = derive(self.layer, name)
         return self.derived[name]
 
     def net(self, name, polygon):
@@ -107,8 +110,6 @@ def derive(get, name):
         region = get("difftap") & get("psdm")
     elif name == "ndiff":
         region = (get("diff") & get("nsdm")) - get("nwell")
-    elif name == "pwell_diff":
-        region = get("diff") - get("nwell")
     else:
         raise KeyError(name)
     return region.merged()
@@ -250,7 +251,12 @@ def edge_markers(rule, kind, pairs, text):
     found = []
     for pair in pairs.each():
         distance = segment_distance(pair.first, pair.second)
-        found.append(Marker(rule, kind, distance, pair.bbox(), pair.polygon(1), text))
+        shape = pair.polygon(1)
+        # Two edges on one line give a polygon of no area, which touches nothing, so
+        # the cell's own marker of the same fault would never be matched to it.
+        if shape.area() == 0:
+            shape = db.Polygon(pair.bbox().enlarged(1, 1))
+        found.append(Marker(rule, kind, distance, pair.bbox(), shape, text))
     return found
 
 
@@ -277,7 +283,13 @@ def rule_markers(rule, get, grow=None):
         pairs = first.separation_check(second, distance, False, euclidian, None, None, None, True,
                                        db.Region.NoOppositeFilter, db.Region.NoRectFilter, False,
                                        db.Region.IgnoreProperties, zero)
-        return edge_markers(rule, "spacing", pairs, text) + area_markers(rule, "spacing", first & second, text)
+        found = edge_markers(rule, "spacing", pairs, text) + area_markers(rule, "spacing", first & second, text)
+        if rule.touching_along:
+            # edges the two layers share, less those that the allowed layer shares too
+            touching = (first.edges() & second.edges()) - get(rule.touching_along).edges()
+            found += [Marker(rule, "spacing", 0.0, edge.bbox(), db.Polygon(edge.bbox().enlarged(1, 1)),
+                             f"{text}, touching off a {rule.touching_along} edge") for edge in touching.merged().each()]
+        return found
     if rule.kind == "enclosure":
         outer, inner = rule.layers
         region = grow(outer) if grow else get(outer)
@@ -356,7 +368,7 @@ class Alone:
 
 def combine(first, second):
     layers = {name: (first.layers[name] + second.layers[name]).merged() for name in first.layers}
-    return Placed(f"{first.cell}+{second.cell}", "", layers, {})
+    return Placed(f"{first.cell}+{second.cell}", "", layers, {}, parts=(first, second))
 
 
 def worth(rule, first, second, axis, reach):
@@ -599,7 +611,7 @@ class Profiles:
         for rule in rules.of("cross"):
             for name, other in (rule.layers, rule.layers[::-1]):
                 cover = COVER.get(name, name)
-                for ingredient in [part for part in DERIVED.get(name, ()) if part not in CUTS.get(name, ())]:
+                for ingredient in () if name in OWN else DERIVED.get(name, ()):
                     own = COVER.get(other, other) if ingredient in drawn(cover) else None
                     self.overhang.append((ingredient, COVER.get(rule.layers[0], rule.layers[0]),
                                           COVER.get(rule.layers[1], rule.layers[1]), round(rule.value / DBU), own))
@@ -662,7 +674,9 @@ class Profiles:
                 last = -((self.low - box.top) // self.step)
                 row[first:last] = np.minimum(row[first:last], distance)
                 if distance <= 0:
-                    if not part.is_box():
+                    # a piece wholly past the seam is no shape on it, so only the Region stage can judge it
+                    beyond = box.left > 0 if edge == "right" else box.right < 0
+                    if beyond or not part.is_box():
                         irregular = True
                     pieces.append((box.bottom, box.top, net))
         if irregular:

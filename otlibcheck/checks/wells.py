@@ -113,9 +113,6 @@ class Cell:
         self.left, self.bottom, self.right, self.top = box.left, box.bottom, box.right, box.top
         self.width = box.width()
         self.y_w = self.bottom + self.steps(rules.y_w, "wells.y_w")
-        if not self.bottom < self.y_w < self.top:
-            raise InputError(view.gds_file, f"cell {self.name} is {self.um(box.height()):g} um high, "
-                                            f"so y_w lies outside it")
         self.overhang = self.steps(rules.overhang, "wells.nwell_side_overhang")
         self.profile = rules.profiles[kind]
         self.regions = {}
@@ -209,12 +206,12 @@ def polygon_distance(first, second):
 # nwell band
 def overhang_strips(cell, nwell, side, low, high):
     """[(y0, y1, near, far, banded)]: for each stretch of the band rows, how far the nwell joined to the side
-    edge reaches past it, how far any nwell does, and whether the cell's own band meets the edge there."""
+    edge reaches past it (negative where the cell's nwell stops short of the edge), how far any nwell does,
+    and whether the cell has nwell at that height at all."""
     edge = cell.edge(side)
     zone = db.Box(edge - FAR, low, edge, high) if side == "left" else db.Box(edge, low, edge + FAR, high)
     beyond = (nwell & db.Region(zone)).merged()
-    line = db.Box(edge, low, edge + 1, high) if side == "left" else db.Box(edge - 1, low, edge, high)
-    inside = (nwell & db.Region(line)).merged()
+    inside = (nwell & db.Region(db.Box(cell.left, low, cell.right, high))).merged()
     ys = {low, high}
     for polygon in list(beyond.each()) + list(inside.each()):
         ys.update(point.y for item in polygon.each_edge() for point in (item.p1, item.p2))
@@ -224,28 +221,34 @@ def overhang_strips(cell, nwell, side, low, high):
     for y0, y1 in zip(ys, ys[1:]):
         pieces = [polygon.bbox() for polygon in
                   (beyond & db.Region(db.Box(zone.left, y0, zone.right, y1))).merged().each()]
+        own = [polygon.bbox() for polygon in
+               (inside & db.Region(db.Box(cell.left, y0, cell.right, y1))).merged().each()]
         if side == "left":
             extents = [(edge - box.left, box.right == edge) for box in pieces]
+            gap = min((box.left - edge for box in own), default=None)
         else:
             extents = [(box.right - edge, box.left == edge) for box in pieces]
-        near = max((extent for extent, joined in extents if joined), default=0)
-        far = max((extent for extent, joined in extents), default=0)
-        banded = not (inside & db.Region(db.Box(line.left, y0, line.right, y1))).is_empty()
-        strips.append((y0, y1, near, far, banded))
+            gap = min((edge - box.right for box in own), default=None)
+        far = max((extent for extent, joined in extents), default=None)
+        if gap:
+            near = -gap
+        else:
+            near = max((extent for extent, joined in extents if joined), default=0)
+        strips.append((y0, y1, near, far, gap is not None))
     return strips
 
 
 def worst_side(sides, overhang):
     """(side, deviation, extent, y) of the side whose overhang lies furthest from the template's, or None.
 
-    Where the cell's own band stops short of a stretch, its missing overhang is part of that
-    gap, which the band's cover measures, so only an overhang that reaches too far counts there.
+    Where the cell has no nwell at some height, the band's edge has moved in y, which the band's
+    cover measures, so only an overhang that reaches too far counts there.
     """
     worst = None
     for side, strips in sides.items():
         for y0, y1, near, far, banded in strips:
             for extent in (near, far):
-                if not banded and extent <= overhang:
+                if extent is None or not banded and extent <= overhang:
                     continue
                 deviation = abs(extent - overhang)
                 if worst is None or deviation > worst[1]:
@@ -264,17 +267,34 @@ def nwell_band(cell):
     sides = {side: overhang_strips(cell, nwell, side, low, high) for side in SIDES}
     side, deviation, extent, y = worst_side(sides, overhang) or (None, 0, 0, 0)
     if deviation:
-        def reach(strips):
-            strips = [strip for strip in strips if strip[4] or strip[3] > overhang] or strips
-            least = min(near for y0, y1, near, far, banded in strips)
-            most = max(far for y0, y1, near, far, banded in strips)
-            return f"{text(cell.um(least))} um" if least == most else \
-                f"{text(cell.um(least))} to {text(cell.um(most))} um"
+        def span(strips):
+            strips = [strip for strip in strips if strip[4] or (strip[3] or 0) > overhang] or strips
+            return (min(near for y0, y1, near, far, banded in strips),
+                    max(near if far is None else max(near, far) for y0, y1, near, far, banded in strips))
+
+        def amount(least, most):
+            least, most = text(cell.um(least)), text(cell.um(most))
+            return f"{least} um" if least == most else f"{least} to {most} um"
+
+        spans = {name: span(strips) for name, strips in sides.items()}
+        if all(least >= 0 for least, most in spans.values()):
+            words = (f"nwell overhangs the left edge by {amount(*spans['left'])} and the right edge by "
+                     f"{amount(*spans['right'])}")
+        else:
+            # a negative reach is nwell that stops short of the edge
+            parts = []
+            for name, (least, most) in spans.items():
+                if least >= 0:
+                    parts.append(f"overhangs the {name} edge by {amount(least, most)}")
+                elif most <= 0:
+                    parts.append(f"stops {amount(-most, -least)} short of the {name} edge")
+                else:
+                    parts.append(f"reaches from {text(cell.um(-least))} um short of the {name} edge to "
+                                 f"{text(cell.um(most))} um past it")
+            words = "nwell " + " and ".join(parts)
         x = cell.edge(side) - extent if side == "left" else cell.edge(side) + extent
         found.append(cell.finding(
-            "nwell_band",
-            f"nwell overhangs the left edge by {reach(sides['left'])} and the right edge by "
-            f"{reach(sides['right'])}, and the template asks {text(cell.rules.overhang)} um at both",
+            "nwell_band", f"{words}, and the template asks {text(cell.rules.overhang)} um at both",
             (x, y), deviation, 0.0, "nwell"))
 
     # Below y_w, nwell further than the overhang from a side edge meets no neighbour's band,
@@ -681,10 +701,24 @@ def tap_names(library, rules):
                                             f"and there is no {fallback}")
 
 
+def placed(library, rules, taps):
+    """({name: Cell} of the cells that hold y_w, {name: reason} of those that don't)."""
+    cells, misfits = {}, {}
+    for name, view in library.cells.items():
+        box = view.gds_boundary()
+        y_w = box.bottom + rules.steps(rules.y_w, view.gds.dbu, "wells.y_w")
+        if box.bottom < y_w < box.top:
+            cells[name] = Cell(view, rules, "tap" if name in taps else "logic")
+        else:
+            misfits[name] = (f"the cell is {text(micron(box.height(), view.gds.dbu))} um high, so y_w "
+                             f"({text(rules.y_w)} um) lies outside it (see grid.height)")
+    return cells, misfits
+
+
 def run(library):
     rules = Rules(library.template)
     taps = tap_names(library, rules)
-    cells = {name: Cell(view, rules, "tap" if name in taps else "logic") for name, view in library.cells.items()}
+    cells, _ = placed(library, rules, taps)
 
     found, ties = [], {}
     for name, cell in cells.items():
@@ -699,20 +733,27 @@ def run(library):
             found += tie_found
     for name, cell in cells.items():
         if name not in taps:
-            for tap in taps:
+            for tap in ties:
                 found += reach(cell, cells[tap], ties[tap])
     return found
 
 
 def not_applicable(library):
-    """The tap rules on logic cells, and the reach on taps, which run() leaves out."""
+    """The tap rules on logic cells, the reach on taps, and every rule on a cell that does not hold y_w."""
     rules = Rules(library.template)
     taps = tap_names(library, rules)
+    cells, misfits = placed(library, rules, taps)
+    read = [tap for tap in taps if tap in cells]
     found = []
     for name in library.cells:
-        if name in taps:
+        if name in misfits:
+            found += [NotApplicable(name, CHECK, rule, misfits[name]) for rule in RULES]
+        elif name in taps:
             found.append(NotApplicable(name, CHECK, "reach", "a tap cell is where the reach is measured from"))
-            continue
-        found.append(NotApplicable(name, CHECK, "tap_edge", "tap islands are checked on tap cells only"))
-        found.append(NotApplicable(name, CHECK, "tie", "ties are checked on tap cells only"))
+        else:
+            found.append(NotApplicable(name, CHECK, "tap_edge", "tap islands are checked on tap cells only"))
+            found.append(NotApplicable(name, CHECK, "tie", "ties are checked on tap cells only"))
+            if not read:
+                found.append(NotApplicable(name, CHECK, "reach", f"no tap cell holds y_w, so no tie could be "
+                                                                 f"read ({'; '.join(misfits[tap] for tap in taps)})"))
     return found

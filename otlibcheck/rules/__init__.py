@@ -21,7 +21,6 @@ DERIVED = {
     "ndifftap": ("diff", "tap", "nsdm"),
     "pdifftap": ("diff", "tap", "psdm"),
     "ndiff": ("diff", "nsdm", "nwell"),
-    "pwell_diff": ("diff", "nwell"),
 }
 TOP_KEYS = {"kit", "interaction", "grid", "layers", "labels", "connect", "width", "spacing", "cross", "enclosure",
             "extension", "overlap"}
@@ -40,6 +39,7 @@ class Rule:
     layers: tuple
     value: float
     touching_ok: bool = False
+    touching_along: str = None
 
 
 @dataclass
@@ -151,15 +151,20 @@ def _parse(data, where):
                               _number(entry.get("value"), where, f"{rule}.value")))
     for entry in _entries(data, "cross", where):
         rule = name_of(entry, "cross")
-        only(entry, "cross", {"rule", "layers", "value", "touching_ok"})
+        only(entry, "cross", {"rule", "layers", "value", "touching_ok", "touching_along"})
         pair = entry.get("layers")
         if not isinstance(pair, list) or len(pair) != 2:
             raise InputError(where, f"{rule}.layers must name two layers")
         touching = entry.get("touching_ok", False)
         if not isinstance(touching, bool):
             raise InputError(where, f"{rule}.touching_ok must be true or false")
+        along = entry.get("touching_along")
+        if along is not None:
+            if "touching_ok" in entry:
+                raise InputError(where, f"{rule} gives both touching_ok and touching_along")
+            along, touching = layer(along, f"{rule}.touching_along"), True
         rules.append(Rule(rule, "cross", tuple(layer(name, f"{rule}.layers") for name in pair),
-                          _number(entry.get("value"), where, f"{rule}.value"), touching))
+                          _number(entry.get("value"), where, f"{rule}.value"), touching, along))
     for entry in _entries(data, "enclosure", where):
         rule = name_of(entry, "enclosure")
         only(entry, "enclosure", {"rule", "outer", "inner", "value"})
