@@ -348,32 +348,173 @@ def test_pad_at_the_cell_edge(tmp_path, left, flagged):
 
 
 # met1 pins take the via to met2
-@pytest.mark.parametrize("bottom, flagged", [(2.085, True), (2.08, False)])
-def test_met1_pin_just_narrower_than_the_via_enclosure(tmp_path, bottom, flagged):
-    # The via is 0.15 um across with met1 0.085 um past it along x and 0.055 um along y,
-    # so its met1 is 0.26 um tall. On met2 track x = 0.23 and met1 track y = 2.21 it spans
-    # y 2.08 to 2.34, 0.005 um below a pin that starts at 2.085.
+# The via is 0.15 um across with met1 0.085 um past it along x and 0.055 um along y, so its met1
+# pad is 0.32 by 0.26 um. On a 0.14 um strap centred on met1 track y = 2.21 (2.14 to 2.28) it
+# spans y 2.08 to 2.34, 0.06 um past each side, and the router lands there.
+STRAP = ("met1", (0.0, 2.14, 0.69, 2.28))
+
+
+def test_met1_strap_narrower_than_the_via_lands(tmp_path):
     manifest = copied_manifest(tmp_path)
-    set_pin(tmp_path, INV, "A", [("met1", (0.0, bottom, 0.69, 2.34))])
+    set_pin(tmp_path, INV, "A", [STRAP])
+    assert audit(manifest) == []
+
+
+@pytest.mark.parametrize("gap, flagged", [(0.14, False), (0.135, True)])
+def test_met1_strap_overhang_keeps_m1_2(tmp_path, gap, flagged):
+    # drawn met1 above the strap, gap um from the top of the via's met1 at y = 2.34
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [STRAP])
+    edit_gds(tmp_path, INV, lambda layout, top: shapes(layout, top, "met1").insert(
+        db.DBox(0.0, 2.34 + gap, 0.8, 2.6)))
     found = audit(manifest)
     if not flagged:
         assert found == []
         return
     [finding] = found
-    assert (finding.layer, finding.extra["stopped_by"], finding.measured) == ("met1", "pin", pytest.approx(0.005))
-    assert finding.reason.startswith(
-        "pin A has no legal via landing on met1 (")
+    assert (finding.layer, finding.extra["stopped_by"], finding.measured) == ("met1", "m1.2", pytest.approx(0.135))
+    assert finding.place == (0.07, 2.08, 0.39, 2.34)
+    assert finding.reason.startswith("pin A has no legal via landing on met1 (")
     assert ("The best is at (0.23, 2.21) with the met1 pad along x and the met2 pad along x: "
-            "the via's met1 enclosure reaches 0.005 um outside the pin") in finding.reason
+            "the met1 pad beyond the pin is 0.135 um from a drawn met1 shape, 0.005 um short of m1.2 0.14 um") in finding.reason
 
 
-@pytest.mark.xfail(strict=True, reason="OpenROAD lets the via's met1 reach past a met1 pin narrower than it, "
-                                       "as on the met1 straps of sky130_fd_sc_hd (RESET_B of dfrtp_1), and the "
-                                       "check holds the enclosure inside the pin")
-def test_met1_strap_narrower_than_the_via_lands(tmp_path):
+@pytest.mark.parametrize("below, above, nearest", [
+    (0.135, 0.14, "a met1 obstruction"),
+    (0.14, 0.135, "a drawn met1 shape"),
+])
+def test_met1_strap_nearest_side_in_either_order(tmp_path, below, above, nearest):
+    # an obstruction under the strap and drawn met1 over it, each this far from the via's met1
     manifest = copied_manifest(tmp_path)
-    set_pin(tmp_path, INV, "A", [("met1", (0.0, 2.14, 0.69, 2.28))])
-    assert audit(manifest) == []
+    set_pin(tmp_path, INV, "A", [STRAP])
+    add_obstruction(tmp_path, INV, "met1", (0.0, 1.8, 0.8, round(2.08 - below, 3)))
+    edit_gds(tmp_path, INV, lambda layout, top: shapes(layout, top, "met1").insert(
+        db.DBox(0.0, 2.34 + above, 0.8, 2.6)))
+    [finding] = audit(manifest)
+    assert (finding.extra["stopped_by"], finding.measured) == ("m1.2", pytest.approx(0.135))
+    assert f"the met1 pad beyond the pin is 0.135 um from {nearest}" in finding.reason.split(". The next")[0]
+
+
+@pytest.mark.parametrize("top, flagged", [(2.34, False), (2.335, True)])
+def test_via_met1_inside_the_pin_is_the_pins_own(tmp_path, top, flagged):
+    # Drawn met1 0.135 um above and below a pin from y = 2.08 is the cell's own fault. The via's
+    # met1 (y 2.08 to 2.34 on track 2.21) fits a pin to 2.34 and adds nothing, and reaches
+    # 5 nm past a pin to 2.335, which leaves 0.13 um to the met1 above.
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [("met1", (0.07, 2.08, 0.39, top))])
+
+    def gds(layout, cell):
+        shapes(layout, cell, "met1").insert(db.DBox(0.0, round(top + 0.135, 3), 0.8, 2.8))
+        shapes(layout, cell, "met1").insert(db.DBox(0.0, 1.6, 0.8, 1.945))
+
+    edit_gds(tmp_path, INV, gds)
+    found = audit(manifest)
+    if not flagged:
+        assert found == []
+        return
+    [finding] = found
+    assert (finding.extra["stopped_by"], finding.measured) == ("m1.2", pytest.approx(0.13))
+    assert "(0.23, 2.21) with the met1 pad along x and the met2 pad along x: the met1 pad beyond the pin is 0.13 um" \
+        in finding.reason
+
+
+@pytest.mark.parametrize("right, flagged", [(1.34, False), (1.35, True)])
+def test_met1_pad_at_the_cell_edge(tmp_path, right, flagged):
+    # No met2 track lies on a strap from x = 1.16, so the via lands at its centre. From 1.16 to
+    # 1.34 that is x = 1.25, and the pads along y (0.26 um wide) reach the cell's right edge at
+    # 1.38. To 1.35 the centre is 1.255 and they reach 5 nm past it.
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [("met1", (1.16, 2.14, right, 2.28))])
+    found = audit(manifest)
+    if not flagged:
+        assert found == []
+        return
+    [finding] = found
+    assert (finding.extra["stopped_by"], finding.measured, finding.limit) == ("cell", pytest.approx(0.005), 0.0)
+    assert "pad reaches 0.005 um outside the cell" in finding.reason
+
+
+# drawn via and met2 beside a met1 pin's landing
+# A 0.2 um square of met1 on (0.23, 2.21) takes the via there and nowhere else: its cut spans
+# x 0.155 to 0.305, its met2 pad x 0.07 to 0.39 along x or y 2.05 to 2.37 along y.
+PAD_SQUARE = ("met1", (0.13, 2.11, 0.33, 2.31))
+
+
+@pytest.mark.parametrize("gap, flagged", [(0.17, False), (0.165, True)])
+def test_via_spacing_to_a_drawn_via(tmp_path, gap, flagged):
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [PAD_SQUARE])
+    edit_gds(tmp_path, INV, lambda layout, top: top.shapes(layout.layer(68, 44)).insert(
+        db.DBox(0.305 + gap, 2.135, 0.455 + gap, 2.285)))
+    found = audit(manifest)
+    if not flagged:
+        assert found == []
+        return
+    [finding] = found
+    assert (finding.extra["stopped_by"], finding.measured, finding.limit) == (
+        "via SPACING", pytest.approx(0.165), pytest.approx(0.17))
+    assert "the via is 0.165 um from a drawn via shape, 0.005 um short of via SPACING 0.17 um" in finding.reason
+
+
+@pytest.mark.parametrize("gap, flagged", [(0.14, False), (0.135, True)])
+def test_met2_pad_spacing_to_drawn_met2(tmp_path, gap, flagged):
+    # drawn met2 right of the pad along x (right edge 0.39) and above the pad along y (top 2.37)
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [PAD_SQUARE])
+
+    def gds(layout, top):
+        top.shapes(layout.layer(69, 20)).insert(db.DBox(0.39 + gap, 1.8, 0.9, 2.8))
+        top.shapes(layout.layer(69, 20)).insert(db.DBox(0.0, 2.37 + gap, 0.9, 2.8))
+
+    edit_gds(tmp_path, INV, gds)
+    found = audit(manifest)
+    if not flagged:
+        assert found == []
+        return
+    [finding] = found
+    assert (finding.extra["stopped_by"], finding.measured) == ("met2 SPACING", pytest.approx(0.135))
+    assert "the met2 pad is 0.135 um from a drawn met2 shape, 0.005 um short of met2 SPACING 0.14 um" in finding.reason
+
+
+# pins above met1 take the via above their own layer
+# met4 tracks lie at x = 0.46 + k 0.92 and met3 half-tracks at y = 0.68 k, so a 0.32 um square of
+# met3 lands via3 at (0.46, 2.04), its met4 pad 0.33 um square, from x 0.295 to 0.625.
+MET3_SQUARE = ("met3", (0.3, 1.9, 0.62, 2.22))
+
+
+@pytest.mark.parametrize("gap, flagged", [(0.3, False), (0.295, True)])
+def test_met3_pin_lands_via3(tmp_path, gap, flagged):
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [MET3_SQUARE])
+    add_obstruction(tmp_path, INV, "met4", (0.625 + gap, 0.5, 1.38, 3.5))
+    found = audit(manifest)
+    if not flagged:
+        assert found == []
+        return
+    [finding] = found
+    assert (finding.layer, finding.extra["stopped_by"], finding.measured) == (
+        "met3", "met4 SPACING", pytest.approx(0.295))
+    assert finding.reason.startswith("pin A has no legal via3 landing on met3 (")
+    assert "the met4 pad is 0.295 um from a met4 obstruction, 0.005 um short of met4 SPACING 0.3 um" in finding.reason
+
+
+def test_pin_on_the_top_routing_layer_is_not_judged(tmp_path):
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [("met5", (0.0, 1.0, 1.38, 3.0))])
+    [finding] = audit(manifest)
+    assert (finding.extra, finding.measured, finding.limit) == (
+        {"pin": "A", "tried": 0, "stopped_by": "not judged"}, None, None)
+    assert finding.reason == "pin A was not judged, because met5 is the top routing layer, with no via above it"
+
+
+def test_shapes_on_the_top_routing_layer_are_named_beside_a_failed_landing(tmp_path):
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [SQUARE_TRACK_1, ("met5", (0.0, 1.0, 1.38, 3.0))])
+    move_rail_edge(tmp_path, INV, "VGND", 0.26)
+    [finding] = audit(manifest)
+    assert (finding.extra, finding.measured) == ({"pin": "A", "tried": 1, "stopped_by": "m1.2"}, pytest.approx(0.135))
+    assert finding.reason.endswith(
+        ". Its met5 shapes were not judged, because met5 is the top routing layer, with no via above it")
 
 
 # missing or garbled input
@@ -384,6 +525,8 @@ def test_met1_strap_narrower_than_the_via_lands(tmp_path):
     ("manufacturing_grid", "manufacturing_grid = 0.005"),
     ("pins.layer", 'layer = "li1"'),
     ("layers.mcon", "mcon = [67, 44]"),
+    ("layers.via", "via = [68, 44]"),
+    ("layers.met2", "met2 = [69, 20]"),
 ])
 @pytest.mark.parametrize("fault", ["missing", "garbled"])
 def test_template_key_missing_or_garbled(tmp_path, key, line, fault):
@@ -421,8 +564,41 @@ def test_pin_on_a_layer_the_reader_drops(tmp_path):
     manifest = copied_manifest(tmp_path)
     set_pin(tmp_path, INV, "A", [("nokit", SQUARE_TRACK_6[1])])
     [finding] = audit(manifest)
-    assert (finding.extra, finding.measured) == ({"pin": "A", "tried": 0, "stopped_by": "pin"}, None)
-    assert finding.reason == "pin A has no li1 or met1 shape to land on"
+    assert (finding.extra, finding.measured) == ({"pin": "A", "tried": 0, "stopped_by": "not judged"}, None)
+    assert finding.reason == "pin A was not judged, because the technology LEF has no layer nokit"
+
+
+def tech_lef_copy(tmp_path, manifest, old, new):
+    kit = load_manifest(manifest).tech_lef
+    text = kit.read_text()
+    assert text.count(old) == 1
+    tech_lef = tmp_path / "tech.lef"
+    tech_lef.write_text(text.replace(old, new))
+    manifest.write_text(manifest.read_text().replace(str(kit), str(tech_lef)))
+
+
+def test_technology_lef_without_the_met4_tracks(tmp_path):
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [MET3_SQUARE])
+    tech_lef_copy(tmp_path, manifest, "  PITCH 0.92 ;\n  OFFSET 0.46 ;\n", "")
+    with pytest.raises(InputError, match="layer met4 has no PITCH and OFFSET"):
+        audit(manifest)
+
+
+def test_garbled_via3_width(tmp_path):
+    manifest = copied_manifest(tmp_path)
+    set_pin(tmp_path, INV, "A", [MET3_SQUARE])
+    tech_lef_copy(tmp_path, manifest, "  WIDTH 0.2 ;                   # Via3 1\n", "  WIDTH wide ;\n")
+    with pytest.raises(InputError, match="Not a floating-point value: wide"):
+        audit(manifest)
+
+
+def test_template_without_the_gds_layer_of_via3(tmp_path):
+    template = broken_template(tmp_path, "via3 = [70, 44]", "missing")
+    manifest = copied_manifest(tmp_path, template)
+    set_pin(tmp_path, INV, "A", [MET3_SQUARE])
+    with pytest.raises(InputError, match=re.escape("layers.via3")):
+        audit(manifest)
 
 
 def test_technology_lef_without_the_mcon_enclosure(tmp_path):

@@ -8,7 +8,11 @@ from otlibcheck.template import load_template
 from studies.abutment.geometry import StudyError
 from studies.pin_access import __main__ as study
 from studies.pin_access import router
-from studies.pin_access.cases import generate, load_definitions
+from otlibcheck.checks import lef_gds
+from otlibcheck.views import load_library
+from studies.definitions import CaseError
+from studies.pin_access.block import write_manifest
+from studies.pin_access.cases import Generator, generate, load_definitions, write_cells
 from studies.pin_access.score import CLEAN, FLAGGED, agreement
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,8 +103,41 @@ def test_generation_is_deterministic():
     first = [case.as_dict() for case in generate(definitions, GDS, LEF, template)]
     second = [case.as_dict() for case in generate(definitions, GDS, LEF, template)]
     assert first == second
-    assert [case["intent"] for case in first] == ["clean", "violating", "clean", "violating"]
-    assert [case["value"] for case in first] == [0.17, 0.165, 0.14, 0.135]
+    assert [case["intent"] for case in first] == ["clean", "violating"] * 3
+    assert [case["value"] for case in first] == [0.17, 0.165, 0.14, 0.135, 0.14, 0.135]
+    assert [case["layer"] for case in first] == ["li1"] * 4 + ["met1"] * 2
+
+
+def test_strap_family_needs_the_via_rules(tmp_path):
+    text = (CASES / "small" / "families.toml").read_text()
+    assert text.count("via = 0.15\n") == 1
+    (tmp_path / "families.toml").write_text(text.replace("via = 0.15\n", ""))
+    with pytest.raises(CaseError, match="family met1_strap needs \\[rules\\] via and via_met1_enclosure"):
+        load_definitions(tmp_path)
+
+
+def test_strap_cells_keep_their_views_equal(tmp_path):
+    # each width of the committed family, clean and violating, drawn and audited by lef_gds
+    text = (CASES / "families.toml").read_text()
+    assert text.count("count = 20\nseed = 3108\n") == 1
+    (tmp_path / "families.toml").write_text(text.replace("count = 20\nseed = 3108\n", "count = 4\nseed = 3108\n"))
+    definitions = load_definitions(tmp_path)
+    definitions.families = [family for family in definitions.families if family.kind == "strap"]
+    generator = Generator(definitions, GDS, LEF, load_template(TEMPLATE))
+    cases = generator.cases()
+    assert [case.intent for case in cases] == ["clean", "violating"] * 2
+    assert [round(case.shapes[0][3] - case.shapes[0][1], 3) for case in cases] == [0.14, 0.14, 0.265, 0.265]
+    write_cells(cases, generator.cells, tmp_path / "cells")
+    manifest = write_manifest(cases, TEMPLATE, study.kit_tech_lef(), LEF, tmp_path / "cells", tmp_path)
+    library = load_library(manifest)
+    assert lef_gds.run(library) == []
+    for case in cases:
+        lef = (tmp_path / "cells" / f"{case.name}.lef").read_text()
+        block = lef[lef.index(f"  PIN {case.pin}\n"):lef.index(f"  END {case.pin}\n")]
+        port = block[block.index("    PORT\n"):]
+        assert "LAYER met1 ;" in port and "LAYER li1 ;" not in port
+        nets, unlabelled, clashes = library.cells[case.name].gds_pins("met1")
+        assert case.pin in nets and (unlabelled.is_empty(), clashes) == (True, [])
 
 
 def test_committed_families_draw_about_two_hundred_cases():
@@ -115,7 +152,7 @@ def test_small_block(tmp_path):
     assert study.main(["--cases", str(CASES / "small"), "--out", str(out)]) == 0
     report = json.loads((out / "report.json").read_text())
     edited = {case["name"]: case["pins"][case["pin"]] for case in report["cases"]}
-    assert [edited[name]["router"]["verdict"] for name in sorted(edited)] == [CLEAN, FLAGGED, CLEAN, FLAGGED]
+    assert [edited[name]["router"]["verdict"] for name in sorted(edited)] == [CLEAN, FLAGGED] * 3
     assert edited["pa_002"]["router"]["reason"] == "no access point (DRT-0073)"
     assert all(pin["otlibcheck"]["verdict"] in (CLEAN, FLAGGED) for case in report["cases"]
                for pin in case["pins"].values())

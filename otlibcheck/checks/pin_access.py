@@ -94,6 +94,8 @@ class TechLayer:
     width: float = None
     spacing: float = None
     enclosure: dict = field(default_factory=dict)
+    pitch: tuple = None
+    offset: tuple = None
 
 
 def read_tech_lef(path):
@@ -124,6 +126,12 @@ def read_tech_lef(path):
             or re.search(r"\bSPACINGTABLE\s+PARALLELRUNLENGTH\b[^;]*?\bWIDTH\s+0\s+(\S+)", body)
         if spacing:
             layer.spacing = number(spacing[1], line, f"{layer.name} SPACING")
+        # one value for both axes, or x then y
+        for key in ("pitch", "offset"):
+            found = re.search(rf"^\s*{key.upper()}\s+(\S+)(?:\s+(\S+))?\s*;", body, re.M)
+            if found:
+                values = [number(value, line, f"{layer.name} {key.upper()}") for value in found.groups() if value]
+                setattr(layer, key, (values[0], values[-1]))
         for side, first, second in re.findall(r"^\s*ENCLOSURE\s+(BELOW|ABOVE)\s+(\S+)\s+(\S+)\s*;", body, re.M):
             layer.enclosure[side] = (number(first, line, f"{layer.name} ENCLOSURE"),
                                      number(second, line, f"{layer.name} ENCLOSURE"))
@@ -154,18 +162,26 @@ def orientations(pair, dbu, where, key):
 
 
 class Kit:
-    """Via shapes from the technology LEF, and spacings from the rule set where it has them."""
+    """Via shapes and tracks from the technology LEF, and spacings from the rule set where it has them."""
 
-    def __init__(self, tech_lef, rules, pin_layer, dbu):
+    def __init__(self, tech_lef, rules, grid, dbu):
         self.path = Path(tech_lef)
         self.layers = read_tech_lef(tech_lef)
-        self.dbu = dbu
+        self.grid, self.dbu = grid, dbu
         self.spacing = {rule.layers[0]: (in_dbu(rule.value, dbu, rules.path, rule.name), rule.name)
                         for rule in rules.of("spacing")}
-        self.pad = self.above(pin_layer)[1].name
-        self.vias = {pin_layer: self.via(pin_layer), self.pad: self.via(self.pad)}
-        self.layer_names = {name for via in self.vias.values() for name in (via.bottom, via.cut, via.top)} - {pin_layer}
-        self.rules = {name: self.rule(name) for name in self.layer_names}
+        self.routing = [layer.name for layer in self.layers if layer.kind == "ROUTING"]
+        first = self.above(grid.pin_layer)
+        if first is None:
+            raise InputError(self.path, f"the technology LEF has no via above {grid.pin_layer}")
+        self.pad = first[1].name
+        self.vias, self.rules = {}, {}
+        pad_via = self.via(self.pad)
+
+        # the template's tracks serve the pin layer, the pad layer and the layer above the pad
+        self.template_layers = {grid.pin_layer, self.pad} | ({pad_via.top} if pad_via else set())
+        self.first_layers = [name for via in (self.via(grid.pin_layer), pad_via) if via
+                             for name in (via.cut, via.top)]
 
     def layer(self, name):
         for layer in self.layers:
@@ -174,21 +190,26 @@ class Kit:
         raise InputError(self.path, f"the technology LEF has no layer {name}")
 
     def above(self, name):
-        """(cut, routing layer) over a routing layer, in the LEF's layer order."""
+        """(cut, routing layer) over a routing layer, in the LEF's layer order, or None over the top one."""
         names = [layer.name for layer in self.layers]
         if name not in names:
             raise InputError(self.path, f"the technology LEF has no layer {name}")
         rest = self.layers[names.index(name) + 1:]
         cut = next((layer for layer in rest if layer.kind == "CUT"), None)
         if cut is None:
-            raise InputError(self.path, f"the technology LEF has no cut layer above {name}")
+            return None
         top = next((layer for layer in rest[rest.index(cut) + 1:] if layer.kind == "ROUTING"), None)
-        if top is None:
-            raise InputError(self.path, f"the technology LEF has no routing layer above {cut.name}")
-        return cut, top
+        return None if top is None else (cut, top)
 
     def via(self, bottom):
-        cut, top = self.above(bottom)
+        """The via that lands on a routing layer, or None where no via lies above it."""
+        if bottom in self.vias:
+            return self.vias[bottom]
+        found = self.above(bottom)
+        if found is None:
+            self.vias[bottom] = None
+            return None
+        cut, top = found
         for side in ("BELOW", "ABOVE"):
             if side not in cut.enclosure:
                 raise InputError(self.path, f"layer {cut.name} has no ENCLOSURE {side}", cut.line)
@@ -197,19 +218,34 @@ class Kit:
         if top.direction not in ("HORIZONTAL", "VERTICAL"):
             raise InputError(self.path, f"layer {top.name} has no DIRECTION", top.line)
         where = f"{self.path} layer {cut.name}"
-        return Via(bottom, cut.name, top.name, self.pad, in_dbu(cut.width, self.dbu, self.path, f"{cut.name} WIDTH"),
-                   orientations(cut.enclosure["BELOW"], self.dbu, where, "ENCLOSURE BELOW"),
-                   orientations(cut.enclosure["ABOVE"], self.dbu, where, "ENCLOSURE ABOVE"),
-                   1 if top.direction == "HORIZONTAL" else 0)
+        self.vias[bottom] = Via(bottom, cut.name, top.name, self.pad,
+                                in_dbu(cut.width, self.dbu, self.path, f"{cut.name} WIDTH"),
+                                orientations(cut.enclosure["BELOW"], self.dbu, where, "ENCLOSURE BELOW"),
+                                orientations(cut.enclosure["ABOVE"], self.dbu, where, "ENCLOSURE ABOVE"),
+                                1 if top.direction == "HORIZONTAL" else 0)
+        return self.vias[bottom]
 
     def rule(self, name):
         """(spacing in dbu, rule name) of one layer."""
-        if name in self.spacing:
-            return self.spacing[name]
+        if name not in self.rules:
+            if name in self.spacing:
+                self.rules[name] = self.spacing[name]
+            else:
+                layer = self.layer(name)
+                if layer.spacing is None:
+                    raise InputError(self.path, f"layer {name} has no SPACING", layer.line)
+                self.rules[name] = (in_dbu(layer.spacing, self.dbu, self.path, f"{name} SPACING"), f"{name} SPACING")
+        return self.rules[name]
+
+    def tracks(self, name, axis):
+        """(pitch, offset) of a layer's tracks along one axis, from the template or else the technology LEF."""
+        if name in self.template_layers:
+            return self.grid.tracks[axis]
         layer = self.layer(name)
-        if layer.spacing is None:
-            raise InputError(self.path, f"layer {name} has no SPACING", layer.line)
-        return in_dbu(layer.spacing, self.dbu, self.path, f"{name} SPACING"), f"{name} SPACING"
+        if layer.pitch is None or layer.offset is None:
+            raise InputError(self.path, f"layer {name} has no PITCH and OFFSET", layer.line)
+        return (in_dbu(layer.pitch[axis], self.dbu, self.path, f"{name} PITCH"),
+                in_dbu(layer.offset[axis], self.dbu, self.path, f"{name} OFFSET"))
 
 
 # template values
@@ -235,35 +271,31 @@ class Grid:
                 raise InputError(where, f"{key} must be a name, not {value!r}")
         self.supplies = {template.need("rails.power"), template.need("rails.ground")}
         self.pin_layer = template.need("pins.layer")
-        self.gds_layers = template.need("layers")
 
     def on_track(self, axis, value):
         pitch, offset = self.tracks[axis]
         return (value - offset) % pitch == 0
 
-    def off_track(self, axis, value):
-        pitch, offset = self.tracks[axis]
-        rest = (value - offset) % pitch
-        return min(rest, pitch - rest)
-
     def track_number(self, axis, value):
         pitch, offset = self.tracks[axis]
         return (value - offset) // pitch
 
-    def tracks_in(self, axis, low, high):
-        pitch, offset = self.tracks[axis]
-        first, last = -((offset - low) // pitch), (high - offset) // pitch
-        return [offset + k * pitch for k in range(first, last + 1)]
-
-    def half_tracks_in(self, axis, low, high):
-        pitch, offset = self.tracks[axis]
-        return [value for value in ((2 * offset + (2 * k + 1) * pitch) // 2
-                                    for k in range(-((offset - low) // pitch) - 1, (high - offset) // pitch + 1))
-                if low <= value <= high]
-
     def centre(self, low, high):
         # as the router does, rounded down to the manufacturing grid
         return (low + high) // 2 // self.step * self.step
+
+
+def tracks_in(track, low, high):
+    pitch, offset = track
+    first, last = -((offset - low) // pitch), (high - offset) // pitch
+    return [offset + k * pitch for k in range(first, last + 1)]
+
+
+def half_tracks_in(track, low, high):
+    pitch, offset = track
+    return [value for value in ((2 * offset + (2 * k + 1) * pitch) // 2
+                                for k in range(-((offset - low) // pitch) - 1, (high - offset) // pitch + 1))
+            if low <= value <= high]
 
 
 # one landing and why it fails
@@ -299,7 +331,8 @@ class Landing:
 
     @property
     def pad_box(self):
-        return self.box(self.below if self.via.bottom == self.via.pad else self.above)
+        """The via's shape on the template's pad layer, or else on the pin's own layer."""
+        return self.box(self.above if self.via.top == self.via.pad else self.below)
 
     @property
     def shortfall(self):
@@ -319,64 +352,71 @@ class Obstacle:
 
 # one cell
 class Cell:
-    def __init__(self, view, grid, kit, uses):
+    def __init__(self, view, grid, kit, pins):
         self.view, self.grid, self.kit = view, grid, kit
         self.dbu = view.gds.dbu
         self.outline = lef_in_gds_units(view, db.Region(view.lef_outline())).bbox()
-        supplies = grid.supplies | {pin for pin, use in uses.items() if use in SUPPLY_USES}
+        self.supplies = grid.supplies | {pin for pin, (use, layers) in pins.items() if use in SUPPLY_USES}
 
-        # pins on the two layers that take a first via, in GDS units
+        # pin shapes on every routing layer, lowest first, in GDS units
         self.pins = {}
-        for layer in kit.vias:
+        for layer in kit.routing:
             for name, region in view.lef_pins(layer).items():
                 self.pins.setdefault(name, {})[layer] = lef_in_gds_units(view, region).merged()
-        # a signal pin that the reader put on no such layer still gets its verdict
-        self.signals = sorted((set(self.pins) | set(uses)) - supplies)
+        self.lef_layers = {pin: layers for pin, (use, layers) in pins.items()}
+        # a signal pin that the reader put on no routing layer still gets its verdict
+        self.signals = sorted((set(self.pins) | set(pins)) - self.supplies)
+        self.layer_obstacles = {}
 
-        # What the router sees (OBS and the other pins), and the drawn met1 and mcon. The LEF
-        # leaves out the rail mcons, but DRC holds a landing to them all the same.
-        self.obstacles = {name: [] for name in kit.layer_names}
-        for name in sorted(kit.layer_names):
-            for box in boxes(lef_in_gds_units(view, view.lef_region(name, "OBS"))):
-                self.obstacles[name].append(Obstacle(box, f"a {name} obstruction"))
-            for pin, region in view.lef_pins(name).items():
-                label = f"the {pin} rail" if pin in supplies else f"pin {pin}'s {name}"
-                for box in boxes(lef_in_gds_units(view, region)):
-                    self.obstacles[name].append(Obstacle(box, label, frozenset({pin})))
-            if name in grid.gds_layers:
-                self.add_drawn(name, supplies)
+    def obstacles(self, name):
+        """What the router sees on one layer (OBS and the other pins), and the drawn shapes.
 
-    def add_drawn(self, name, supplies):
-        """GDS shapes of one layer, each owned by the LEF pins whose shapes it touches."""
-        lef_pins = {pin: lef_in_gds_units(self.view, region) for pin, region in self.view.lef_pins(name).items()}
-        for polygon in self.view.gds_region(name).merged().each():
-            shape = db.Region(polygon)
-            owners = frozenset(pin for pin, region in lef_pins.items() if not shape.interacting(region).is_empty())
-            rails = sorted(owners & supplies)
-            label = f"the {rails[0]} rail" if rails else f"a drawn {name} shape"
-            for box in boxes(shape):
-                self.obstacles[name].append(Obstacle(box, label, owners))
+        The LEF leaves out the rail mcons, but DRC holds a landing to them all the same.
+        """
+        if name not in self.layer_obstacles:
+            view = self.view
+            found = [Obstacle(box, f"a {name} obstruction")
+                     for box in boxes(lef_in_gds_units(view, view.lef_region(name, "OBS")))]
+            lef_pins = {pin: lef_in_gds_units(view, region) for pin, region in view.lef_pins(name).items()}
+            for pin, region in lef_pins.items():
+                label = f"the {pin} rail" if pin in self.supplies else f"pin {pin}'s {name}"
+                found += [Obstacle(box, label, frozenset({pin})) for box in boxes(region)]
+
+            # each drawn shape is owned by the LEF pins whose shapes it touches
+            for polygon in view.gds_region(name).merged().each():
+                shape = db.Region(polygon)
+                owners = frozenset(pin for pin, region in lef_pins.items() if not shape.interacting(region).is_empty())
+                rails = sorted(owners & self.supplies)
+                label = f"the {rails[0]} rail" if rails else f"a drawn {name} shape"
+                found += [Obstacle(box, label, owners) for box in boxes(shape)]
+            self.layer_obstacles[name] = found
+        return self.layer_obstacles[name]
 
     # landings
     def landings(self, layer, region):
-        via, grid = self.kit.vias[layer], self.grid
+        via, grid, kit = self.kit.via(layer), self.grid, self.kit
         fixed = via.fixed_axis
         free = 1 - fixed
         seen = set()
         for rect in (rect for polygon in region.each() for rect in maximal_rectangles(polygon)):
             span = ((rect.left, rect.right), (rect.bottom, rect.top))
 
+            # As the router does, only where the via's shape on the pin layer fits inside the rectangle.
             def enclosure_points(axis):
                 low, high = span[axis]
                 half = via.cut_width // 2
-                return [point for enclosure in via.below for point in
-                        (low + half + enclosure[axis], high - (via.cut_width - half) - enclosure[axis])]
+                return [point for enclosure in via.below
+                        if via.cut_width + 2 * enclosure[0] <= rect.width()
+                        and via.cut_width + 2 * enclosure[1] <= rect.height()
+                        for point in (low + half + enclosure[axis], high - (via.cut_width - half) - enclosure[axis])]
 
             # the track that fixes the top pad first, then the router's off-track points
             low, high = span[fixed]
-            fixed_points = grid.tracks_in(fixed, low, high) + [grid.centre(low, high)] + enclosure_points(fixed)
+            fixed_points = (tracks_in(kit.tracks(via.top, fixed), low, high) + [grid.centre(low, high)]
+                            + enclosure_points(fixed))
             low, high = span[free]
-            free_points = (grid.tracks_in(free, low, high) + grid.half_tracks_in(free, low, high)
+            track = kit.tracks(layer, free)
+            free_points = (tracks_in(track, low, high) + half_tracks_in(track, low, high)
                            + [grid.centre(low, high)] + enclosure_points(free))
             for fixed_point in dict.fromkeys(fixed_points):
                 for free_point in dict.fromkeys(free_points):
@@ -393,42 +433,48 @@ class Cell:
 
     def pad_allowed(self, landing):
         """The template asks for the pad's long enclosure along x on the tracks next to the rails."""
-        enclosure = landing.below if landing.via.bottom == landing.via.pad else landing.above
+        via = landing.via
+        if via.pad not in (via.bottom, via.top):
+            return True
+        enclosure = landing.below if via.bottom == via.pad else landing.above
         if enclosure[0] >= enclosure[1] or not self.grid.on_track(1, landing.y):
             return True
         return self.grid.track_number(1, landing.y) not in self.grid.along_x
 
     def judge(self, landing, pin, region):
-        via, grid, um = landing.via, self.grid, self.um
+        via, um = landing.via, self.um
         failures = landing.failures
+        inner, outer = landing.box(landing.below), landing.box(landing.above)
 
         # The router also lands off the top layer's track, at the pin's centre and at its
         # enclosure points, and jogs from there, so an off-track landing is no failure.
-        inner = landing.box(landing.below)
-        reach = overhang(inner, region)
-        if reach:
-            what = via.cut if landing.below == (0, 0) else f"{via.cut}'s {via.bottom} enclosure"
-            failures.append(Failure("pin", f"the {what} reaches {um(reach):g} um outside the pin", reach, 0))
+        # An mcon has no li1 enclosure, so its cut must lie on the pin. A via with an enclosure
+        # brings its own metal on the pin's layer, which may reach past the pin where it keeps
+        # its spacing, as the router lands on the kit's met1 straps.
+        if landing.below == (0, 0):
+            reach = overhang(inner, region)
+            if reach:
+                failures.append(Failure("pin", f"the {via.cut} reaches {um(reach):g} um outside the pin", reach, 0))
 
         # the router keeps both pads of a pin's via inside the cell
-        outer = landing.box(landing.above)
         edge = self.outline
         beyond, name = max((max(edge.left - box.left, box.right - edge.right, edge.bottom - box.bottom,
                                 box.top - edge.top), name) for box, name in ((inner, via.bottom), (outer, via.top)))
         if beyond > 0:
             failures.append(Failure("cell", f"the {name} pad reaches {um(beyond):g} um outside the cell", beyond, 0))
 
-        shapes = [(via.cut, landing.box(), via.cut)]
-        shapes.append((via.top, outer, f"{via.top} pad"))
-        if via.bottom != self.grid.pin_layer:
-            shapes.append((via.bottom, inner, f"{via.bottom} pad"))
-        for name, box, role in shapes:
-            spacing, rule = self.kit.rules[name]
+        # Only the part of the bottom pad beyond the pin is new metal. Within the pin it is the
+        # pin's own shape, whose spacing is the cell's matter, and the router takes it as drawn.
+        shapes = [(via.cut, [landing.box()], via.cut), (via.top, [outer], f"{via.top} pad")]
+        if landing.below != (0, 0):
+            shapes.append((via.bottom, boxes(db.Region(inner) - region), f"{via.bottom} pad beyond the pin"))
+        for name, pieces, role in shapes:
+            spacing, rule = self.kit.rule(name)
             nearest = None
-            for obstacle in self.obstacles[name]:
-                if pin in obstacle.owners or (name == via.cut and obstacle.box == box):
+            for obstacle in self.obstacles(name) if pieces else []:
+                if pin in obstacle.owners or (name == via.cut and obstacle.box == pieces[0]):
                     continue
-                squared = box_distance_squared(box, obstacle.box)
+                squared = min(box_distance_squared(box, obstacle.box) for box in pieces)
                 if squared < spacing * spacing and (nearest is None or squared < nearest[0]):
                     nearest = (squared, obstacle)
             if nearest is None:
@@ -451,61 +497,79 @@ class Cell:
         """(the first legal landing or None, the failed landings in the order tried)."""
         failed = []
         for layer, region in self.pins.get(pin, {}).items():
+            if self.kit.via(layer) is None:
+                continue
             for landing in self.landings(layer, region):
                 if self.judge(landing, pin, region):
                     return landing, failed
                 failed.append(landing)
         return None, failed
 
+    def unjudged(self, pin):
+        """(layer, why) for each layer of the pin's LEF shapes that no via lands on."""
+        kinds = {layer.name: layer.kind for layer in self.kit.layers}
+        found = []
+        for layer in dict.fromkeys(self.lef_layers.get(pin, []) + list(self.pins.get(pin, {}))):
+            if layer not in kinds:
+                found.append((layer, f"the technology LEF has no layer {layer}"))
+            elif kinds[layer] != "ROUTING":
+                found.append((layer, f"{layer} is no routing layer"))
+            elif self.kit.via(layer) is None:
+                found.append((layer, f"{layer} is the top routing layer, with no via above it"))
+        return found
+
     def describe(self, landing):
         def along(box):
             return "x" if box.width() >= box.height() else "y"
 
         via = landing.via
-        text = f"({self.um(landing.x):g}, {self.um(landing.y):g}) with the {via.pad} pad along {along(landing.pad_box)}"
-        if via.top != via.pad:
-            text += f" and the {via.top} pad along {along(landing.box(landing.above))}"
-        return text + ": " + ", ".join(failure.text for failure in landing.failures)
+        pads = ([(via.bottom, landing.box(landing.below))] if landing.below != (0, 0) else []) + \
+            [(via.top, landing.box(landing.above))]
+        text = " and ".join(f"the {name} pad along {along(box)}" for name, box in pads)
+        return f"({self.um(landing.x):g}, {self.um(landing.y):g}) with {text}: " + \
+            ", ".join(failure.text for failure in landing.failures)
 
     def finding(self, pin, failed):
+        skipped = self.unjudged(pin)
         if not failed:
-            layers = " or ".join(self.kit.vias)
-            return Finding(self.view.name, CHECK, "landing", f"pin {pin} has no {layers} shape to land on",
+            why = " and ".join(text for layer, text in skipped) or "the LEF gives it no shape"
+            return Finding(self.view.name, CHECK, "landing", f"pin {pin} was not judged, because {why}",
                            place=tuple(self.um(value) for value in (self.outline.left, self.outline.bottom,
                                                                     self.outline.right, self.outline.top)),
-                           extra={"pin": pin, "tried": 0, "stopped_by": "pin"})
+                           extra={"pin": pin, "tried": 0, "stopped_by": "not judged"})
         ranked = sorted(enumerate(failed), key=lambda item: (item[1].shortfall, item[0]))
         best = ranked[0][1]
         stop = best.stop
-        layer = best.layer
-        cut = best.via.cut
-        reason = (f"pin {pin} has no legal {cut} landing on {layer} ({len(failed)} tried). "
+        reason = (f"pin {pin} has no legal {best.via.cut} landing on {best.layer} ({len(failed)} tried). "
                   f"The best is at {self.describe(best)}")
         others = [text for text in dict.fromkeys(self.describe(landing) for _, landing in ranked[1:])
                   if text != self.describe(best)][:SHOWN - 1]
         if others:
             reason += ". The next are at " + " and at ".join(others)
+        for layer, why in skipped:
+            reason += f". Its {layer} shapes were not judged, because {why}"
         pad = best.pad_box
-        limit = self.um(stop.limit)
         return Finding(self.view.name, CHECK, "landing", reason,
                        place=(self.um(pad.left), self.um(pad.bottom), self.um(pad.right), self.um(pad.top)),
-                       measured=self.um(stop.measured), limit=limit, layer=layer,
+                       measured=self.um(stop.measured), limit=self.um(stop.limit), layer=best.layer,
                        extra={"pin": pin, "tried": len(failed), "stopped_by": stop.rule or stop.kind})
 
 
-def pin_uses(path, cache):
-    """{macro: {pin: its USE, or None}} from the text of one LEF file."""
+def pin_facts(path, cache):
+    """{macro: {pin: (its USE or None, the layers of its PORTs)}} from the text of one LEF file."""
     if path not in cache:
         try:
             text = Path(path).read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise InputError(path, f"cannot read the LEF text ({error})") from None
+        text = re.sub(r"#[^\n]*", "", text)
         cache[path] = {}
         for macro in MACRO.finditer(text):
-            uses = cache[path][macro[1]] = {}
+            pins = cache[path][macro[1]] = {}
             for pin in PIN.finditer(macro[2]):
                 use = re.search(r"^\s*USE\s+(\w+)\s*;", pin[2], re.M)
-                uses[pin[1]] = use[1].upper() if use else None
+                layers = list(dict.fromkeys(re.findall(r"^\s*LAYER\s+(\S+)", pin[2], re.M)))
+                pins[pin[1]] = (use[1].upper() if use else None, layers)
     return cache[path]
 
 
@@ -515,15 +579,16 @@ def cells(library):
     views = list(library.cells.values())
     dbu = views[0].gds.dbu if views else 0.001
     grid = Grid(template, dbu)
-    kit = Kit(library.manifest.tech_lef, load_rules(), grid.pin_layer, dbu)
-    template.layer(kit.pad)
-    template.layer(kit.vias[grid.pin_layer].cut)
+    kit = Kit(library.manifest.tech_lef, load_rules(), grid, dbu)
+    # the GDS layers of the first two vias, which every library's landings read
+    for name in kit.first_layers:
+        template.layer(name)
 
     found, cache = [], {}
     for view in views:
         if view.gds.dbu != dbu:
             raise InputError(view.gds_file, f"the database unit {view.gds.dbu:g} um differs from {dbu:g} um")
-        macros = pin_uses(view.lef_file, cache)
+        macros = pin_facts(view.lef_file, cache)
         if view.name not in macros:
             raise InputError(view.lef_file, f"the LEF text has no macro {view.name}")
         found.append(Cell(view, grid, kit, macros[view.name]))

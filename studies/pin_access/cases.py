@@ -11,7 +11,7 @@ from studies.definitions import CaseError, read_definitions
 from studies.definitions import number as _number
 from studies.abutment.geometry import GRID, dbu, um
 
-KINDS = ("narrow", "offtrack", "rail", "crowd", "split")
+KINDS = ("narrow", "offtrack", "rail", "crowd", "split", "strap")
 SIDES = ("left", "right", "below", "above")
 ATTEMPTS = 200
 PLACEMENTS = 400
@@ -24,6 +24,8 @@ class Rules:
     enclosure: tuple
     met1_spacing: int
     li1_spacing: int
+    via: int = None
+    via_enclosure: tuple = None
 
     @property
     def half_cut(self):
@@ -55,6 +57,10 @@ class Family:
     offset: tuple = None
     height: tuple = None
     bar: tuple = None
+    width: tuple = None
+    length: tuple = None
+    ring: int = None
+    ends: int = None
 
 
 @dataclass
@@ -83,6 +89,7 @@ class Case:
     obstructions: list
     labels: list
     detail: str
+    layer: str = "li1"
 
     def as_dict(self):
         return asdict(self)
@@ -121,6 +128,16 @@ def load_definitions(folder):
             raise CaseError(f"{path}: [rules] {key} must be a positive length")
     rules = Rules(dbu(table["mcon"]), tuple(sorted(dbu(item) for item in enclosure)), dbu(table["met1_spacing"]),
                   dbu(table["li1_spacing"]))
+    # the via to met2, which only the strap families draw
+    if "via" in table:
+        if not _number(table["via"]) or table["via"] <= 0:
+            raise CaseError(f"{path}: [rules] via must be a positive length")
+        rules.via = dbu(table["via"])
+    if "via_met1_enclosure" in table:
+        enclosure = table["via_met1_enclosure"]
+        if not (isinstance(enclosure, list) and len(enclosure) == 2 and all(_number(item) for item in enclosure)):
+            raise CaseError(f"{path}: [rules] via_met1_enclosure must be [short side, long side]")
+        rules.via_enclosure = tuple(sorted(dbu(item) for item in enclosure))
 
     entries = data.get("family")
     if not (isinstance(entries, list) and entries):
@@ -128,6 +145,8 @@ def load_definitions(folder):
     families, names = [], set()
     for index, entry in enumerate(entries, 1):
         family = _family(path, index, entry, cells)
+        if family.kind == "strap" and (rules.via is None or rules.via_enclosure is None):
+            raise CaseError(f"{path}: family {family.name} needs [rules] via and via_met1_enclosure")
         if family.name in names:
             raise CaseError(f"{path}: family {family.name} is defined twice")
         names.add(family.name)
@@ -152,7 +171,7 @@ def _family(path, index, entry, cells):
         if key not in entry:
             raise CaseError(f"{where} has no {key}")
     known = {"name", "kind", "count", "seed", "clean", "violating", "cells", "layer", "guard", "axes", "sides",
-             "offset", "height", "bar"}
+             "offset", "height", "bar", "width", "length", "ring", "ends"}
     unknown = sorted(set(entry) - known)
     if unknown:
         raise CaseError(f"{where}: unknown keys {', '.join(unknown)}")
@@ -187,13 +206,19 @@ def _family(path, index, entry, cells):
             if not (isinstance(value, list) and value and all(item in allowed for item in value)):
                 raise CaseError(f"{where}: {key} must be a list of {', '.join(allowed)}")
             setattr(family, key, value)
-    for key in ("offset", "height", "bar"):
+    for key in ("offset", "height", "bar", "width", "length"):
         if key in entry:
             value = entry[key]
             if not (isinstance(value, list) and len(value) == 2 and all(_number(item) and item > 0 for item in value)):
                 raise CaseError(f"{where}: {key} must be a pair of positive lengths")
             setattr(family, key, tuple(dbu(item) for item in value))
-    need = {"offtrack": ("offset",), "rail": ("height",), "crowd": ("bar",)}.get(family.kind, ())
+    for key in ("ring", "ends"):
+        if key in entry:
+            if not _number(entry[key]) or entry[key] <= 0:
+                raise CaseError(f"{where}: {key} must be a positive length")
+            setattr(family, key, dbu(entry[key]))
+    need = {"offtrack": ("offset",), "rail": ("height",), "crowd": ("bar",),
+            "strap": ("width", "length", "ring", "ends")}.get(family.kind, ())
     for key in need:
         if getattr(family, key) is None:
             raise CaseError(f"{where}: a {family.kind} family needs {key}")
@@ -320,6 +345,8 @@ class Generator:
             rng = random.Random(family.seed)
             draw = getattr(self, f"_draw_{family.kind}")
             for index in range(family.count):
+                # the strap family changes its width every pair of cases
+                self.pair = index // 2
                 number += 1
                 intent = "clean" if index % 2 == 0 else "violating"
                 name = f"{self.definitions.prefix}{number:03d}"
@@ -389,7 +416,7 @@ class Generator:
                 return False
         return True
 
-    def _case(self, family, name, intent, cell, pin, value, shapes, obstructions, detail, labels=None):
+    def _case(self, family, name, intent, cell, pin, value, shapes, obstructions, detail, labels=None, layer="li1"):
         shapes = shapes if isinstance(shapes, list) else [shapes]
         if not self._others_keep(cell, pin, shapes):
             return None
@@ -397,7 +424,7 @@ class Generator:
             labels = [(_grid(box.center().x), _grid(box.center().y)) for box in shapes]
         return Case(name, family.name, family.kind, intent, um(value), cell.name, pin, [_box(box) for box in shapes],
                     [{"layer": layer, "box": _box(box)} for layer, box in obstructions],
-                    [[um(x), um(y)] for x, y in labels], detail)
+                    [[um(x), um(y)] for x, y in labels], detail, layer)
 
     def _widest(self, cell, pin):
         return max(cell.pins[pin], key=lambda box: (box.area(), box.left, box.bottom))
@@ -580,33 +607,78 @@ class Generator:
         return self._case(family, name, intent, cell, pin, value, pieces, [], detail)
 
 
+    # a met1 strap in place of the pin, in a met1 ring the drawn distance from the via's met1
+    def _draw_strap(self, family, rng, cell, pin, intent, name):
+        value = self._value(family, intent)
+        width = family.width[self.pair % 2]
+        across = self.rules.via + 2 * self.rules.via_enclosure[0]
+        thickness = family.ring
+        track = rng.choice(self.pin_y_tracks)
+
+        # A narrow strap is centred on its track, so that the via's met1 reaches past both sides.
+        # A wide one starts where the via's met1 does, so that the met1 fits with 5 nm to spare.
+        pad = (track - across // 2, track + across // 2)
+        bottom = _grid(track - width / 2) if width < across else pad[0]
+        top = bottom + width
+        inner = (min(bottom, pad[0]) - value, max(top, pad[1]) + value)
+
+        # The ring is closed, so that no met1 wire can reach the strap, and its ends stand close
+        # enough that the router's pin access cannot leave the strap on met1 along its track.
+        length = _grid(rng.uniform(*family.length))
+        end = family.ends
+        margin = self.margin["met1"]
+        reach = margin + thickness + end
+        starts = list(range(reach, cell.width - reach - length + 1, GRID))
+        rng.shuffle(starts)
+        for left in starts[:PLACEMENTS]:
+            strap = db.Box(left, bottom, left + length, top)
+            outer = (left - end - thickness, left + length + end + thickness)
+            ring = [db.Box(outer[0], inner[0] - thickness, outer[1], inner[0]),
+                    db.Box(outer[0], inner[1], outer[1], inner[1] + thickness),
+                    db.Box(outer[0], inner[0], outer[0] + thickness, inner[1]),
+                    db.Box(outer[1] - thickness, inner[0], outer[1], inner[1])]
+            if not all(self._bar_fits(cell, pin, box) for box in [strap] + ring):
+                continue
+            reference = "via's met1" if width < across else "strap"
+            detail = (f"met1 strap {um(width):.3f} x {um(length):.3f} um at x = {um(left):.3f} on track y = "
+                      f"{um(track):.3f}, in a met1 ring {um(value):.3f} um from the {reference}")
+            label = (_grid((strap.left + strap.right) / 2), track)
+            return self._case(family, name, intent, cell, pin, value, strap, [("met1", box) for box in ring], detail,
+                              [label], layer="met1")
+        return None
+
+
 def generate(definitions, gds_folder, lef_folder, template):
     return Generator(definitions, gds_folder, lef_folder, template).cases()
 
 
 # case cells
 def write_gds(case, cell, path):
-    """The built cell renamed, with the pin's li1 and label replaced and the obstructions added."""
+    """The built cell renamed, with the pin's li1 and label replaced by its new shapes and the obstructions added."""
     layout = db.Layout()
     layout.read(str(cell.gds_path))
     top = layout.cell(cell.name)
     top.name = case.name
     top.flatten(-1, True)
     layers = cell.layers
-    index = {key: layout.layer(*layers[key]) for key in ("li1", "li1_pin", "li1_label", "met1")}
+    index = {key: layout.layer(*layers[key])
+             for key in ("li1", "li1_pin", "li1_label", "met1", "met1_pin", "met1_label")}
     old = cell.pin_region(case.pin)
     new = db.Region([db.Box(*(dbu(value) for value in box)) for box in case.shapes])
     for key in ("li1", "li1_pin"):
-        region = (db.Region(top.shapes(index[key])) - old + new).merged()
+        region = (db.Region(top.shapes(index[key])) - old + (new if case.layer == "li1" else db.Region())).merged()
         top.shapes(index[key]).clear()
         top.shapes(index[key]).insert(region)
+    if case.layer == "met1":
+        for key in ("met1", "met1_pin"):
+            top.shapes(index[key]).insert(new)
     labels = [shape.text.dup() for shape in top.shapes(index["li1_label"]).each() if shape.is_text()]
     top.shapes(index["li1_label"]).clear()
     for text in labels:
         if text.string != case.pin:
             top.shapes(index["li1_label"]).insert(text)
     for x, y in case.labels:
-        top.shapes(index["li1_label"]).insert(db.Text(case.pin, dbu(x), dbu(y)))
+        top.shapes(index[f"{case.layer}_label"]).insert(db.Text(case.pin, dbu(x), dbu(y)))
     for item in case.obstructions:
         top.shapes(index[item["layer"]]).insert(db.Box(*(dbu(value) for value in item["box"])))
     layout.write(str(path))
@@ -617,7 +689,7 @@ def _rect(box):
 
 
 def write_lef(case, cell, path):
-    """The built LEF renamed, with the pin's li1 RECTs replaced and the obstructions added to OBS."""
+    """The built LEF renamed, with the pin's li1 RECTs replaced by its new shapes and the obstructions added to OBS."""
     text = cell.lef
     block = re.search(rf"^  PIN {re.escape(case.pin)}\n.*?^  END {re.escape(case.pin)}\n", text, re.M | re.S)
     lines, layer = [], None
@@ -625,9 +697,11 @@ def write_lef(case, cell, path):
         found = re.match(r"\s*LAYER\s+(\S+)\s*;", line)
         if found:
             layer = found[1]
-            lines.append(line)
             if layer == "li1":
+                lines.append(line.replace("li1", case.layer))
                 lines += [f"        {_rect(box)}" for box in case.shapes]
+            else:
+                lines.append(line)
             continue
         if RECT.match(line) and layer == "li1":
             continue

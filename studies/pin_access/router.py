@@ -225,8 +225,8 @@ def _near(marker, region, window):
 def verdicts(cases, cells, block, result, rules, window):
     """{(case, pin): {"verdict", "reason", "messages"}}, with verdict flagged, clean or None (not judged).
 
-    A pin is clean when the router found an access point for it, its net reaches the pin's li1 through a
-    first via (or an li1 jog to one), and no marker lies within the window of the pin. A marker there
+    A pin is clean when the router found an access point for it, its net reaches the pin's li1 (or met1)
+    through a first via (or a jog to one), and no marker lies within the window of the pin. A marker there
     that names neither the pin's net nor its cell leaves the pin not judged, as does a net that never
     reaches the pin.
     """
@@ -269,11 +269,13 @@ def verdicts(cases, cells, block, result, rules, window):
                 found[key] = {"verdict": None, "reason": "a marker of other nets lies at the pin",
                               "messages": messages}
                 continue
-            li1 = db.Region()
-            for layer, box in result.routes.get(net, []):
-                if layer == "li1":
-                    li1.insert(box.enlarged(half, half))
-            if not access or li1.interacting(region).is_empty():
+            # the net's wiring on the pin's own layer, its first vias included
+            layer = case.layer if pin == case.pin else "li1"
+            wiring = db.Region()
+            for name, box in result.routes.get(net, []):
+                if name == layer:
+                    wiring.insert(box.enlarged(half, half))
+            if not access or wiring.interacting(region).is_empty():
                 found[key] = {"verdict": None, "reason": "the routed net does not reach the pin", "messages": messages}
                 continue
             x, y = access[0]

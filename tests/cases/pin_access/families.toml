@@ -23,6 +23,9 @@ mcon = 0.17
 met1_enclosure = [0.03, 0.06]
 met1_spacing = 0.14
 li1_spacing = 0.17
+# the via to met2 (via.1a) and its met1 enclosure on the short and long sides (via.4a, via.5a)
+via = 0.15
+via_met1_enclosure = [0.055, 0.085]
 
 # The pin cut to one landing column or row on its own track, 0.17 um (an mcon
 # fits) or 0.165 um wide.
@@ -104,3 +107,22 @@ clean = 0.17
 violating = 0.165
 count = 20
 seed = 3107
+
+# The pin replaced by a met1 strap on a met1 track, alternately 0.14 um wide
+# (narrower than the via's 0.26 um met1, which reaches 0.06 um past each side)
+# and 0.265 um (just wider, so the via's met1 fits). A closed met1 ring `ring`
+# wide stands 0.14 or 0.135 um from the via's met1 on the strap's track (from
+# the strap where that is wider), and `ends` from the strap's ends, where a
+# met1 wire leaving the strap along its track would break m1.2.
+[[family]]
+name = "met1_strap"
+kind = "strap"
+cells = ["otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"]
+clean = 0.14
+violating = 0.135
+width = [0.14, 0.265]
+length = [0.69, 1.15]
+ring = 0.14
+ends = 0.2
+count = 20
+seed = 3108

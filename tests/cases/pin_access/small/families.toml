@@ -1,5 +1,6 @@
 # A few cases for tests/test_pin_access_study.py: a landing column at 0.17 and
-# 0.165 um, and a met1 bar 0.14 and 0.135 um from a landing's pad.
+# 0.165 um, a met1 bar 0.14 and 0.135 um from a landing's pad, and a 0.14 um
+# met1 strap in a ring 0.14 and 0.135 um from the via's met1.
 
 [study]
 cells = ["otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"]
@@ -14,6 +15,8 @@ mcon = 0.17
 met1_enclosure = [0.03, 0.06]
 met1_spacing = 0.14
 li1_spacing = 0.17
+via = 0.15
+via_met1_enclosure = [0.055, 0.085]
 
 [[family]]
 name = "narrow"
@@ -33,3 +36,16 @@ violating = 0.135
 bar = [0.14, 1.2]
 count = 2
 seed = 8
+
+[[family]]
+name = "met1_strap"
+kind = "strap"
+cells = ["otl12t__xor2_1"]
+clean = 0.14
+violating = 0.135
+width = [0.14, 0.265]
+length = [0.69, 1.15]
+ring = 0.14
+ends = 0.2
+count = 2
+seed = 9
