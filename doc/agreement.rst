@@ -259,7 +259,7 @@ Pin access
 The pin_access check asks of every signal pin whether a first via can land on
 it, so we hold it to the router that has to do the landing: OpenROAD's
 detailed router, with the views, tracks and settings of block/flow.tcl. The
-study draws 200 case cells, each a copy of one of our cells with one signal
+study draws 220 case cells, each a copy of one of our cells with one signal
 pin edited just inside or just outside a limit, and places each once in a
 small block in which every signal pin has its own net to a block pin.
 OpenROAD routes the block once. The router's verdict on a pin is whether it
@@ -278,12 +278,14 @@ Everything the study writes goes to build/cases/pin_access.
 Cases
 -----
 
-A case is a copy of inv_1, conb_1, xor2_1 or gt1_1, renamed pa_001 to pa_200,
-in which one signal pin is replaced by new li1 in both views: the li1 and li1
-pin shapes and the label in the GDS, the pin's RECTs in the LEF. Added
-obstructions go into the LEF's OBS and onto the GDS's li1 or met1, so that the
-views stay equal. otlibcheck's lef_gds check, run on the study's manifest,
-finds nothing in the 200 cells.
+A case is a copy of inv_1, conb_1, xor2_1 or gt1_1, renamed pa_001 to pa_220,
+in which one signal pin is replaced in both views by new li1, or by a met1
+strap in the met1_strap family. In the GDS the new shapes are drawn on the
+layer and its pin purpose (67/16 or 68/16) with the pin's label, and in the
+LEF they are the pin's RECTs on that layer. Added obstructions go into the
+LEF's OBS and onto the GDS's li1 or met1, so that the views stay equal.
+otlibcheck's lef_gds check, run on the manifest of the run named under
+Results, finds nothing in the 220 cells.
 
 A family names its edit, the limit it is drawn at and a fixed seed, and draws
 its cases alternately clean (just inside the limit) and violating (5 nm
@@ -318,7 +320,10 @@ crowd_met1   40     0.14/0.135 um    a 0.17 um stub on a track crossing, and a m
 crowd_li1    16     0.17/0.165 um    the same stub and an li1 bar this far from it
 split        20     0.17/0.165 um    two pieces at li.3, one 0.165 um and the other
                                      this wide, across the pin or along it
-total        200
+met1_strap   20     0.14/0.135 um    a met1 strap 0.14 or 0.265 um wide, in a closed
+                                     met1 ring this far from the via's met1 on the
+                                     strap's track
+total        220
 ===========  =====  ===============  ===============================================
 
 The router does not need the mcon inside the pin. When no landing inside it is
@@ -332,6 +337,26 @@ legal li1 and takes no landing away. The met1 bars fit only beside the Y pins
 of xor2_1 and gt1_1, because everywhere else another pin lies within their
 reach.
 
+The met1_strap family asks whether the via to met2 may reach past a met1 pin.
+The via's met1 is 0.32 by 0.26 um (a 0.15 um cut with 0.085 and 0.055 um of
+enclosure). Half of the cases have a 0.14 um strap, centred on a met1 track,
+on which the via's met1 reaches 0.06 um past each side, as on the kit's
+straps. The other half have a 0.265 um strap, just wider than the via's met1,
+which then fits with 5 nm to spare. The width changes every pair of cases, so
+that each width has five clean and five violating cases. The old li1 of the
+pin is removed, and the strap is drawn on met1, on the met1 pin purpose and
+with the pin's label on 68/5. Around it lies a closed met1 ring, 0.14 um wide,
+in the GDS and in the LEF's OBS. The ring's long sides lie 0.14 or 0.135 um
+from the via's met1 on the strap's track, which for the 0.265 um strap is the
+strap's own edge. The ring's ends lie 0.2 um from the strap's ends, so close
+that a met1 wire leaving the strap along its track breaks m1.2. In a run on
+an earlier draft of the family, with the ends 0.3 um away, the router's pin
+access took such a wire where no via could land, detailed routing ran into
+the ring, and the router stage took 553 s instead of about 45 s. The strap is
+0.69 to 1.15 um long, so that a met2 track crosses it at least 0.1 um from
+both ends, where a via's met1 keeps m1.2 from the ring's ends. The ring fits
+in conb_1, xor2_1 and gt1_1, and the family draws from those.
+
 The block
 ---------
 
@@ -340,8 +365,8 @@ unit12t sites, alternately N and FS, with one row of
 margin above and below and five sites at the sides, as in block/flow.tcl. Six
 empty sites lie on each side of every case cell. tap_1 stands at both ends of
 every row and in a gap wherever the next cell would end more than the
-template's 62 sites from the last tap. The 200 cases take 17 rows, 85 taps and
-535 block pins.
+template's 62 sites from the last tap. The 220 cases take 19 rows, 94 taps and
+592 block pins.
 
 studies/pin_access/route.tcl reads the kit's technology LEF, our site LEF, the
 tap and case LEFs and the DEF, makes the tracks and the power grid of
@@ -364,8 +389,8 @@ flagged     DRT-0085 names the cell, and the pin was              no access patt
 flagged     a marker within 0.3 um of the pin names its net       routed with a violation at the pin
             or its cell
 not judged  a marker within 0.3 um names neither                  a marker of other nets lies at the pin
-not judged  the net's li1 (its first vias and li1 jogs) does     the routed net does not reach the pin
-            not touch the pin
+not judged  the net's wiring on the pin's layer (its first vias    the routed net does not reach the pin
+            and jogs) does not touch the pin
 clean       otherwise                                             access point at (x, y) in the cell,
                                                                   routed
 ==========  ===================================================  =====================================
@@ -412,10 +437,10 @@ The agreement figure is a score and not a gate, so a low figure still exits 0.
 Results
 -------
 
-The study ran twice on the same 200 cases. The first run, on commit a36b510
-with the check as it was first written, gave 86.0%. Every disagreement was a
-pin that otlibcheck flagged and the router reached, in the two rail
-families:
+The study first ran twice on the same 200 cases. The first run, on commit
+a36b510 with the check as it was first written, gave 86.0%. Every
+disagreement was a pin that otlibcheck flagged and the router reached, in the
+two rail families:
 
 * The 16 clean rail cases. Their best landing is the stub's enclosure point,
   at y = 0.495 um over VGND or 3.585 um under VPWR, whose pad keeps exactly
@@ -430,21 +455,32 @@ may lie off the met1 track, at the pin's centre or at its enclosure points,
 as OpenROAD's pin access tries them. A second change, letting the mcon hang
 past the pin where li1 spacing allows, brought the agreement down to 75.0%,
 because the router refused every narrow, off-track and split pin whose only
-landing would hang 5 nm past it, and it was taken back. The figures below are
-those of the kept change, from the CI run of commit 68c3bd0 on a clean clone
-(``make study-pins`` within ``.ci/run``). They were measured on the cases that
-led to the change, so they are no independent measure of the check.
+landing would hang 5 nm past it, and it was taken back. The CI run of commit
+68c3bd0 on a clean clone (``make study-pins`` within ``.ci/run``) measured the
+kept change at 97.0% on the 200 edited pins (194 agree) and 100.0% on the 335
+other pins. Those figures were measured on the cases that led to the change,
+so they are no independent measure of the check.
+
+The check then learned to let a via's met1 reach past a met1 pin, to try the
+via above every routing layer of a pin, and to read drawn vias and met2 as
+obstacles, and the met1_strap family was added. The figures below come from
+the run of ``python3 -m studies.pin_access`` on the working tree of commit
+e96a568. The commits after it change documents only. The met1_strap family was
+drawn with that change in view, so its figures are no independent measure
+either.
 
 ===========  ======  =====  =========  ==========  ===========
 pins         judged  agree  agreement  not judged  not audited
 ===========  ======  =====  =========  ==========  ===========
-edited pins  200     194    97.0%      0           0
-other pins   335     335    100.0%     0           0
+edited pins  220     214    97.3%      0           0
+other pins   372     372    100.0%     0           0
 ===========  ======  =====  =========  ==========  ===========
 
-The study took 51 s in that run, 46.6 s of it OpenROAD on one thread. The six
-disagreements are the violating half of rail_open, which otlibcheck flags and
-the router reaches:
+The study took 50.4 s in that run, 45.2 s of it OpenROAD on one thread. The
+first 200 cases are drawn as before, and both sides gave every one of their
+535 pins the same verdict as in the run of ``python3 -m studies.pin_access``
+on the working tree of commit c993716. The six disagreements are the violating
+half of rail_open, which otlibcheck flags and the router reaches:
 
 ======  ===========  ===  =========  =========  ================
 case    cell         pin  family     drawn      router's landing
@@ -464,10 +500,49 @@ check requires the mcon inside the pin, so it flags these pins. Which
 overhangs the router takes is not modelled yet, and the cases stay in the set
 (otlibcheck:pin_access_overhang in signoff/pending).
 
-Against the verdict each case was drawn for, the router matched 186 of the
-200 edited pins. Besides the six violating rail_open cases, both sides reach
-the eight violating crowd_li1 cases, whose li1 bar lies 0.165 um from the
-stub. li.3 between a pin and an obstruction of its own cell is a DRC fault of
-the cell, which the router takes as drawn and which the pin_access check does
-not hold either. All 20 clean offtrack cases, with the landing column's
-centre 5 nm to 0.2 um off its track, are reached by both sides, so DR6 holds.
+The two sides agree on all 20 met1_strap pins:
+
+======  ======  ===  ========  =========  ==========  =====================
+case    cell    pin  strap     drawn      otlibcheck  router's access point
+======  ======  ===  ========  =========  ==========  =====================
+pa_201  xor2_1  B    0.14 um   clean      clean       (3.450, 2.890)
+pa_202  conb_1  HI   0.14 um   violating  flagged     DRT-0073
+pa_203  xor2_1  A    0.265 um  clean      clean       (3.450, 2.550)
+pa_204  gt1_1   B    0.265 um  violating  clean       (2.530, 2.550)
+pa_205  xor2_1  A    0.14 um   clean      clean       (3.910, 1.870)
+pa_206  gt1_1   Y    0.14 um   violating  flagged     DRT-0073
+pa_207  conb_1  HI   0.265 um  clean      clean       (1.150, 2.210)
+pa_208  xor2_1  Y    0.265 um  violating  clean       (5.290, 1.530)
+pa_209  gt1_1   A    0.14 um   clean      clean       (2.990, 2.550)
+pa_210  gt1_1   Y    0.14 um   violating  flagged     DRT-0073
+pa_211  gt1_1   A    0.265 um  clean      clean       (1.610, 3.230)
+pa_212  gt1_1   A    0.265 um  violating  clean       (1.610, 2.890)
+pa_213  gt1_1   Y    0.14 um   clean      clean       (3.450, 1.190)
+pa_214  xor2_1  Y    0.14 um   violating  flagged     DRT-0073
+pa_215  gt1_1   B    0.265 um  clean      clean       (2.990, 2.890)
+pa_216  conb_1  LO   0.265 um  violating  clean       (0.690, 1.190)
+pa_217  gt1_1   A    0.14 um   clean      clean       (3.450, 1.190)
+pa_218  xor2_1  A    0.14 um   violating  flagged     DRT-0073
+pa_219  gt1_1   Y    0.265 um  clean      clean       (4.830, 2.210)
+pa_220  gt1_1   B    0.265 um  violating  clean       (2.530, 1.190)
+======  ======  ===  ========  =========  ==========  =====================
+
+On every clean 0.14 um strap the routed net has an M1M2_PR via on a met2 track
+and on the strap's own met1 track (route.def), so its met1 reaches 0.06 um
+past each side of the strap. With the ring 0.135 um from that met1, the
+router found no access point (DRT-0073) on any violating 0.14 um strap. The
+pin_access check of commit c993716, run on the same case cells, agreed on only
+10 of the 20 pins (204 of the 220 edited pins). It flagged the five clean 0.14 um
+straps, because the via's met1 reaches past the strap, and the five violating
+0.265 um straps, because it held the whole of the via's met1 to m1.2.
+
+Against the verdict each case was drawn for, the router matched 201 of the
+220 edited pins and otlibcheck 207. Besides the six violating rail_open cases,
+both sides reach the eight violating crowd_li1 cases, whose li1 bar lies
+0.165 um from the stub, and the five violating 0.265 um straps, whose ring
+lies 0.135 um from the strap itself. The via's met1 fits inside such a strap
+and adds no metal beside it. Spacing between a pin and an obstruction of its
+own cell is a DRC fault of the cell, which the router takes as drawn and which
+the pin_access check does not hold either. All 20 clean offtrack cases, with
+the landing column's centre 5 nm to 0.2 um off its track, are reached by both
+sides, so DR6 holds.

@@ -108,16 +108,42 @@ tie when taps stand at the template's pitch. The tap is the cell whose LEF
 class is CORE WELLTAP.
 
 The pin_access check asks of every signal pin whether a first via can land
-on it as OpenROAD's pin access would place one. For an li1 pin it tries an
-mcon at every track, half-track, centre and enclosure point of each rectangle
-of the pin. The mcon must lie inside the pin, its met1 pad (the long
-enclosure along x on tracks 1 and 10) must keep m1.2 from the rails and from
-every other met1 and LEF obstruction, the mcon must keep ct.2 from every other
-mcon, and both pads must stay inside the cell. The pad may lie off the met1
-track, because the router lands there too and jogs. A met1 pin takes the
-kit's via to met2 in the same way. A finding names the pin, how many landings
-were tried, the best three and what stopped each. doc/agreement.rst measures
-the check against OpenROAD's detailed router.
+on it as OpenROAD's pin access would place one. It tries the via above each
+routing layer that the pin has shapes on, as the technology LEF defines it:
+an mcon on li1, the via to met2 on met1, and so on up to via4 on met4. On each
+rectangle of the pin the via is tried at every track, half-track and the
+centre, and at the enclosure points wherever the via's shape on the pin's
+layer fits the rectangle. The tracks of li1, met1 and met2 are the
+template's, and those of the layers above come from the technology LEF.
+
+A landing is legal when the cut keeps its spacing from every other cut (ct.2
+for an mcon), both pads keep theirs from every other shape of their layer
+(m1.2 on met1), and both pads stay inside the cell. The other shapes are the
+LEF's obstructions, the other pins and the rails, and the drawn shapes of the
+GDS, including the rail mcons that the LEF leaves out. An mcon has no li1
+enclosure, so its cut must lie inside an li1 pin. A via with an enclosure
+brings its own metal on the pin's layer, and that metal may reach past the
+pin. The router does this: in the pin-access study it lands the via to met2
+on 0.14 um met1 straps, with the via's met1 0.06 um past each side. Only the
+part beyond the pin is held to the layer's spacing, because the part within
+the pin is the pin's own shape, and the router takes that as drawn. The met1
+pad of an mcon may lie off the met1 track, because the router lands there too
+and jogs. On tracks 1 and 10 it must take its long enclosure along x.
+
+The drawn shapes are read on the template's GDS layers. The layers table of
+otl12t's template names via, met2 and every layer up to met5 beside li1,
+mcon and met1, so that one table gives the audit every GDS layer it reads. A
+library whose template lacks the GDS layer of a via it needs is an input
+error naming the key. The rule set has a layers table too, but it holds only
+the layers that the abutment rules use.
+
+A pin that no via can land on is reported as not judged, with the reason.
+Such a pin lies only on the top routing layer (met5), on a layer that is no
+routing layer, or on a layer that the technology LEF does not have. Any other
+finding names the pin, how many landings were tried, the best three and what
+stopped each, and any layer of the pin that was not judged. The agreement
+document, in its section Pin access, measures the check against OpenROAD's
+detailed router.
 
 The landing rule is where a pin moved off its track is caught. A pin moved
 5 nm along x can still take an mcon on the router's track, so whether it can
