@@ -69,27 +69,27 @@ whole audit of otl12t takes 2 s (``make audit`` on this machine). Every limit is
 template is either on its grid or not, and every comparison is made in
 integer database units (a length of 1.15 um is 1150, never 1149.9999).
 
-=============  =================================================================
-rule           what it holds
-=============  =================================================================
-grid.vertex    every vertex and text of the GDS, and every vertex of the LEF's
-               PIN, OBS, OUTLINE and well shapes, lies on the manufacturing grid
-               (0.005 um); the worst distance a cell and view is reported
-grid.width     the GDS boundary and the LEF SIZE are a whole number of sites wide
-grid.height    the GDS boundary and the LEF SIZE are one row high
-grid.landing   every signal pin has a label, its landing, on a track crossing,
-               and the landing square (0.17 um) around it lies inside the pin
-abutment.placement  the cell is one row high, so that it can be placed in
-               every junction; a cell that is not takes this finding and is left
-               out of every pair
-lef_gds.size   the LEF SIZE and OUTLINE equal the GDS boundary
-lef_gds.site   the macro's SITE is the template's
-lef_gds.pin    each net's GDS pin shapes equal its LEF PIN shapes on li1 and met1,
-               rails included; the XOR area is reported
-lef_gds.obs_cover  every other li1 and met1 shape of the GDS lies under LEF OBS
-lef_gds.obs_extra  no LEF OBS lies where the GDS has no shape on that layer
+==================  ==================================================================
+rule                what it holds
+==================  ==================================================================
+grid.vertex         every vertex and text of the GDS, and every vertex of the LEF's
+                    PIN, OBS, OUTLINE and well shapes, lies on the manufacturing grid
+                    (0.005 um); the worst distance a cell and view is reported
+grid.width          the GDS boundary and the LEF SIZE are a whole number of sites wide
+grid.height         the GDS boundary and the LEF SIZE are one row high
+grid.landing        every signal pin has a label, its landing, on a track crossing,
+                    and the landing square (0.17 um) around it lies inside the pin
+lef_gds.size        the LEF SIZE and OUTLINE equal the GDS boundary
+lef_gds.site        the macro's SITE is the template's
+lef_gds.pin         each net's GDS pin shapes equal its LEF PIN shapes on li1 and
+                    met1, rails included; the XOR area is reported
+lef_gds.obs_cover   every other li1 and met1 shape of the GDS lies under LEF OBS
+lef_gds.obs_extra   no LEF OBS lies where the GDS has no shape on that layer
+abutment.placement  the cell is one row high, so that it can be placed in every
+                    junction; a cell that is not takes this finding and is left out of
+                    every pair
 pin_access.landing  every signal pin takes a legal first via somewhere
-=============  =================================================================
+==================  ==================================================================
 
 The abutment check places every ordered pair of cells side by side, each
 in flip N or FN, and judges the junction in two stages. Each side edge of
@@ -127,16 +127,42 @@ by 5 nm and also has no overhang over those 5 nm, and the finding reports the
 reaches the edge.
 
 The pin_access check asks of every signal pin whether a first via can land
-on it as OpenROAD's pin access would place one. For an li1 pin it tries an
-mcon at every track, half-track, centre and enclosure point of each rectangle
-of the pin. The mcon must lie inside the pin, its met1 pad (the long
-enclosure along x on tracks 1 and 10) must keep m1.2 from the rails and from
-every other met1 and LEF obstruction, the mcon must keep ct.2 from every other
-mcon, and both pads must stay inside the cell. The pad may lie off the met1
-track, because the router lands there too and jogs. A met1 pin takes the
-kit's via to met2 in the same way. A finding names the pin, how many landings
-were tried, the best three and what stopped each. doc/agreement.rst measures
-the check against OpenROAD's detailed router.
+on it as OpenROAD's pin access would place one. It tries the via above each
+routing layer that the pin has shapes on, as the technology LEF defines it:
+an mcon on li1, the via to met2 on met1, and so on up to via4 on met4. On each
+rectangle of the pin the via is tried at every track, half-track and the
+centre, and at the enclosure points wherever the via's shape on the pin's
+layer fits the rectangle. The tracks of li1, met1 and met2 are the
+template's, and those of the layers above come from the technology LEF.
+
+A landing is legal when the cut keeps its spacing from every other cut (ct.2
+for an mcon), both pads keep theirs from every other shape of their layer
+(m1.2 on met1), and both pads stay inside the cell. The other shapes are the
+LEF's obstructions, the other pins and the rails, and the drawn shapes of the
+GDS, including the rail mcons that the LEF leaves out. An mcon has no li1
+enclosure, so its cut must lie inside an li1 pin. A via with an enclosure
+brings its own metal on the pin's layer, and that metal may reach past the
+pin. The router does this: in the pin-access study it lands the via to met2
+on 0.14 um met1 straps, with the via's met1 0.06 um past each side. Only the
+part beyond the pin is held to the layer's spacing, because the part within
+the pin is the pin's own shape, and the router takes that as drawn. The met1
+pad of an mcon may lie off the met1 track, because the router lands there too
+and jogs. On tracks 1 and 10 it must take its long enclosure along x.
+
+The drawn shapes are read on the template's GDS layers. The layers table of
+otl12t's template names via, met2 and every layer up to met5 beside li1,
+mcon and met1, so that one table gives the audit every GDS layer it reads. A
+library whose template lacks the GDS layer of a via it needs is an input
+error naming the key. The rule set has a layers table too, but it holds only
+the layers that the abutment rules use.
+
+A pin that no via can land on is reported as not judged, with the reason.
+Such a pin lies only on the top routing layer (met5), on a layer that is no
+routing layer, or on a layer that the technology LEF does not have. Any other
+finding names the pin, how many landings were tried, the best three and what
+stopped each, and any layer of the pin that was not judged. The agreement
+document, in its section Pin access, measures the check against OpenROAD's
+detailed router.
 
 The landing rule is where a pin moved off its track is caught. A pin moved
 5 nm along x can still take an mcon on the router's track, so whether it can
@@ -181,18 +207,20 @@ item per finding, placed on its cell, so that KLayout's marker browser steps
 through them on the layout. An n/a row is an item of its own there, tagged
 "n/a" and holding the reason.
 
-=================  ========================  ==================================
-rule               n/a on                    reason
-=================  ========================  ==================================
-wells.tap_edge     every cell but the taps   tap islands are checked on tap
-                                             cells only
-wells.tie          every cell but the taps   ties are checked on tap cells only
-wells.reach        the taps                  the reach is measured from them
-grid.landing       a cell with no signal     nothing to land on
-                   pin on the pin layer
-abutment rules     a cell that is not one    it was placed in no junction
-but placement      row high
-=================  ========================  ==================================
+==================  ==========================  ==================================
+rule                n/a on                      reason
+==================  ==========================  ==================================
+wells.tap_edge      every cell but the taps     tap islands are checked on tap
+                                                cells only
+wells.tie           every cell but the taps     ties are checked on tap cells only
+wells.reach         the taps                    the reach is measured from them
+every wells rule    a cell too low to hold y_w  the bands cannot be placed
+grid.landing        a cell with no signal pin   nothing to land on
+                    on the pin layer
+pin_access.landing  a cell with no signal pin   nothing to land on
+abutment rules but  a cell that is not one row  it was placed in no junction
+placement           high
+==================  ==========================  ==================================
 
 A check says which rules it leaves out through a ``not_applicable(library)``
 function beside its ``run``, returning one record for each cell and rule. The
