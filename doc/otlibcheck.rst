@@ -99,15 +99,23 @@ distances add up to each rule at every y, with each stretch widened by the
 rule distance, is clean without geometry. For poly.7 and poly.8 a pair is
 passed on wherever one cell's poly or diffusion meets the other's, because a
 neighbour's shapes anywhere else can only lengthen what a gate already has
-past its edges. The rest go to our own klayout.db
+past its edges. Shapes that both cells carry across the seam are taken to
+merge there, so a shape that one cell carries past the seam where the other
+has nothing on it is held to the spacing rule against the other cell's shapes
+at every height near it, and a shape that lies wholly past the seam always
+goes to the Region stage. The rest go to our own klayout.db
 rule set (otlibcheck/rules/sky130.toml, each value with the kit rule it comes
 from) on the shapes within 1.27 um of the seam: spacing, width and notch of
 every front-end and first-metal layer, lvtn to a gate and to pfet diffusion,
 n+ diffusion to nwell (difftap.9), a diffusion contact to a gate (licon.11),
 the diffusion and poly that a gate needs past its edges (poly.7, poly.8),
-implant enclosure of diffusion, and shorts between the two cells' nets. A
-marker that either cell shows on its own is the cell's own DRC matter and is
-left out. Junctions across a shared rail are settled once per cell by the
+field poly to diffusion (poly.4, where poly may touch a diffusion only along
+a gate edge), implant enclosure of diffusion, and shorts between the two
+cells' nets. Each cell forms its n+ diffusion before the merge, so a
+neighbour's nwell that covers a whole n+ diffusion is flagged at 0 um rather
+than taking the diffusion away. A marker that either cell shows on its own is
+the cell's own DRC matter and is left out, including one whose two edges lie
+on one line. Junctions across a shared rail are settled once per cell by the
 template's half-rule margins from the top and bottom edges, and a cell that
 breaks one is checked against every cell at every site offset. On
 sky130_fd_sc_hd the distance stage cleared all but 0.47% of 739,600 pairs

@@ -595,9 +595,6 @@ def test_own_fault_on_one_line_stays_the_cell_own(edited_cells):
         assert abutment.junction(edited_cells["ndiff_at_y_w"], original(other), "N", "N", load_rules()) == []
 
 
-@pytest.mark.xfail(strict=True, reason="the profile stage reads a shape that crosses the seam only where it meets the "
-                                       "seam, so a tongue 0.6 um past it that makes a notch with the neighbour's "
-                                       "nwell is cleared (otlibcheck:abutment_deep_crossing)")
 def test_profile_stage_and_a_shape_deep_past_the_seam(edited_cells, tmp_path):
     views = {TAP: edited_cells[TAP], "nwell_notch": edited_cells["nwell_notch"],
              "nwell_cover": variant(tmp_path, GT1, add(("nwell", -0.6, 1.40, 0.24, 2.21)))}

@@ -652,6 +652,16 @@ class Profiles:
         self.reach_in = {name: (-self.distance[name].min(axis=1)).clip(min=0) for name in self.layers}
         self.nearest = {name: self.distance[name].min(axis=1) for name in self.layers}
 
+        # heights where some edge carries a shape past the seam, with each edge's nearest shape within
+        # the spacing rule of every height
+        self.crossing = {}
+        for name, (width, space) in self.same.items():
+            bins = np.nonzero((self.distance[name] < 0).any(axis=0))[0]
+            if space and bins.size:
+                steps = math.ceil(space / self.step)
+                window = np.stack([slide_min(row, steps) for row in self.distance[name]])[:, bins]
+                self.crossing[name] = (bins, space, window)
+
     def region(self, placed, layer):
         if layer == "gate":
             # a gate can also form where one cell's poly or diffusion crosses the seam
@@ -699,6 +709,13 @@ class Profiles:
                 # the seam need only keep clear of each other.
                 mixed = self.sums(apart, self.inside[layer]) & self.sums(touching, self.outside[layer])
                 ok &= mixed | ((ids == ids[first]) & self.regular[layer])
+        for layer, (bins, space, window) in self.crossing.items():
+            # A shape past the seam where the other edge has nothing on it lies inside the other
+            # cell, so it must keep the spacing rule from that cell's shapes at every height near it.
+            theirs = self.distance[layer][:, bins]
+            mine = theirs[first]
+            ok &= ~((theirs < 0) & (mine > 0) & (window[first] < space - theirs)).any(axis=1)
+            ok &= ~((mine < 0) & (theirs > 0) & (window < space - mine)).any(axis=1)
         for first_layer, second_layer, value, _ in self.cross:
             steps = math.ceil(value / self.step)
             mine, theirs = self.distance[first_layer], self.distance[second_layer]
