@@ -302,7 +302,7 @@ The distance stage is what makes every ordered pair and flip of a kit
 library affordable. ``python3 studies/bench_abutment.py`` audits all side
 pairs of sky130_fd_sc_hd (library/sky130_fd_sc_hd.toml, the kit's own views in
 place) with the abutment check alone. Its run on the clean working tree of
-commit 9825e26, on this machine's 8 cores, gave these figures.
+commit 08480e4, on this machine's 8 cores, gave these figures.
 
 =====================================  ==========================
 figure                                 value
@@ -311,9 +311,9 @@ cells                                  430
 ordered side pairs with flips          739,600
 pairs at the Region stage              3,498 (0.47%)
 pairs with findings                    156, all npc.2
-load                                   2.4 s
-audit on 8 workers                     35.2 s
-total                                  37.6 s, against one minute
+load                                   1.4 s
+audit on 8 workers                     25.6 s
+total                                  27.0 s, against one minute
 =====================================  ==========================
 
 Seven lpflow_lsbuf cells are two rows high and were left out. Ten cells (the
@@ -324,11 +324,11 @@ of and2_0 (136) and at the edges of conb_1 (20). The kit's KLayout deck, run
 on two of those junctions laid out alone (and3_1 FN beside conb_1 N, decap_4 FN
 beside and2_0 N), flags npc.2 on the same edges.
 
-The rules that commit 9825e26 added (difftap.9, licon.11, poly.7 and poly.8)
-left the same number of pairs to the Region stage and found nothing new, and
-they made the audit slower. The run on the working tree that became commit
-cb74a7c took 22.0 s in all, and a run of the 9825e26 code before it was
-committed took 30.5 s.
+The rules that commit 9825e26 added (difftap.9, licon.11, poly.7 and poly.8),
+and the checks that commit 08480e4 added to the profile stage for shapes
+carried past the seam, left the same number of pairs to the Region stage and
+found nothing new. They made the audit slower. The run on the working tree
+that became commit cb74a7c took 22.0 s in all.
 
 Pin access
 ==========
