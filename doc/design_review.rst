@@ -7,7 +7,8 @@ kit's numbers and short ngspice and KLayout probes. A second set of cases came
 later from a reading of the plan and the specification alone, with nothing
 simulated (S1 to S5 below). A third review read the specification, the
 plan and the first three landed cells, with short Magic, KLayout and
-OpenROAD probes (R1 to R5 below). Each finding that held is listed here with its
+OpenROAD probes (R1 to R5 below). A probe of the audit after its repairs
+found P1 to P10. Each finding that held is listed here with its
 severity, the fix, and the test or run that covers it. "Not yet covered"
 means the part is not built, and the item stands in signoff/pending.
 
@@ -374,3 +375,105 @@ on an xor2_1 to inv_1 chain at ss_n40C_1v60 with 11 fF gives 1.7775 ns
 against 1.7780 ns in ngspice, and that the largest transitions in the tables
 (1.463 ns for xor2_1 and 1.436 ns for gt1_1 at ss_n40C_1v60) stay within
 max_transition.
+
+Probe of the repaired audit
+---------------------------
+
+After the audit repairs of issue 16 (difftap.9, licon.11, poly.7 and poly.8 at
+a junction, met1 strap landings, wrong-height cells, unreadable input, and
+n/a rows), one fresh prober hunted for faults in them with edited copies of
+our cells. Each claim about DRC rests on a run of Magic (drc style full) and
+the kit's KLayout deck on the abutted pair with tap_1 flanks. Every fault was
+fixed, and its case is a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - inv_1 with an n+ diffusion at (0.91, 1.5; 1.21, 1.85) beside gt1_1
+       whose added nwell (-0.6, 1.4; 0.24, 2.21) covers all of it. The
+       derived n+ diffusion lost the covered part, so nothing was left to
+       measure. Magic reports diff/tap.10.
+     - high
+     - Each cell forms its n+ diffusion before the merge, so the cover is
+       difftap.9 at 0 um.
+     - tests/test_abutment.py::test_nwell_over_a_whole_n_diffusion (0 um,
+       0.335 um flagged, 0.34 um clean)
+   * - P2
+     - tap_1 with poly (-0.135, 1.2; 0.2, 1.85) ending on the edge of
+       inv_1's added diffusion (1.0, 1.3; 1.245, 1.75) without crossing it.
+       poly.4 allowed touching everywhere. Magic reports poly.4.
+     - medium
+     - poly.4 allows touching only along a gate edge (touching_along in the
+       rule set).
+     - tests/test_abutment.py::test_poly_butting_a_diffusion_edge, with a
+       twin 0.075 um apart
+   * - P3
+     - tap_1 with npc (0.495, 1.38; 0.765, 1.955), wholly 0.035 um past its
+       right edge, in tap_1 N beside tap_1 FN. The profile stage took the
+       npc for a shape on the seam and cleared the pair. The KLayout deck
+       reports npc.2 at 0.07 um.
+     - high
+     - A shape wholly past the seam sends its edge to the Region stage.
+     - tests/test_abutment.py::test_shapes_wholly_past_the_seam and the npc
+       case in test_profile_stage_never_clears_a_flagged_pair
+   * - P4
+     - inv_1 with an n+ diffusion butting its own nwell at y_w. Its own
+       nsd.5a marker has no area, so it was never matched to the cell's own
+       fault and was reported at 14 of 28 junctions.
+     - low
+     - A marker whose two edges lie on one line is held as a box 1 dbu
+       around them.
+     - tests/test_abutment.py::test_own_fault_on_one_line_stays_the_cell_own
+   * - P5
+     - tap_1's pin_access.landing read clean, although the cell has no
+       signal pin.
+     - low
+     - pin_access reads n/a on a cell with no signal pin.
+     - tests/test_pin_access.py::test_cell_without_signal_pins_is_not_applicable
+   * - P6
+     - A LEF with ``LAYER`` and ``li7 ;`` on two lines was read without
+       complaint. ``LAYER li7`` with ``;`` on the next line counted as a
+       definition of li7.
+     - medium
+     - A layer is defined only by a LAYER block outside a macro that ends
+       in END and its name, and a use may run over lines.
+     - tests/test_manifest.py::test_lef_layer_that_is_not_defined
+   * - P7
+     - inv_1's nwell drawn from x = 0.005 was reported as a 0.005 um gap in
+       the band, with no word of the 0.195 um missing overhang.
+     - medium
+     - An nwell that stops short of a side edge has a negative reach, so
+       the finding gives 0.195 um and says the nwell stops short.
+     - tests/test_wells.py::test_nwell_stops_short_of_a_side_edge
+   * - P8
+     - A cell 2 um high made the wells check refuse the whole audit as
+       unreadable.
+     - medium
+     - Every wells rule reads n/a on a cell too low to hold y_w, and grid.height
+       and abutment.placement report it.
+     - tests/test_wells.py::test_cell_too_low_for_y_w and
+       test_cell_too_low_for_y_w_in_the_report
+   * - P9
+     - Template values of 1e300 crashed the grid and wells checks.
+     - low
+     - The template refuses any number beyond 1e6 (2^31 database units of
+       1 nm), naming the key.
+     - tests/test_manifest.py::test_template_with_an_unusable_number and
+       tests/test_template.py::test_non_finite_length
+   * - P10
+     - Found while writing the tests for P1: gt1_1 with nwell reaching
+       0.6 um past its left edge beside a tap_1 whose nwell is notched makes
+       an nwell.2a notch of 0.39 um that the profile stage cleared, because
+       shapes that both cells carry past the seam were taken to merge there.
+     - high
+     - A shape carried past the seam where the other edge has nothing on it
+       is held to the spacing rule against the other cell at every height
+       within the rule.
+     - tests/test_abutment.py::test_profile_stage_and_a_shape_deep_past_the_seam

@@ -191,6 +191,18 @@ def test_nwell_short_of_the_top_edge_in_the_report(views, capsys):
     assert row.split()[2:5] == ["1", "0.005", "um"]
 
 
+@pytest.mark.parametrize("left, right, measured, words", [
+    (0.005, 1.57, 0.195, "stops 0.005 um short of the left edge and overhangs the right edge by 0.19 um"),
+    (0.0, 1.57, 0.19, "overhangs the left edge by 0 um and the right edge by 0.19 um"),
+    (-0.19, 1.375, 0.195, "overhangs the left edge by 0.19 um and stops 0.005 um short of the right edge"),
+])
+def test_nwell_stops_short_of_a_side_edge(views, left, right, measured, words):
+    views.replace(INV, "nwell", box(left, 2.21, right, 4.08))
+    overhang = [finding for finding in views.audit() if "uncovered" not in finding.reason]
+    assert [finding.measured for finding in overhang] == [pytest.approx(measured)]
+    assert words in overhang[0].reason
+
+
 def test_nwell_overhang_too_far_where_the_band_stops_short(views):
     # over the top 5 nm only the left overhang is drawn, and it reaches 0.195 um
     views.replace(INV, "nwell", box(-0.19, 2.21, 1.57, 4.075), box(-0.195, 4.075, 0.0, 4.08))
