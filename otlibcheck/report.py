@@ -147,7 +147,8 @@ def text(audit):
 
     lines.append("")
     if audit.skipped:
-        lines.append(f"otlibcheck: {len(audit.skipped)} rows n/a, where a check did not run the rule on the cell "
+        rows = "row" if len(audit.skipped) == 1 else "rows"
+        lines.append(f"otlibcheck: {len(audit.skipped)} {rows} n/a, where a check did not run the rule on the cell "
                      f"(the note says why)")
     cells = {finding.cell for finding in findings}
     if findings:

@@ -13,7 +13,7 @@ PIN_PROPERTY = "pin"
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", re.M | re.S)
 # Outside a macro a layer is defined by a LAYER block that ends in END and its name.
 # Inside one, every LAYER statement uses a layer, and LEF lets it run over lines.
-LAYER_DEFINITION = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*\n.*?^[ \t]*END[ \t]+\1\b", re.M | re.S)
+LAYER_DEFINITION = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1\b", re.M | re.S)
 LAYER_USE = re.compile(r"\bLAYER\s+([^\s;]+)")
 
 

@@ -183,6 +183,9 @@ def lef_with(tmp_path, old, new):
 @pytest.mark.parametrize("old, new", [
     ("    PORT\n      LAYER li1 ;\n        RECT 0.145", "    PORT\n      LAYER li7 ;\n        RECT 0.145"),
     ("ANTENNAGATEAREA 0.247500 LAYER li1 ;", "ANTENNAGATEAREA 0.247500 LAYER li7 ;"),
+    # LEF lets a statement run over lines
+    ("ANTENNAGATEAREA 0.247500 LAYER li1 ;", "ANTENNAGATEAREA 0.247500 LAYER\n      li7 ;"),
+    ("    PORT\n      LAYER li1 ;\n        RECT 0.145", "    PORT\n      LAYER li7\n      ;\n        RECT 0.145"),
 ])
 def test_lef_layer_that_is_not_defined(tmp_path, capsys, old, new):
     from otlibcheck.__main__ import main

@@ -137,7 +137,7 @@ def test_not_applicable_row_reads_n_a_with_its_reason():
     assert rows["t__inv_1", "wells.implant_edge"] == ["n/a", "runs on taps only"]
     assert rows["t__xor2_1", "wells.implant_edge"] == ["clean"]
     assert rows["t__xor2_1", "wells.nwell_edge"] == ["1", "0.185 um", "0.19 um"]
-    assert "otlibcheck: 1 rows n/a" in report
+    assert "otlibcheck: 1 row n/a, where" in report
     assert report.splitlines()[-1] == "otlibcheck: 1 finding in 1 of 3 cells"
 
 

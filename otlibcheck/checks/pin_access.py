@@ -10,7 +10,7 @@ import klayout.db as db
 
 from ..findings import Finding, InputError, NotApplicable
 from ..rules import load_rules
-from ..views import MACRO, micron
+from ..views import LAYER_DEFINITION, MACRO, lef_text, micron
 
 CHECK = "pin_access"
 RULES = ("landing",)
@@ -19,7 +19,6 @@ RULES = ("landing",)
 SHOWN = 3
 SUPPLY_USES = ("POWER", "GROUND")
 
-TECH_LAYER = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1\b", re.M | re.S)
 PIN = re.compile(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1\b", re.M | re.S)
 
 
@@ -99,11 +98,7 @@ class TechLayer:
 
 
 def read_tech_lef(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(path, f"cannot read the technology LEF ({getattr(error, 'strerror', None) or error})") from None
-    text = re.sub(r"#[^\n]*", "", text)
+    text = lef_text(path, "technology LEF")
 
     def number(value, line, what):
         try:
@@ -112,7 +107,7 @@ def read_tech_lef(path):
             raise InputError(path, f"{what} {value!r} is not a number", line) from None
 
     layers = []
-    for match in TECH_LAYER.finditer(text):
+    for match in LAYER_DEFINITION.finditer(text):
         body, line = match[2], text.count("\n", 0, match.start()) + 1
         kind = re.search(r"^\s*TYPE\s+(\w+)\s*;", body, re.M)
         layer = TechLayer(match[1], kind[1].upper() if kind else None, line)
@@ -558,11 +553,7 @@ class Cell:
 def pin_facts(path, cache):
     """{macro: {pin: (its USE or None, the layers of its PORTs)}} from the text of one LEF file."""
     if path not in cache:
-        try:
-            text = Path(path).read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise InputError(path, f"cannot read the LEF text ({error})") from None
-        text = re.sub(r"#[^\n]*", "", text)
+        text = lef_text(path)
         cache[path] = {}
         for macro in MACRO.finditer(text):
             pins = cache[path][macro[1]] = {}

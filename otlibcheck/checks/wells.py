@@ -2,12 +2,11 @@
 
 import math
 import re
-from pathlib import Path
 
 import klayout.db as db
 
 from ..findings import Finding, InputError, NotApplicable
-from ..views import MACRO, micron
+from ..views import MACRO, lef_text, micron
 from .grid import exact
 
 CHECK = "wells"
@@ -683,11 +682,7 @@ def tap_names(library, rules):
     """Cells whose LEF CLASS is CORE WELLTAP, or else the template's prefix with tap_1."""
     classes = {}
     for path in sorted({view.lef_file for view in library.cells.values()}, key=str):
-        try:
-            lef = Path(path).read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise InputError(path, f"cannot read the LEF text ({error})") from None
-        for match in MACRO.finditer(lef):
+        for match in MACRO.finditer(lef_text(path)):
             found = re.search(r"^\s*CLASS\s+([^;]*);", match[2], re.M)
             if found:
                 classes[match[1]] = found[1].split()

@@ -46,7 +46,6 @@ CONTACT_ENCLOSURE = 0.06
 LICON = 0.17
 
 
-
 @dataclass
 class Family:
     name: str

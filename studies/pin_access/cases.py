@@ -606,7 +606,6 @@ class Generator:
                   f"{um(gap):.3f} um apart")
         return self._case(family, name, intent, cell, pin, value, pieces, [], detail)
 
-
     # a met1 strap in place of the pin, in a met1 ring the drawn distance from the via's met1
     def _draw_strap(self, family, rng, cell, pin, intent, name):
         value = self._value(family, intent)
