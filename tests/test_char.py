@@ -2,6 +2,7 @@ import itertools
 import math
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -266,13 +267,23 @@ def test_missing_side_state_refused():
         assemble(found, measured)
 
 
-@pytest.mark.parametrize("leakage", [0.0, -1e-12])
-def test_non_positive_leakage_refused(leakage):
+@pytest.mark.parametrize("leakage", [-1.01e-16, -1e-12, math.nan, math.inf])
+def test_negative_or_garbled_leakage_refused(leakage):
     found = and_or_plan()
     measured = hand_results(found)
     next(result for result in measured if result.copy.kind == "leak").leakage = leakage
     with pytest.raises(tables.TableError, match="leakage"):
         assemble(found, measured)
+
+
+@pytest.mark.parametrize("leakage, written", [(-0.99e-16, 0.0), (0.0, 0.0), (0.99e-16, 0.0), (1.01e-16, 1.01e-16)])
+def test_leakage_within_the_noise_is_zero(leakage, written):
+    found = and_or_plan()
+    measured = hand_results(found)
+    first = next(result for result in measured if result.copy.kind == "leak")
+    first.leakage = leakage
+    state = dict(first.copy.state)
+    assert dict((tuple(sorted(levels.items())), watts) for levels, watts in assemble(found, measured).leakage)[tuple(sorted(state.items()))] == written
 
 
 @pytest.mark.parametrize("rises", [True, False])
@@ -872,3 +883,8 @@ def test_leakage_names_unique_over_split_runs():
     text = deck.text(found, VDD, "header.spice", "cell.spice", 1e-9, 50e-12, "split")
     printed = re.findall(r"(?m)^print (\S+)$", text)
     assert len(printed) == 16 == len(set(printed))
+
+
+def test_signoff_simulates_at_the_characteriser_gmin():
+    options = tomllib.loads((ROOT / "signoff" / "otl12t.toml").read_text())["spice"]["options"]
+    assert re.fullmatch(r"gmin=(\S+)", options.strip()) and float(options.split("=")[1]) == deck.GMIN

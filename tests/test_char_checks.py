@@ -1,11 +1,14 @@
 """Characterised figures against a second simulation or a hand calculation, at tt."""
 
+import os
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from library import spice
+from library.benches import pass_tail
 from library.char import corners, deck, hold, runner
 from library.char.__main__ import read_cells, build_plan, Job
 
@@ -18,6 +21,22 @@ VDD = 1.8
 @pytest.fixture(scope="module")
 def typical():
     return next(corner for corner in corners.load_corners() if corner.name == "tt_025C_1v80")
+
+
+@pytest.fixture(scope="module")
+def slow_cold():
+    return next(corner for corner in corners.load_corners() if corner.name == "ss_n40C_1v60")
+
+
+def slow_cold_liberty():
+    path = LIBERTY.with_name("otl12t__ss_n40C_1v60.lib")
+    if not path.is_file():
+        pytest.fail(f"no Liberty at {path}; run make liberty")
+    return path.read_text()
+
+
+def cell_leakage(text, cell):
+    return attribute(block(text, f'cell ("{cell}")'), "cell_leakage_power") * 1e-9
 
 
 @pytest.fixture(scope="module")
@@ -124,7 +143,7 @@ def leakage_transient(corner, folder, state, entering):
     inputs = " + ".join(f"i(v{pin.lower()})" for pin, level in state.items() if level)
     text = "\n".join([
         "* xor2_1 leakage after a 10 us transient", '.include "header.spice"', '.include "cell.spice"',
-        f".option {deck.OPTIONS} gmin={deck.LEAKAGE_GMIN:g}",
+        f".option {deck.OPTIONS}",
         "x0 a b vgnd vnb vpb vpwr y otl12t__xor2_1", "vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {VDD:g}", f"vvpwr vpwr 0 {VDD:g}",
         *sources, "cy y 0 1.083f", ".control", "tran 1n 10u 0 10n",
         f"let power = -{VDD:g}*(i(vvpwr) + i(vvpb){' + ' + inputs if inputs else ''})",
@@ -155,6 +174,56 @@ def test_leakage_of_a_creeping_state(typical, liberty, tmp_path, ngspice):
     print(f"\nxor2_1 A&B leakage: Liberty (DC) {stated * 1e9:.4g} nW, 10 us transient {transient * 1e9:.4g} nW "
           f"({transient / stated:.2f} times)")
     assert stated > 0 and transient > stated
+
+
+# leakage against gmin, at the cold slow corner where the pass nodes are hardest to hold
+def operating_point_leakage(corner, folder, cell, gmin):
+    """{state: (power from every source, pass node X)} at the DC operating point, at the gmin given."""
+    runner.prepare(folder, corner, netlist(cell))
+    vdd = corner.vdd
+    lines = [f"* {cell} leakage at gmin {gmin:g}", '.include "header.spice"', '.include "cell.spice"',
+             f".option {deck.OPTIONS}", f".option gmin={gmin:g}"]
+    states = [(a, b) for a in (0, 1) for b in (0, 1)]
+    for lane, (a, b) in enumerate(states):
+        lines += [f"x{lane} a{lane} b{lane} 0 0 vdd{lane} vdd{lane} y{lane} {cell}", f"vp{lane} vdd{lane} 0 {vdd:g}",
+                  f"va{lane} a{lane} 0 {vdd * a:g}", f"vb{lane} b{lane} 0 {vdd * b:g}", f"cy{lane} y{lane} 0 0.5f"]
+    lines += [".control", "op"]
+    for lane, (a, b) in enumerate(states):
+        inputs = "".join(f" + i(v{pin}{lane})" for pin, level in (("a", a), ("b", b)) if level)
+        lines += [f"let leak{lane} = -{vdd:g}*(i(vp{lane}){inputs})", f"let pass{lane} = v(x{lane}.x)",
+                  f"print leak{lane}", f"print pass{lane}"]
+    lines += ["quit", ".endc", ".end", ""]
+    (folder / "leak.sp").write_text("\n".join(lines))
+    log = runner.ngspice(folder / "leak.sp", folder / "leak.log", folder)
+    spice.check_log(log, gmin)
+    return {state: (deck.printed(log, f"leak{lane}"), deck.printed(log, f"pass{lane}")) for lane, state in enumerate(states)}
+
+
+SWEEP = (1e-12, 1e-15, 1e-17, deck.GMIN, deck.GMIN / 10)
+
+
+def test_leakage_does_not_move_with_gmin(slow_cold, tmp_path, ngspice):
+    # A = B = 0 holds the pass node high, so gmin is the only other path off it
+    figures = {}
+    for cell in ("otl12t__xor2_1", "otl12t__gt1_1"):
+        for gmin in SWEEP:
+            try:
+                figures[cell, gmin] = operating_point_leakage(slow_cold, tmp_path / f"{cell}_{gmin:g}", cell, gmin)[0, 0]
+            except spice.SpiceError as error:
+                figures[cell, gmin] = error
+    print("\n!A&!B leakage and pass node at ss_n40C_1v60")
+    for (cell, gmin), found in figures.items():
+        print(f"  {cell:16} gmin {gmin:g}: " + (f"{found[0] * 1e12:.4g} pW, X at {found[1]:.4f} V" if isinstance(found, tuple) else str(found)))
+    xor2 = figures["otl12t__xor2_1", deck.GMIN][0], figures["otl12t__xor2_1", deck.GMIN / 10][0]
+    assert abs(xor2[0] - xor2[1]) < 0.05 * xor2[1]
+
+
+def test_cold_leakage_is_the_gmin_free_figure(slow_cold, tmp_path, ngspice):
+    stated = cell_leakage(slow_cold_liberty(), "otl12t__xor2_1")
+    below = operating_point_leakage(slow_cold, tmp_path, "otl12t__xor2_1", deck.GMIN / 10)
+    mean = sum(watts for watts, _ in below.values()) / len(below)
+    print(f"\nxor2_1 leakage at ss_n40C_1v60: Liberty {stated * 1e12:.4g} pW, DC at gmin {deck.GMIN / 10:g} {mean * 1e12:.4g} pW")
+    assert stated == pytest.approx(mean, rel=0.1, abs=0)
 
 
 # pin capacitance, hand calculation
@@ -216,12 +285,17 @@ def test_batched_point_matches_single_deck(typical, liberty, tmp_path, ngspice):
         assert stated[name] == pytest.approx(single[name], rel=0.03, abs=0)
 
 
-# power of a toggling SPL cell (a listed miss)
-@pytest.mark.xfail(strict=True, reason="the pass node creeps for microseconds after each edge, so with each level "
-                   "held 1 us xor2_1 draws about 1.5 times what its internal energy and DC leakage predict; "
-                   "open as models:toggle_power")
-def test_toggling_power(typical, liberty, tmp_path, ngspice):
-    hold, load, periods = 1e-6, 0.5e-15, 4
+# power of a toggling SPL cell
+HOLD = 1e-6
+
+
+@pytest.fixture(scope="module")
+def toggling(typical, liberty, tmp_path_factory):
+    """(energy a period in ngspice, energy a period from Liberty) with A toggling and B = 1."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed; this test simulates")
+    tmp_path = tmp_path_factory.mktemp("toggle")
+    hold, load, periods = HOLD, 0.5e-15, 4
     runner.prepare(tmp_path, typical, netlist("otl12t__xor2_1"))
     ramp, points = 10e-12 / 0.6, ["0 0"]
     for edge in range(2 * periods):
@@ -246,6 +320,28 @@ def test_toggling_power(typical, liberty, tmp_path, ngspice):
         internal += values[0][0] * 1e-12
     leakage = (stated_leakage(liberty, "otl12t__xor2_1", "!A&B") + stated_leakage(liberty, "otl12t__xor2_1", "A&B")) * hold
     predicted = internal + load * VDD ** 2 + leakage
-    print(f"\nxor2_1 A toggling, B = 1, {hold * 1e9:g} ns a level: {simulated * 1e15:.2f} fJ a period in ngspice, "
+    return simulated, predicted
+
+
+@pytest.mark.xfail(strict=True, reason="the pass node creeps for microseconds after each edge, so with each level "
+                   "held 1 us xor2_1 draws about 1.5 times what its internal energy and DC leakage predict; "
+                   "open as models:toggle_power")
+def test_toggling_power(toggling):
+    simulated, predicted = toggling
+    print(f"\nxor2_1 A toggling, B = 1, {HOLD * 1e9:g} ns a level: {simulated * 1e15:.2f} fJ a period in ngspice, "
           f"{predicted * 1e15:.2f} fJ from Liberty ({simulated / predicted:.2f} times)")
     assert simulated == pytest.approx(predicted, rel=0.2, abs=0)
+
+
+def test_toggling_power_with_the_tail(toggling, typical, tmp_path):
+    # the bench's tail of the edge that takes X high, over the same microsecond
+    simulated, predicted = toggling
+    header = tmp_path / "header.spice"
+    header.write_text(corners.header(typical))
+    environ = {"PATH": os.environ["PATH"], "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLISTS / "otl12t__xor2_1.spice"),
+               "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": f"{VDD:g}", "SIGNOFF_CORNER": typical.name}
+    assert pass_tail.HORIZON == HOLD
+    tail = pass_tail.measure("otl12t__xor2_1", environ)["tail_high_a_rise_b1"] * 1e-15
+    print(f"\nxor2_1 A toggling, B = 1: {simulated * 1e15:.2f} fJ a period in ngspice, {predicted * 1e15:.2f} fJ from Liberty "
+          f"and {tail * 1e15:.2f} fJ of tail from the pass_tail bench")
+    assert simulated == pytest.approx(predicted + tail, rel=0.05, abs=0)

@@ -322,7 +322,7 @@ def tt_run(tmp_path_factory):
     environ = bench_environment(folder, NETLIST, header)
 
     # the bench, as signoff starts it
-    done = subprocess.run([sys.executable, str(ROOT / "library" / "benches" / "pass_swing.py"), CELL], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "library.benches.pass_swing", CELL], cwd=ROOT,
                           env=environ, capture_output=True, text=True, timeout=300)
     if done.returncode != 0:
         pytest.fail(f"the bench failed at tt: {done.stderr}")

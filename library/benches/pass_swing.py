@@ -1,14 +1,14 @@
-"""Pass-node swing and output inverter trip of an SPL cell, a signoff command bench."""
+"""Pass-node swing and output inverter trip of an SPL cell (python3 -m library.benches.pass_swing CELL)."""
 
 import itertools
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from library import spice
 
 # inputs and pass node X of each SPL cell
 PASS_NODES = {
@@ -30,11 +30,6 @@ SWEEP_STEP = 1e-3
 MINUTES = 10
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NGSPICE_ERRORS = re.compile(
-    r"^\s*(?:error\b|fatal\b)|failed!|simulation\(s\) aborted|timestep too small|no such command|"
-    r"is not a valid .* line|unable to open|could not find a valid modelname|too (?:few|many) parameters|"
-    r"unknown subckt|unknown model",
-    re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -92,9 +87,10 @@ def crossing(xs, ys, level, what):
 
 
 def check_log(text):
-    for line in text.splitlines():
-        if NGSPICE_ERRORS.search(line):
-            raise BenchError(f"ngspice: {line.strip()}")
+    try:
+        spice.check_log(text)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def parse_measures(text, names):
@@ -190,7 +186,7 @@ def with_node_port(text, cell, node=NODE):
 
 def connections(ports, inputs, nets):
     """Instance nodes for the ports, from {port: net} of the signals and the rails."""
-    known = {port.upper(): net for port, net in nets.items()} | RAILS
+    known = RAILS | {port.upper(): net for port, net in nets.items()}
     unknown = [port for port in ports if port.upper() not in known]
     if unknown:
         raise BenchError(f"port {', '.join(unknown)} has no place in this bench (inputs {', '.join(inputs)})")
@@ -240,21 +236,10 @@ def setting(environ, name):
 
 
 def run_ngspice(deck_file, log_file, folder, environ):
-    ngspice = shutil.which("ngspice", path=environ.get("PATH"))
-    if ngspice is None:
-        raise BenchError("ngspice is not installed")
-    environment = dict(environ, OMP_NUM_THREADS="1")
     try:
-        with open(log_file, "w") as log:
-            done = subprocess.run([ngspice, "-b", str(deck_file)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=environment, timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice had not finished after {MINUTES} minutes; see {log_file}") from None
-    text = Path(log_file).read_text(errors="replace")
-    if done.returncode != 0:
-        first = next((line.strip() for line in text.splitlines() if NGSPICE_ERRORS.search(line)), "no error line")
-        raise BenchError(f"ngspice exited with {done.returncode} ({first}); see {log_file}")
-    return text
+        return spice.run(deck_file, log_file, folder, MINUTES, environ)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def measure(cell, environ):

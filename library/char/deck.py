@@ -10,6 +10,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
+from .. import spice
 from . import arcs, expr
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -27,15 +28,12 @@ CAP_SLEW = 50e-12
 SETTLED = 0.01
 # More lanes in one transient cost more than they save, since every lane takes every time point of the others.
 MAX_LANES = 8
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-GMIN, LEAKAGE_GMIN = 1e-12, 1e-15
+# A pass node held high is carried only by subthreshold current, so any larger gmin sets its
+# level, and with it the leakage and the next edge. signoff/otl12t.toml gives signoff's decks the same.
+GMIN = 1e-18
+OPTIONS = f"klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 gmin={GMIN:g}"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NGSPICE_ERRORS = re.compile(
-    r"^\s*(?:error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
-    r"is not a valid .* line|unable to open|could not find a valid modelname|too (?:few|many) parameters|"
-    r"unknown subckt|unknown model|no such vector|singular matrix|gmin stepping failed|source stepping failed",
-    re.IGNORECASE)
 
 
 class DeckError(RuntimeError):
@@ -222,11 +220,9 @@ def text(found, vdd, header, netlist, settle, max_step, title):
                 lines += [f"alter @{source(lane, pin)}[pwl] = [ {pwl(copy, pin, vdd)} ]" for pin in found.inputs]
                 lines += [f"alter c{lane}_{pin.lower()} = {copy.load:.6g}" for pin in found.outputs]
         if run.kind == "op":
-            # gmin would carry the pass nodes, so leakage is taken with it near zero
-            lines += [f"option gmin={LEAKAGE_GMIN:g}", "op"]
+            lines.append("op")
             for lane in range(len(run.copies)):
                 lines += [f"let leak{number}_{lane} = {power_expression(found, lane, run.copies[lane], vdd)}", f"print leak{number}_{lane}"]
-            lines.append(f"option gmin={GMIN:g}")
         else:
             saved = [name for lane in range(len(run.copies)) for name in vectors(found, lane)]
             lines.append("save " + " ".join(saved))
@@ -269,9 +265,10 @@ class Result:
 
 
 def check_log(log):
-    for line in log.splitlines():
-        if NGSPICE_ERRORS.search(line):
-            raise DeckError(f"ngspice: {line.strip()}")
+    try:
+        spice.check_log(log, GMIN)
+    except spice.SpiceError as error:
+        raise DeckError(str(error)) from None
 
 
 def printed(log, name):

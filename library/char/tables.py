@@ -5,6 +5,10 @@ from dataclasses import dataclass, field
 
 from . import arcs
 
+# The operating point's supply currents carry noise near 1e-17 A (conb_1, which has no
+# current path, reads -9.4e-18 W at tt), so a state under 0.1 fW is written as 0.
+LEAKAGE_NOISE = 1e-16
+
 
 class TableError(ValueError):
     pass
@@ -120,15 +124,21 @@ def assemble(plan, results, vdd, area, max_capacitance, max_transition):
 
     for result in results:
         if result.copy.kind == "leak":
-            if not result.leakage > 0:
-                raise TableError(f"{plan.cell} leakage at {dict(result.copy.state)} is {result.leakage:g} W")
-            tables.leakage.append((dict(result.copy.state), result.leakage))
+            tables.leakage.append((dict(result.copy.state), leakage(plan.cell, result)))
     if not tables.leakage:
         raise TableError(f"{plan.cell}: no leakage state was simulated")
 
     check_transitions(tables)
     check_side_states(tables, arc_results.values())
     return tables
+
+
+def leakage(cell, result):
+    """A state's leakage in W, 0 where it lies within the operating point's noise."""
+    watts = result.leakage
+    if not math.isfinite(watts) or watts < -LEAKAGE_NOISE:
+        raise TableError(f"{cell} leakage at {dict(result.copy.state)} is {watts:g} W")
+    return watts if watts >= LEAKAGE_NOISE else 0.0
 
 
 def too_slow(tables, transition, what, slew, load):
