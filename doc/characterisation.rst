@@ -47,8 +47,9 @@ Each ngspice run has its own folder (build/char/CORNER/CELL) and one thread,
 and a process pool runs as many decks at once as there are cores (``--jobs``).
 Measurements are made in Python from ``wrdata`` files, with the crossings
 interpolated linearly between time points. Options are those of signoff's arcs
-decks (``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) with an
-explicit maximum step of 50 ps and 8 ns of settling after the slowest ramp.
+decks (``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and gmin
+1e-18 S, with an explicit maximum step of 50 ps and 8 ns of settling after the
+slowest ramp.
 Every output must end within 1% of its rail, or the run fails.
 
 What the tables mean
@@ -66,7 +67,8 @@ internal energy                   VPWR and VPB charge past the standing current,
                                   less CV2/2 of the load, mean over the side states
 pin capacitance                   input charge over the swing, 50 ps edge, lightest load,
                                   largest over the side states
-leakage                           all sources at the DC operating point, gmin 1e-15
+leakage                           all sources at the DC operating point, gmin 1e-18 S;
+                                  a state under 0.1 fW is written as 0
 ================================  ============================================================
 
 Slews are 0.01, 0.04, 0.15, 0.5 and 1.5 ns, capped at the library's
@@ -80,16 +82,67 @@ Energy is split so that a rise and a fall together give the internal energy
 of the pair. The rise table therefore holds CV2/2 of the load and the fall
 table a negative value of about the same size, as the kit's own tables do.
 
-Leakage is taken with gmin at 1e-15 S. At the default 1e-12 S, gmin pulls the
-high pass nodes of gt1_1 down, so its output inverter conducts, and the
-!A&!B state read 2.39 nW against 0.038 nW at 1e-15 S (``python3 -m
-library.char`` at tt, before and after the change). The transients go back to
-the default gmin, as signoff's arcs decks use it. States with a high pass node
-have not fully converged at 1e-15 S: the characteriser's review found gt1_1 !A&!B at
-0.025 nW with 1e-18 S at tt, and such states several times lower at
-ss_n40C_1v60, where they are a few pW. We stay at 1e-15 S, because signoff's
-leakage check compares with its own figures at the default gmin and at
-1e-15 S.
+Gmin
+----
+
+A pass node that an SPL cell holds high is carried only by subthreshold
+current, so ngspice's gmin, the conductance that it puts across every
+junction, sets the node's level, and that level sets the leakage of the output
+pfet and the start of the next edge. Every operating point and transient of the
+characteriser therefore runs at gmin 1e-18 S, and signoff's decks run at the
+same value (``[spice] options`` in signoff/otl12t.toml, held equal to the
+characteriser's by tests/test_char.py). The table gives the !A&!B state at
+ss_n40C_1v60, where the pass node is high and the currents are smallest. It is
+printed by ``pytest -s
+tests/test_char_checks.py::test_leakage_does_not_move_with_gmin`` at commit
+918622b.
+
+==========  ==============  ==============================
+gmin (S)    xor2_1 !A&!B    gt1_1 !A&!B
+==========  ==============  ==============================
+1e-12       196.2 pW        195.8 pW
+1e-15       3.636 pW        3.006 pW
+1e-17       1.164 pW        0.3826 pW
+1e-18       1.138 pW        0.4558 pW
+1e-19       1.129 pW        does not converge
+==========  ==============  ==============================
+
+The test requires that xor2_1's figure move by less than 5% from 1e-18 S to
+1e-19 S (0.8% today), and tests/test_char_checks.py::
+test_cold_leakage_is_the_gmin_free_figure holds its ss_n40C_1v60
+cell_leakage_power (0.916 pW) within 10% of the mean of the four states at
+1e-19 S (0.912 pW). The Liberty files of f4fde29 took leakage at 1e-15 S and
+gave xor2_1 2.17 pW and gt1_1 2.68 pW at ss_n40C_1v60. At tt only gt1_1's
+!A&!B state (38.05 pW before, 25.12 pW now) and !A&B state (542.3 pW before,
+529.3 pW now) moved by more than 2%, and no state moved by that much at
+ss_100C_1v60.
+
+gt1_1's operating point at ss_n40C_1v60 does not converge at 1e-19 S, so its
+!A&!B figure cannot be held against a smaller gmin. The same test prints its
+pass node at 1.4577 V at 1e-17 S and 1.5032 V at 1e-18 S, and the state
+moves by 19% between the two. As the node nears VDD the output pfet's
+subthreshold current falls but its drain leakage rises, so this one state is
+known to about 20% and no better. It is the smallest of the cell's four
+states, and the cell's mean is 0.766 pW.
+
+ngspice steps gmin and then the sources when an operating point does not
+converge at once, and as a last resort it runs a transient and reports its end
+as the operating point. That end is not a DC solution, because the pass node
+has had no time to creep. The characteriser and the benches therefore stop
+with "the operating point did not converge at gmin 1e-18" whenever a stepping
+failure is not followed by a completed step (library/spice.py,
+tests/test_spice.py). A state whose leakage lies within 0.1 fW of zero is
+written as 0, because the operating point's currents carry noise of that
+order. conb_1, which has no current path, reads -9.4e-18 W at tt.
+
+Raising gmin from the default 1e-12 S to 1e-18 S in the transients moved the
+tables too, because each edge starts from the operating point. A state that
+holds a pass node high now starts with the node higher (xor2_1 !A&!B at
+ss_n40C_1v60: 1.3904 V against 1.1627 V), so an edge that pulls it low is
+slower. Between the committed Liberty files of f4fde29 and of this change,
+cell_rise moved by up to 6.7% at tt (260.3 ps to 277.8 ps), 1.4% at
+ss_100C_1v60 and 9.5% at ss_n40C_1v60 (276.7 ps to 303.0 ps), and cell_fall
+by less than 0.1%.
 
 max_capacitance
 ---------------
@@ -182,11 +235,61 @@ still creeping, and the same transient gives 6.445 nW against 2.453 nW at DC,
 reaches after a long hold, as the header states.
 
 The same creep makes a toggling SPL cell draw more than its Liberty power
-says. With A toggling and B = 1, each level held 1 us, xor2_1 took 81.96 fJ a
-period in ngspice against 52.72 fJ from its internal energy, CV2 and DC
-leakage, 1.55 times as much (tests/test_char_checks.py at tt, kept as a
-listed miss). NLDM tables have no term for an energy that is spread over
-microseconds after the edge, so this stays open as models:toggle_power.
+says, as the next section shows.
+
+Pass-node tail
+--------------
+
+After an edge that takes the pass node high, the node keeps creeping towards
+VDD for microseconds, and until it gets there the output pfet conducts while
+the nfets hold Y low. In xor2_1 at tt the supply current above DC falls from
+103 nA at the end of the characteriser's window to 27 nA at 100 ns and 8.3 nA
+at 1 us (printed by tests/test_pass_tail.py at 918622b). Liberty internal energy leaves this tail out. The energy of an edge
+is integrated only over its window (the ramp and 8 ns), and the current at the
+window's end is taken as standing current for the whole window, so both the
+rest of the tail and a little of the window are missed.
+
+The pass_tail bench (``python3 -m library.benches.pass_tail CELL``, a
+signoff command bench) gives that missed energy as a figure of its own. For
+every edge that takes X high it runs the cell for 1 us with a 10 ps input and
+0.5 fF, the point where signoff checks the energy, beside a copy held in the
+state after the edge for the DC current. The figure is the supply energy
+above DC from the window's end to 1 us after the edge, plus the window's
+standing share, VDD times the current above DC at the window's end times the
+window. The spec rows xor2_1_tail and gt1_1_tail hold the largest edge of each
+cell to 60 fJ, a bound that the project set about 10% over the largest figure
+of the first run, so that a tail that grows is seen. These are the figures of
+``signoff run signoff/otl12t.toml`` at commit 918622b.
+
+==============  =============  =============  =============
+cell            tt_025C_1v80   ss_100C_1v60   ss_n40C_1v60
+==============  =============  =============  =============
+otl12t__xor2_1  29.66 fJ       51.07 fJ       2.80 fJ
+otl12t__gt1_1   30.48 fJ       55.26 fJ       2.76 fJ
+==============  =============  =============  =============
+
+The window's share is 1.59 fJ of xor2_1's 29.66 fJ at tt. The tail is largest
+hot, where the pfet conducts most, and small cold, where it barely conducts.
+It is more than half of the 47.68 fJ that the Liberty gives for a rise and
+fall of A at the same point, so a block that toggles an SPL cell slowly draws
+well above its Liberty power.
+
+tests/test_pass_tail.py runs the bench at tt and integrates the same current
+by hand: the current above DC is read at the window's end and at 20, 50, 100,
+200, 500 and 1000 ns after the edge and taken as a power law of time between
+those points. That gives 29.41 fJ against the bench's 29.66 fJ for A rising
+with B = 1. tests/test_char_checks.py toggles A with B = 1, each level held
+1 us, and ngspice gives 81.85 fJ a period. The Liberty's internal energy, CV2
+and DC leakage give 52.76 fJ, 1.55 times too little (test_toggling_power, kept
+as a listed miss), and the same plus the bench's tail gives 82.42 fJ, within
+0.7% (test_toggling_power_with_the_tail, bound 5%).
+
+NLDM internal power has no term for energy that arrives microseconds after the
+edge. Folding the tail into the rise energy would make it disagree with what
+signoff's energy check measures over its own window, so the Liberty files
+leave it out and models:toggle_power stays open in signoff/pending. A block's
+power analysis must add the tail once for every edge that takes a pass node
+high.
 
 Signoff's arcs check re-simulates one grid point of every arc, the three
 leakage states it picks, the pin capacitances and the energies. All of them

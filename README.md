@@ -85,7 +85,7 @@ rebuilt one.
 | library/otl12t.toml | the audit manifest of our library (library/sky130_fd_sc_hd.toml describes the kit's) |
 | library/char/ | the characteriser, the hold-time study and the specify generator |
 | lib/ | generated Liberty, one file for each corner, committed |
-| library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, pass_swing) |
+| library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, pass_swing, pass_tail) |
 | lef/ | generated LEF, committed |
 | otlibcheck/ | the audit package: command line, manifest, views, rule set, checks (grid, lef_gds, abutment, wells, pin_access) and reports |
 | studies/ | the abutment and pin-access agreement studies and the sky130_fd_sc_hd abutment benchmark |
