@@ -81,7 +81,7 @@ First review
      - medium
      - Leakage from the DC operating point, and each state held as long as
        in signoff's own decks.
-     - Leakage is taken at the DC operating point (gmin 1e-15) and every
+     - Leakage is taken at the DC operating point (gmin 1e-18) and every
        state is held from its DC operating point, as signoff's arcs decks
        hold a combinational cell's states. tests/test_char_checks.py shows
        the characteriser's deck doing so, runs one xor2_1 point from DC and
@@ -314,15 +314,19 @@ characteriser with ngspice at every corner.
      - fix
      - covered by
    * - C1
-     - xor2_1 with A toggling and B = 1, each level held 1 us, draws 82.3 fJ
-       a period at tt against 52.7 fJ from its Liberty internal energy,
-       CV2 and DC leakage (1.56 times, 1.85 times at ss_100C_1v60). The
-       pass node creeps for microseconds after each edge.
+     - xor2_1 with A toggling and B = 1, each level held 1 us, draws about
+       1.55 times the energy a period that its Liberty internal energy, CV2
+       and DC leakage give, because the pass node creeps for microseconds
+       after each edge.
      - medium
-     - None in NLDM yet. An energy that includes the tail to a stated
-       horizon would move away from what signoff's energy check measures.
-     - tests/test_char_checks.py::test_toggling_power, a listed miss
-       (81.96 against 52.72 fJ), and models:toggle_power in
+     - None in NLDM. An energy that held the tail would no longer be what
+       signoff's energy check measures. The tail is stated as a figure of
+       its own instead (the pass_tail bench and the spec rows xor2_1_tail
+       and gt1_1_tail).
+     - tests/test_char_checks.py::test_toggling_power, a listed miss (81.85
+       against 52.76 fJ at tt, at 918622b), and
+       test_toggling_power_with_the_tail (Liberty plus the bench's 29.66 fJ
+       tail gives 82.42 fJ). models:toggle_power stays open in
        signoff/pending.
    * - C2
      - The hold study covered one arc. On the four pass-high arcs of xor2_1
@@ -354,12 +358,19 @@ characteriser with ngspice at every corner.
        three-input deck is measured when xor3_1 is drawn (cells:xor3_1).
    * - C5
      - Leakage at gmin 1e-15 has not converged where a pass node is high:
-       gt1_1 !A&!B reads 0.038 nW against 0.025 nW at 1e-18 (tt), and a few
-       pW several times too high at ss_n40C_1v60.
+       gt1_1 !A&!B reads 0.038 nW against 0.025 nW at 1e-18 (tt, the Liberty
+       files of f4fde29 and 918622b), and the
+       pass-high states at ss_n40C_1v60 read several times too high.
      - low
-     - None. signoff compares leakage with its own figures at the default
-       gmin and at 1e-15, and the error is a few pW at most.
-     - doc/characterisation.rst states it.
+     - Every operating point and transient of the characteriser runs at gmin
+       1e-18, and signoff's decks are given the same gmin. An operating point
+       that ngspice reaches only by its transient fallback stops the run.
+     - tests/test_char_checks.py::test_leakage_does_not_move_with_gmin
+       (xor2_1 !A&!B at ss_n40C_1v60 moves 0.8% from 1e-18 to 1e-19),
+       test_cold_leakage_is_the_gmin_free_figure, tests/test_spice.py and
+       tests/test_char.py::test_signoff_simulates_at_the_characteriser_gmin.
+       gt1_1's operating point at ss_n40C_1v60 does not converge at 1e-19,
+       so its pass-high state is known to about 20%.
    * - C6
      - xor2_1 B's rise capacitance was the mean over side states
        (4.006 fF), while a rising B with A = 0 takes 4.306 fF.
