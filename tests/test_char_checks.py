@@ -80,7 +80,7 @@ def attribute(text, key):
     return float(re.search(rf"{key} : ([-+0-9.eE]+);", text)[1])
 
 
-# hold time (DR5)
+# hold time
 def test_deck_holds_each_state_from_dc():
     settings, cells = read_cells()
     job = Job(corners.load_corners()[0], "otl12t__xor2_1", netlist("otl12t__xor2_1"), Path("unused"), settings)

@@ -2,7 +2,7 @@
 
 The characteriser takes every state from its DC operating point, as signoff's arcs decks do
 for a combinational cell. Here the same edge is also made a fixed time after the state was
-entered, by each input that can enter it, so that the pass-node creep of DR5 shows as a
+entered, by each input that can enter it, so that the creep of a high pass node shows as a
 difference in delay.
 """
 
@@ -108,9 +108,26 @@ def study(corner, netlist_text, folder, cell=CELL, functions=None, state=STATE, 
     return found
 
 
+def parse_state(text, inputs=tuple(STATE)):
+    """{pin: level} from "A=0,B=1", naming every input once."""
+    state = {}
+    for item in text.split(","):
+        pin, equals, level = item.strip().partition("=")
+        if not equals or pin not in inputs or level not in ("0", "1") or pin in state:
+            raise deck.DeckError(f"the state {text!r} must give each of {', '.join(inputs)} once as 0 or 1, as in A=1,B=1")
+        state[pin] = int(level)
+    if set(state) != set(inputs):
+        raise deck.DeckError(f"the state {text!r} leaves out {', '.join(sorted(set(inputs) - set(state)))}")
+    return state
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m library.char.hold", description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--state", default="A=1,B=1", help="input levels before the edge (default A=1,B=1)")
+    parser.add_argument("--moving", default=MOVING, help="the input whose edge is measured (default A)")
+    parser.add_argument("--hold", type=float, action="append", metavar="NS",
+                        help="time from entering the state to the edge, in ns (default 2 and 20)")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--work", default="build/char/hold")
     options = parser.parse_args(argv)
@@ -119,14 +136,20 @@ def main(argv=None):
     except StopIteration:
         print(f"hold: no locked corner {options.corner}", file=sys.stderr)
         return 1
+    holds = tuple(hold * 1e-9 for hold in options.hold) if options.hold else HOLDS
     try:
+        state = parse_state(options.state)
+        if options.moving not in state:
+            raise deck.DeckError(f"{options.moving} is not an input of {CELL}")
+        if not all(hold > 0 for hold in holds):
+            raise deck.DeckError("every hold must be longer than 0 ns")
         netlist = (Path(options.netlists) / f"{CELL}.spice").read_text()
-        found = study(corner, netlist, Path(options.work) / corner.name)
+        found = study(corner, netlist, Path(options.work) / corner.name, state=state, moving=options.moving, holds=holds)
     except (OSError, deck.DeckError, runner.RunError) as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
-    state = " ".join(f"{pin}={level}" for pin, level in STATE.items())
-    print(f"hold study: {CELL} {MOVING} {'fall' if STATE[MOVING] else 'rise'} from {state}, "
+    levels = " ".join(f"{pin}={level}" for pin, level in state.items())
+    print(f"hold study: {CELL} {options.moving} {'fall' if state[options.moving] else 'rise'} from {levels}, "
           f"slew {SLEW * 1e12:g} ps, load {LOAD * 1e15:g} fF, {corner.name}")
     reference = found[0][1]
     for lane, delay, transition in found:
