@@ -209,10 +209,10 @@ def test_failed_simulation(tmp_path, capsys, ngspice):
 #
 # The square law cuts the pass device off at Vx = VDD - Vt(Vx). Subthreshold
 # current carries the node a little past that by 1 ns, and much further by DC,
-# so the 1 ns figure lies a few percent above the hand value (doc/cells.rst
-# gives both). Both figures are held to 10%, which still rejects a factor of 2
-# either way, the pass level solved as Vx = Vt(Vx), and a trip with kn and kp
-# swapped.
+# so the 1 ns figure lies a few percent above the hand value (The first cells,
+# section Pass-node swing and trip point, gives both). Both figures are held
+# to 10%, which still rejects a factor of 2 either way, the pass level solved
+# as Vx = Vt(Vx), and a trip with kn and kp swapped.
 
 SOURCE_LEVELS = (0.0, 0.4, 0.8, 1.2)
 
@@ -364,6 +364,7 @@ def test_pass_high_against_square_law(tt_run, hand):
     threshold = body_effect(hand["vt0"], hand["gamma"])
     level = solve(lambda vx: VDD - threshold(vx) - vx)
     measured = figures["high_b_rise_a1"]
+    print(f"\npass level at tt: bench {measured:.4f} V after 1 ns, square law {level:.4f} V")
     assert 0.3 < hand["vt0"] < 0.8 and 0 < hand["gamma"] < 1
     assert within(measured, level, PASS_TOLERANCE), f"1 ns level {measured:.3f} V, square law {level:.3f} V"
 
@@ -377,9 +378,11 @@ def test_trip_against_square_law(tt_run, hand):
     figures, _ = tt_run
     trip = trip_point(hand["vtn"], hand["kn"], hand["vtp"], hand["kp"])
     measured = figures["trip"]
+    swapped = trip_point(hand["vtn"], hand["kp"], hand["vtp"], hand["kn"])
+    print(f"\ntrip at tt: bench {measured:.4f} V, square law {trip:.4f} V, {swapped:.4f} V with kn and kp swapped")
     assert within(measured, trip, TRIP_TOLERANCE), f"trip {measured:.3f} V, square law {trip:.3f} V"
 
     # kn and kp swapped, and factors of 2
-    assert not within(measured, trip_point(hand["vtn"], hand["kp"], hand["vtp"], hand["kn"]), TRIP_TOLERANCE)
+    assert not within(measured, swapped, TRIP_TOLERANCE)
     assert not within(measured, 2 * trip, TRIP_TOLERANCE)
     assert not within(measured, trip / 2, TRIP_TOLERANCE)
