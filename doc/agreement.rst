@@ -46,7 +46,8 @@ Edits are one of these:
 * lvtn reaches from 0.1 um inside the edited cell across the junction to
   0.18 or 0.175 um from the neighbour's nearest regular gate.
 * tap_1's implant island at the junction is left butted, or given a 5 nm gap
-  or overlap (DR1).
+  or overlap, the junction of the tap profile (the Design review, section
+  First review).
 * An li1 strip from a shape of the edited cell, or a met1 route from an mcon
   on one of its pin landings, reaches across the junction and either touches
   the other cell's li1 (or a landing pad on its pin) or stops 5 nm short.
@@ -62,8 +63,10 @@ Edits are one of these:
   0.05 um). The extension and endcap that a case does not measure are drawn at
   0.3 and 0.2 um.
 
-Pairs across a shared rail (DR7) put one cell above the other, with one row
-mirrored about the x axis (FS, also called MX), at a random site offset.
+Pairs across a shared rail put one cell above the other, with one row
+mirrored about the x axis (FS, also called MX), at a random site offset, as
+the first review of the plan asked for junctions across a rail (the Design
+review, section First review).
 Controls are clean pairs with no edit.
 
 ===============  =====  ===============  ====================================
@@ -99,7 +102,8 @@ total            226
 ===============  =====  ===============  ====================================
 
 The npc family faces inv_1's poly contact, whose npc lies 0.245 um from the
-cell's left edge. This is the junction of DR4.
+cell's left edge. This is the junction of mirrored poly contacts that the first
+review of the plan worked through (the Design review, section First review).
 
 Two cells that keep the template's edge margins can never break difftap.9,
 poly.7, poly.8 or licon.11 between them. No gate lies nearer than 0.135 um to a
@@ -116,22 +120,22 @@ rule alone.
 Which reference judges what
 ---------------------------
 
-The two DRC references do not check the same rules (DR8), so each family lists
-the rule names that each tool prints for it and is scored only against those
-tools. Magic has no drawn npc, implant or lvtn layer. It reads them only to
-type the devices, and it reads licon only over poly or diffusion. The npc,
-implant bay, bare licon and bare lvtn families are therefore the KLayout deck's
-alone. The deck checks lvtn only for width and spacing, and Magic measures
-lvtn.3a from an lvt gate to a regular gate (0.36 um), so the lvtn_gate family
-is Magic's alone. The deck has no difftap.9, poly.7, poly.8 or licon.11 either,
-though the kit's other KLayout script (lydrc in our rule set's notes) has all
-four, so the ndiff_nwell and gate families are Magic's alone as well. Magic
-prints them as diff/tap.9, poly.7, poly.8 and licon.11. No DRC tool calls a
-short an error, so shorts are judged by Magic's extraction of the array. A
-short case is flagged when the labels that the study puts on the two nets end
-up on one node. Neither tool sees a 5 nm implant gap or overlap with no
-diffusion near it, so implant_butt is judged by no reference. Its cases are
-counted as not judged and listed in the report.
+The two DRC references do not check the same rules (the Design review, section
+First review), so each family lists the rule names that each tool prints for it
+and is scored only against those tools. Magic has no drawn npc, implant or lvtn
+layer. It reads them only to type the devices, and it reads licon only over
+poly or diffusion. The npc, implant bay, bare licon and bare lvtn families are
+therefore the KLayout deck's alone. The deck checks lvtn only for width and
+spacing, and Magic measures lvtn.3a from an lvt gate to a regular gate
+(0.36 um), so the lvtn_gate family is Magic's alone. The deck has no difftap.9,
+poly.7, poly.8 or licon.11 either, though the kit's other KLayout script (lydrc
+in our rule set's notes) has all four, so the ndiff_nwell and gate families are
+Magic's alone as well. Magic prints them as diff/tap.9, poly.7, poly.8 and
+licon.11. No DRC tool calls a short an error, so shorts are judged by Magic's
+extraction of the array. A short case is flagged when the labels that the study
+puts on the two nets end up on one node. Neither tool sees a 5 nm implant gap
+or overlap with no diffusion near it, so implant_butt is judged by no
+reference. Its cases are counted as not judged and listed in the report.
 
 A case that a reference does not judge is counted under "not judged" for that
 reference, never dropped. The printed report gives the count, and report.json
@@ -165,7 +169,9 @@ The array
 
 Every pair sits in its own row segment of build/cases/abutment/array.gds,
 with at least 10 um between segments. Each side pair is flanked by tap_1 on
-both sides, so that Magic's full rules find a tap near every diffusion (DR3).
+both sides, so that Magic's full rules find a tap near every diffusion, as
+the first review of the plan found they must (the Design review, section
+First review).
 A flank is left out where the pair's own cell on that side is tap_1. Our logic
 cells are at least 1.38 um wide, so the flanking junctions lie outside the
 window of the junction under test. In a pair across a rail, each row has its
@@ -284,9 +290,9 @@ Against the verdict each case was drawn for, the KLayout deck and Magic's
 extraction matched every case they judge, and Magic DRC every case but the four
 above. otlibcheck matched 222 of 226. The four it missed are the violating
 implant_butt cases (two gaps, two overlaps), because ``junction()`` has no
-butting rule. The wells check holds DR1 per cell (its tap_edge rule), and no
-reference judges these cases, so they do not enter any agreement figure. No
-control showed a marker or a merged net.
+butting rule. The wells check holds each tap's own islands (its tap_edge rule),
+and no reference judges these cases, so they do not enter any agreement figure.
+No control showed a marker or a merged net.
 
 Side effects of an edit show in the windows too, and do not count. Each
 violating nwell case also has Magic's hvi.5 (HVI or nwell to nwell, 0.7 um).
@@ -386,7 +392,7 @@ family       cases  clean/violating  edit
 narrow       40     0.17/0.165 um    the pin cut to one landing column (or row) on its
                                      own track, this wide
 offtrack     40     0.17/0.165 um    a landing column this wide, its centre 5 nm to
-                                     0.2 um off the track (DR6)
+                                     0.2 um off the track
 rail         32     0.14/0.135 um    a stub 0.17 to 0.3 um high beside a rail, whose
                                      best landing has its met1 pad this far from the
                                      rail, with an li1 guard
@@ -622,4 +628,6 @@ and adds no metal beside it. Spacing between a pin and an obstruction of its
 own cell is a DRC fault of the cell, which the router takes as drawn and which
 the pin_access check does not hold either. All 20 clean offtrack cases, with
 the landing column's centre 5 nm to 0.2 um off its track, are reached by both
-sides, so DR6 holds.
+sides. So the pin_access check accepts a pin off its track wherever the
+router lands, as the first review of the plan asked (the Design review,
+section First review).

@@ -59,8 +59,8 @@ parses the DEF itself and treats any warning of the reader as an error.
 Results
 -------
 
-These are the figures that ``make block`` printed on the commit that added the
-block. CI prints the same lines in every run.
+These are the figures that ``make block`` printed on commit f4fde29. CI prints
+the same lines in every run.
 
 =============================  ==========================
 figure                         value
@@ -77,8 +77,9 @@ vias mcon, via, via2, via3     118, 264, 128, 128
 =============================  ==========================
 
 OpenROAD found an access point for every pin, so no cell needed a change.
-signoff's routed check passes on the streamed GDS: the block uses every row
-cell as now drawn, the kit's KLayout deck and Magic's full rules find no
+signoff's routed check passes on the streamed GDS (``signoff run
+signoff/otl12t.toml --only routed`` on commit f4fde29): the block uses every
+row cell as now drawn, the kit's KLayout deck and Magic's full rules find no
 violation, and LVS matches 344 devices.
 
 The fill is tap_1 as well, so the routed GDS has ties in every gap and its DRC

@@ -65,7 +65,7 @@ was redrawn with the gates on the rails.
 The tie_start bench starts one copy with HI low and LO high and another
 already tied, each output loaded with 5 fF, and reports the levels at 20 ns
 and the last time each output was outside 10% of its rail. These figures are
-from ``signoff run signoff/otl12t.toml`` on the commit that added this page.
+from ``signoff run signoff/otl12t.toml --only spec`` on commit f4fde29.
 
 ==========================  ==========  ============  ============  ============
 row                         limit       tt_025C_1v80  ss_100C_1v60  ss_n40C_1v60
@@ -170,17 +170,27 @@ signoff's logic check asks for outputs within 10% of a rail.
 
 The cold slow corner is the hardest, since the threshold rises as the
 temperature falls. The output inverter is therefore skewed, with two nfet
-fingers of 0.65 um against a pfet of 0.42 um. A schematic-level sweep of
-xor2_1 at ss_n40C_1v60, run once while sizing and not part of CI, gave these
-figures:
+fingers of 0.65 um against a pfet of 0.42 um. The size was chosen from a sweep
+of xor2_1's schematic at ss_n40C_1v60, which is not part of CI. Each row is a
+copy of library/cells/otl12t__xor2_1.spice with every nfet (all of them sit on
+one strip) and the output pfet set to the widths given. Swing, trip and margin
+come from library/benches/pass_swing.py run on the copy, with SIGNOFF_NETLIST
+naming the copy, SIGNOFF_DIR a scratch folder, SIGNOFF_VDD=1.6 and
+SIGNOFF_HEADER the model header that library/char/corners.py writes for the
+corner. Y rise is the slowest cell_rise at the centre of the tables (0.15 ns,
+2.345 fF) from ``python3 -m library.char --corner ss_n40C_1v60 --cell
+otl12t__xor2_1 --netlists COPY``. All of them ran on commit f4fde29. The first
+sweep, run while sizing, measured Y rise in a way that was not recorded, so its
+Y rise is not given here. Its swing, trip and margin agree with these to the
+third decimal.
 
 ==========================  =========  =========  ============  =========
 strip nfets, output pfet    swing (V)  trip (V)   margin (V)    Y rise
 ==========================  =========  =========  ============  =========
-0.65 um, 0.84 um            0.837      0.721      0.075         166 ps
-0.65 um, 0.65 um            0.838      0.713      0.087         190 ps
-0.65 um, 0.42 um            0.839      0.690      0.122         242 ps
-0.84 um, 0.42 um            0.841      0.682      0.133         253 ps
+0.65 um, 0.84 um            0.8369     0.7205     0.0754        207 ps
+0.65 um, 0.65 um            0.8377     0.7131     0.0873        220 ps
+0.65 um, 0.42 um            0.8386     0.6900     0.1223        251 ps
+0.84 um, 0.42 um            0.8410     0.6823     0.1331        262 ps
 ==========================  =========  =========  ============  =========
 
 Width barely moves the pass level, which the threshold sets, so the margin
@@ -190,8 +200,8 @@ routing channel whose four rows are already tight.
 
 Each cell states its swing, trip point and margin as signoff spec rows, held
 at all three corners on the extracted netlist. The figures below are from
-``signoff run signoff/otl12t.toml`` on the commit that added this section,
-and ``make test`` prints every row at every corner.
+``signoff run signoff/otl12t.toml --only spec`` on commit f4fde29, and
+``make test`` prints every row at every corner.
 
 ==============  ==========  ============  ============  ============
 row             limit       tt_025C_1v80  ss_100C_1v60  ss_n40C_1v60
@@ -205,11 +215,13 @@ gt1_1 margin    >= 0.08 V   0.360         0.189         0.118
 ==============  ==========  ============  ============  ============
 
 tests/test_pass_swing.py compares the bench at tt with a square-law hand
-calculation. Vt0, gamma, kn and kp come from a DC run of single devices of
-the extracted sizes. The lvt device's cut-off level VDD - Vt(Vx) works out
-at 1.115 V against 1.166 V from the bench after 1 ns, and the trip point
-from equal saturation currents at 0.747 V against 0.768 V. Both are held to
-10%, which rejects a factor of 2 and a trip with kn and kp swapped (1.06 V).
+calculation. Vt0, gamma, kn and kp come from a DC run of single devices of the
+extracted sizes. The lvt device's cut-off level VDD - Vt(Vx) works out at
+1.115 V against 1.166 V from the bench after 1 ns, and the trip point from
+equal saturation currents at 0.747 V against 0.768 V. Both are held to 10%,
+which rejects a factor of 2 and a trip with kn and kp swapped (1.06 V). These
+are the figures that ``python3 -m pytest -s tests/test_pass_swing.py`` printed
+on commit b2d81b4.
 
 LEF views
 ---------
@@ -219,8 +231,8 @@ shapes and obstructions it traces every signal pin's net through li1, licon,
 poly and diffusion, and writes the gate area on that net as ANTENNAGATEAREA
 and the source and drain area as ANTENNADIFFAREA, so that OpenROAD's antenna
 check and repair see our gates. An input that reaches neither a gate nor a
-diffusion is refused. The figures below are from ``make lef`` on the commit
-that added this section.
+diffusion is refused. The figures below are from ``make cells`` on commit
+f4fde29, whose LEF files equal the committed ones in lef/.
 
 ===============  ===  =====================  =====================
 cell             pin  gate area (um2)        diffusion area (um2)

@@ -31,17 +31,23 @@ so xor2_1 uses eight lanes (two inputs, two side states, two edges) and 25
 transients. Further runs measure the input charge of every input edge and,
 for gt1_1, the energy of the input edges that leave the output where it is.
 A run holds at most eight lanes and a longer list is split over several runs,
-because every lane takes every time point of the others. A two-level
-stand-in for xor3_1 with 24 lanes in one transient took 290 s in the
-characteriser's review (doc/design_review.rst).
+because every lane takes every time point of the others. In the review of the
+characteriser, a probe of a two-level stand-in for xor3_1 with 24 lanes in one
+transient took 290 s (the Design review, section Review of the characteriser).
+That probe's deck is not in the repository, so the figure cannot be rerun, and
+the time of a real three-input deck will be measured when xor3_1 is drawn.
 
 We first tried the plan's layout, with every table point as a copy in one
-transient. For xor2_1 that was 212 copies, and ngspice took 238 s, because
-every copy is evaluated at every time point of the others and each of 2,544
-``meas`` commands scans the whole run. Lanes with successive transients took
-17 s for the same tables and agree within 0.3%. Loading the models with the
-kit's continuous files takes about 0.5 s, so the count of starts is no longer
-what limits us.
+transient, which for xor2_1 was 212 copies. Every copy is then evaluated at
+every time point of the others, and every ``meas`` command scans the whole
+run, so the layout was dropped for its run time. That trial deck is not in the
+repository, and its time and its agreement with the lanes were not recorded
+with a command and a commit, so we give no figure for it. With lanes,
+xor2_1's deck at tt takes 8.6 s of ngspice, and conb_1's deck, which loads the
+models and takes one operating point, takes 0.3 s (``python3 -m library.char
+--corner tt_025C_1v80 --cell CELL --jobs 1`` on commit f4fde29). Loading the
+models with the kit's continuous files is therefore cheap, and the count of
+starts is no longer what limits us.
 
 Each ngspice run has its own folder (build/char/CORNER/CELL) and one thread,
 and a process pool runs as many decks at once as there are cores (``--jobs``).
@@ -95,13 +101,17 @@ max_capacitance
 ---------------
 
 Every output transition in the tables must lie within max_transition, and the
-characteriser stops with an error when one does not. The SPL cells meet it
-only up to 11 fF. At ss_n40C_1v60 the lvt pass device lifts X slowly towards
-VDD minus its threshold, so the output inverter's nfet turns on weakly and Y
-falls slowly. ``python3 -m library.char`` stopped on this limit with
-max_capacitance at 0.030 pF and then 0.012 pF, reporting the xor2_1 fall
-transition from a 10 ps input as 2.708 ns at 30 fF and 1.517 ns at 12 fF.
-inv_1 reaches 60 fF.
+characteriser stops with an error when one does not. The SPL cells meet it only
+up to 11 fF. At ss_n40C_1v60 the lvt pass device lifts X slowly towards VDD
+minus its threshold, so the output inverter's nfet turns on weakly and Y falls
+slowly. With xor2_1's max_capacitance set to 0.030 pF and then 0.012 pF in a
+copy of library/char/cells.toml, ``python3 -m library.char --corner
+ss_n40C_1v60 --cell otl12t__xor2_1 --cells-file COPY`` on commit f4fde29 stops
+on this limit, and reports the A to Y fall transition from a 10 ps input as
+2.708 ns at 30 fF and 1.517 ns at 12 fF. inv_1 reaches 60 fF, where its slowest
+transition is 0.862 ns at ss_n40C_1v60, and the SPL cells' slowest at 11 fF are
+1.463 ns (xor2_1) and 1.436 ns (gt1_1), all from ``python3 -m library.char`` on
+commit f4fde29, whose Liberty files equal the committed ones.
 
 ==============  ================  ==============================
 cell            max_capacitance   what limits it
@@ -116,8 +126,8 @@ its leakage is simulated. otl12t__tap_1 has no signal pin and stays out of the
 Liberty files, as the kit's taps do. signoff notes it as a cell without
 outputs and no Liberty.
 
-Hold time (DR5)
----------------
+Hold time
+---------
 
 Signoff's arcs decks start every state of a combinational cell from its DC
 operating point, so our tables do the same, and the header says so. The
@@ -125,8 +135,8 @@ pass node of an SPL cell creeps up for microseconds after an edge, so a state
 that was entered a short time before the edge gives another delay.
 ``python3 -m library.char.hold`` measures one table point of xor2_1 (A falls
 from A = B = 1, 40 ps, 1.083 fF) from DC and 2 ns and 20 ns after the state
-was entered by either input. These are the figures of that command at each
-corner.
+was entered by either input. These are the figures that ``python3 -m
+library.char.hold --corner CORNER`` printed on commit f4fde29.
 
 ==============  =========  ===================  ====================
 corner          from DC    after 2 ns           after 20 ns
@@ -136,17 +146,38 @@ ss_100C_1v60    235.87 ps  219.96 ps (-15.90)   225.04 ps (-10.83)
 ss_n40C_1v60    253.90 ps  242.57 ps (-11.32)   246.28 ps (-7.62)
 ==============  =========  ===================  ====================
 
-Entering the state by A or by B changes these figures by less than 0.1 ps.
-This arc is not the worst one. The characteriser's review
-(doc/design_review.rst) ran the same study on the four arcs of xor2_1 whose state holds the pass node high, and found the delay
-after a 2 ns hold up to 12.1% shorter than from DC (B rises from A = B = 0,
-ss_100C_1v60), and 17.1% shorter after a 1 ns hold (ss_n40C_1v60). The other
-way, at ss_n40C_1v60 the DC point at the default gmin leaves the pass node at
-1.163 V, while a node left alone for milliseconds climbs to about 1.3 V, and
-the next edge is then up to 5.6% slower than the table. So the tables match
-signoff's decks but are neither the fast nor the slow bound, and the spread
-of every SPL arc stays open as its own item (models:hold_spread in
-signoff/pending), to be published as early and late derates.
+Entering the state by A or by B changes these figures by less than 0.1 ps. This
+arc is not the worst one. xor2_1 has four arcs whose state holds the pass node
+high: A or B falling from A = B = 1, and A or B rising from A = B = 0. The same
+study on each of them, with holds of 1, 2 and 20 ns, gave the largest
+shortening below, with the arc that gave it, taking the faster of the two
+entering inputs (``python3 -m library.char.hold --corner CORNER --state A=0,B=0
+--moving B --hold 1 --hold 2 --hold 20``, and likewise for the other three
+arcs, on commit 4b330d0).
+
+==============  ==================  ==================  ==================
+corner          after 1 ns          after 2 ns          after 20 ns
+==============  ==================  ==================  ==================
+tt_025C_1v80    10.3% (B rise)      9.5% (B rise)       6.9% (B rise)
+ss_100C_1v60    13.5% (B rise)      12.1% (B rise)      8.3% (B rise)
+ss_n40C_1v60    17.1% (B fall)      8.0% (B rise)       5.6% (B rise)
+==============  ==================  ==================  ==================
+
+B rising from A = B = 0 at ss_100C_1v60 takes 125.71 ps from DC and 110.45 ps
+after 2 ns. B falling from A = B = 1 at ss_n40C_1v60 takes 181.74 ps from DC
+and 150.75 ps 1 ns after A entered the state, but 156.73 ps when B entered
+it, so at the shortest hold the entering input moves the delay by 6.0 ps.
+
+The tables are not the slow bound either. A probe in the review of the
+characteriser found that at ss_n40C_1v60 the DC point at the default gmin
+leaves xor2_1's pass node at 1.163 V, that a node left alone for milliseconds
+climbs to about 1.3 V, and that the next edge is then up to 5.6% slower than
+the table. The hold study has no long-hold lane, and that probe's deck is not
+in the repository, so these three figures are not traced to a run that can
+be repeated. The tables therefore match signoff's decks but are neither the
+fast nor the slow bound, and the spread of every SPL arc stays open as its own
+item (models:hold_spread in signoff/pending), to be published as early and
+late derates.
 
 tests/test_char_checks.py runs the study at tt, prints it, and requires that
 the DC lane equals the Liberty entry within 1% and that the characteriser's
@@ -157,6 +188,8 @@ Checks against a second simulation
 ----------------------------------
 
 These run in tests/test_char_checks.py at tt on the committed Liberty file.
+The figures are those that ``python3 -m pytest -s tests/test_char_checks.py``
+printed on commit 4b330d0.
 
 =======================================  ==============  ==============  =========
 figure                                   Liberty         second figure   bound
@@ -177,9 +210,9 @@ the drain side doubled, because the output swings against the input, and the
 extracted wiring, with the capacitance to Y doubled for the same reason.
 
 The A&B state of xor2_1 does not settle in 10 us. Its pass node is high and
-still creeping, and the same transient gives 6.445 nW against 2.453 nW at DC,
-2.6 times as much. The Liberty figure is therefore the floor that the cell
-reaches after a long hold, as the header states.
+still creeping, and the same kind of transient gives 6.445 nW against 2.453 nW
+at DC in the same run, 2.6 times as much. The Liberty figure is therefore the
+floor that the cell reaches after a long hold, as the header states.
 
 The same creep makes a toggling SPL cell draw more than its Liberty power
 says. With A toggling and B = 1, each level held 1 us, xor2_1 took 81.96 fJ a
@@ -195,13 +228,14 @@ pass at the three corners.
 Run time
 --------
 
-The characterisation row of the plan allows 12 minutes on 2 cores for 12
-cells at three corners, about 5 minutes for these five. On this machine,
-``taskset -c 0,1 python3 -m library.char --jobs 2`` characterised the 12 decks
-(tap_1 has none) in 48.5 s, with 31 to 35 s of ngspice per corner, before the
-pin capacitance became the largest over the side states. xor2_1 is
-the longest deck, at 16 to 18 s. CI prints the ngspice time of each corner in
-the char stage.
+The specification asks that CI ends within 60 minutes. Of that, we gave
+characterisation 12 minutes on 2 cores for twelve cells at three corners, a
+share that the project chose, which is about 5 minutes for these five. On this
+machine, ``taskset -c 0,1 python3 -m library.char --jobs 2`` on commit
+f4fde29 characterised the 12 decks (tap_1 has none) in 32.2 s, with 18.0 to
+19.2 s of ngspice per corner, while other work kept about 1.5 cores of the
+machine busy. xor2_1 is the longest deck, at 10.0 to 11.5 s. CI prints the
+ngspice time of each corner in the char stage.
 
 Verilog delays
 --------------

@@ -1,16 +1,21 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. They worked concrete cases through it with the
+The plan was reviewed before any design work, with nothing in hand but the
+specification and the plan. Concrete cases were worked through it with the
 kit's numbers and short ngspice and KLayout probes. A second set of cases came
 later from a reading of the plan and the specification alone, with nothing
-simulated (S1 to S5 below). A third review read the specification, the
-plan and the first three landed cells, with short Magic, KLayout and
-OpenROAD probes (R1 to R5 below). A probe of the audit after its repairs
-found P1 to P10. Each finding that held is listed here with its
-severity, the fix, and the test or run that covers it. "Not yet covered"
-means the part is not built, and the item stands in signoff/pending.
+simulated. The specification, the plan and the first three landed cells were
+then read again, with short Magic, KLayout and OpenROAD probes. The
+characteriser was reviewed when it landed, the audit was probed for faults
+after its repairs, and the plan's parts for the second cell group and the
+second release were reviewed before any of them was built.
+
+Each finding that held is listed here with its severity, the fix, and the test
+or run that covers it. "Not yet covered" means the part is not built, and the
+row names the item of signoff/pending that stands for it. The decks of the
+review probes are not in the repository, so a figure in a failing case is the
+figure that the probe printed, unless the row names a run.
 
 First review
 ------------
@@ -64,7 +69,8 @@ First review
        within 1.27 um of the junction under test count.
      - The abutment study flanks every pair with tap_1, and its 18 control
        pairs show no marker in their windows in Magic or the KLayout deck
-       (doc/agreement.rst); the study fails if one does.
+       (Agreement of the abutment check with Magic and KLayout, section
+       Results). The study fails if one does.
    * - DR4
      - Mirrored poly contacts on edge tracks put two npc shapes 0.09 um
        apart (npc.2 asks 0.27 um) while an audit without npc calls the pair
@@ -88,7 +94,8 @@ First review
        after 2 ns and 20 ns holds (160.27, 152.43 and 154.57 ps at tt), and
        compares the A&!B leakage with a 10 us transient (0.5082 nW both).
        A&B still creeps at 10 us (6.445 nW against 2.453 nW at DC), which
-       doc/characterisation.rst records. signoff arcs passes at all three
+       the Characterisation document records in its section Checks against
+       a second simulation. signoff arcs passes at all three
        corners. The spread over hold times is open as models:hold_spread.
    * - DR6
      - Pin A of xor2_1 moved 5 nm in x fails a check that demands an mcon
@@ -97,10 +104,12 @@ First review
      - pin_access accepts any legal landing. On-track placement is the grid
        check's rule.
      - The grid check's landing rule flags pin A moved 5 nm in x and in y
-       (tests/test_grid.py; signoff faults pin_off_track_x and
-       pin_off_track_y, caught in CI), and pin_access passes both
+       (tests/test_grid.py, and signoff's faults pin_off_track_x and
+       pin_off_track_y, both caught in ``signoff run signoff/otl12t.toml --only
+       faults`` on commit 4b330d0), and pin_access passes both
        (tests/test_pin_access.py). The pin-access study's 40 off-track cases
-       agree with OpenROAD (doc/agreement.rst).
+       agree with OpenROAD (Agreement of the abutment check with Magic and
+       KLayout, part Pin access, section Results).
    * - DR7
      - lvtn 0.10 um above the bottom edge passes side margins alone, and two
        such cells sharing VGND put their lvtn 0.20 um apart (lvtn.2 asks
@@ -126,30 +135,36 @@ First review
      - The abutment study lists the references of each family and counts
        the cases each does not judge. Its four disagreements with Magic are
        the lvtn-to-gate cases that Magic measures gate to gate
-       (doc/agreement.rst).
+       (Agreement of the abutment check with Magic and KLayout,
+       section Results).
    * - DR9
-     - About 60 tables of 7 x 7 points per corner take 20 to 28 minutes on
-       2 cores, past the CI budget.
+     - About 60 tables of 7 x 7 points per corner take 20 to 28 minutes on 2
+       cores, which with the other stages takes CI past the specification's 60
+       minutes.
      - high
      - One deck per cell and corner, 5 x 5 tables, slews capped at
        max_transition, an explicit time step, and every CI stage prints its
        time.
-     - Stage times are printed by every CI run, and the char stage prints
-       the ngspice time of each corner. Lanes with one transient per table
-       point replaced the single transient of every point, which took 238 s
-       for xor2_1 at tt against 17 s. On 2 cores
-       (``taskset -c 0,1 python3 -m library.char --jobs 2``) the five cells
-       took 48.5 s at three corners, against about 5 minutes in the budget.
+     - Stage times are printed by every CI run, and the char stage prints the
+       ngspice time of each corner. Lanes with one transient per table point
+       replaced the single transient of every point, whose time was not
+       recorded with a run. On 2 cores, ``taskset -c 0,1 python3 -m
+       library.char --jobs 2`` on commit f4fde29 characterised the five cells
+       at three corners in 32.2 s. The project chose 12 minutes on 2 cores for
+       twelve cells as characterisation's share of the specification's 60
+       minutes for CI.
    * - DR10
      - 788 of the 854 side profiles of sky130_fd_sc_hd are distinct, so
        hashing leaves about 620,000 junctions for the Region deck.
      - medium
      - A distance stage clears most pairs without geometry.
-     - ``python3 studies/bench_abutment.py`` audited the 739,600 ordered
-       side pairs and flips of 430 sky130_fd_sc_hd cells in 22.0 s on 8
-       workers, with 3,498 pairs (0.47%) at the Region stage. tests/
-       test_abutment.py runs 900 edited pairs through both stages and finds
-       no pair that the distance stage clears and the Region stage flags.
+     - ``python3 studies/bench_abutment.py`` on the clean working tree of
+       commit 08480e4 audited the 739,600 ordered side pairs and flips of 430
+       sky130_fd_sc_hd cells in 25.6 s on 8 workers, with 3,498 pairs (0.47%)
+       at the Region stage (Agreement of the abutment check with Magic and
+       KLayout, section Benchmark on sky130_fd_sc_hd). tests/test_abutment.py
+       runs 900 edited pairs through both stages and finds no pair that the
+       distance stage clears and the Region stage flags.
    * - DR11
      - At ss, 1.6 V and -40 C the MT pass node reaches only 0.85 V after
        1 ns, a margin of 0.13 V against 0.21 V at 100 C.
@@ -161,7 +176,7 @@ First review
        margin at all three corners (signoff spec, printed by ``make test``).
        signoff's liberty, logic and arcs pass at ss_n40C_1v60 with our
        Liberty. The slow Y fall there limits the SPL cells' max_capacitance
-       to 11 fF (doc/characterisation.rst).
+       to 11 fF (the Characterisation document, section max_capacitance).
 
 Second set of cases
 -------------------
@@ -186,9 +201,18 @@ Second set of cases
      - Each profile stretch is extended in y by the rule distance before the
        sums, and every pair of layers that has a rule is compared. Failing
        pairs go to the Region deck.
-     - Not yet covered. The rule is written into the otlibcheck:abutment
-       row of signoff/pending, with diagonal and cross-layer study cases to
-       come with the check.
+     - The profile stage widens each stretch by the rule distance before the
+       sums.
+       tests/test_abutment.py::test_profile_stage_never_clears_a_flagged_pair
+       runs every pair of its edited cells through both stages and finds no
+       pair that the profiles clear and the Region stage flags. Run on a copy
+       with the widening taken out, it failed on 12 pairs, each an npc shape
+       past the seam against a neighbour's npc at another height. Its edited
+       cells also put lvtn in one cell beside a gate in the other. In the
+       abutment study all 10 cases of the li1_corner family (li1 corner to
+       corner at a slant) agree with Magic and the KLayout deck (Agreement of
+       the abutment check with Magic and KLayout, section Results), but the
+       study judges each junction by the Region stage alone.
    * - S2
      - Liberty taken after signoff's hold time says 58 ps for an arc that
        takes about 63 ps after a long quiet state, 8.6% late.
@@ -203,25 +227,39 @@ Second set of cases
      - high
      - pin_access also tries the half-track, shape-centre and enclosure
        points that OpenROAD uses, with the same spacing checks.
-     - Not yet covered (otlibcheck:pin_access in signoff/pending).
+     - tests/test_pin_access.py::test_pin_off_track_in_y_lands (pin A of xor2_1
+       moved 5 nm in y lands 5 nm off its met1 track) and
+       test_pin_between_met1_tracks_lands (inv_1's A between two met1 tracks
+       lands at its centre). The pin-access study's 40 offtrack cases agree
+       with OpenROAD (Agreement of the abutment check with Magic and KLayout,
+       part Pin access, section Results).
    * - S4
      - A vertical pin 0.17 by 0.33 um moved 5 nm in y still covers the
        mcon square at its crossing, so a landing-based grid check passes it.
      - high
      - The pin's label marks its landing. The label must sit on a track
        crossing and the 0.17 um square around it inside the pin, which the
-       generator now enforces. The grid check will test the label against
-       both tracks, and the planted fault moves a pin in y as well as in x.
+       generator enforces. The grid check tests the label against both
+       tracks, and a planted fault moves a pin in y as well as in x.
      - Template and generator: tests/test_builder.py and tests/test_cells.py.
-       The grid check and the fault are not yet covered.
+       The grid check's landing rule:
+       tests/test_grid.py::test_pin_off_track_fault flags pin A of xor2_1 moved
+       5 nm in x or in y, and passes it moved a whole track or site. signoff's
+       faults pin_off_track_x and pin_off_track_y are caught in ``signoff run
+       signoff/otl12t.toml --only faults`` on commit 4b330d0.
    * - S5
      - A met1 OBS rectangle over pin A, added to the LEF alone, passes every
        planned check, and OpenROAD cannot reach the pin.
      - high
      - pin_access tests its landings against the LEF obstructions too, and
        lef_gds reports OBS area with no GDS shape under it.
-     - Not yet covered (otlibcheck:pin_access, otlibcheck:lef_gds and the
-       pin-access study in signoff/pending).
+     - tests/test_pin_access.py::test_pin_under_an_oversized_obstruction (a
+       met1 OBS over inv_1's pin A, added to the LEF alone, stops every landing
+       on m1.2) and tests/test_lef_gds.py::test_met1_obstruction_with_no_met1
+       (lef_gds.obs_extra reports a met1 OBS with no met1 under it in the GDS).
+       The pin-access study's crowd_met1 family puts met1 beside a pin's
+       landing and agrees with OpenROAD (Agreement of the abutment check with
+       Magic and KLayout, part Pin access, section Results).
 
 Review of the first landed cells
 --------------------------------
@@ -247,11 +285,19 @@ Review of the first landed cells
        that direction. ``mos_strip``, and the ``pass_stack`` strip that
        holds an SPL cell's pass devices with its inverter nfets, refuses a
        strip that breaks it.
-     - tests/test_pcells.py (0.410 um refused and 0.415 um drawn, both
-       orders) and tests/test_template.py (0.41 refused). A Magic probe
-       while the rule was set, described in the template page. The wells
-       check, the abutment rule list and an abutment-study case judged by
-       Magic alone are not yet covered (signoff/pending).
+     - tests/test_pcells.py (0.410 um refused and 0.415 um drawn, both orders)
+       and tests/test_template.py (0.41 refused). A Magic probe while the rule
+       was set, described in The otl12t row template, section Low-Vt implant.
+       The wells check holds the distance in every cell (wells.lvtn).
+       tests/test_wells.py::test_lvt_gate_distance_5nm_short flags 0.41 um in
+       xor2_1, and test_lvt_gate_distance_as_built_is_at_the_limit passes the
+       cell as built at 0.415 um and flags it against 0.416 um. The abutment
+       rule set holds lvtn.3b in the form of the kit's lydrc deck, lvtn
+       0.235 um from pfet diffusion, and
+       tests/test_abutment.py::test_rule_set_names_the_kit_rules reads its
+       value. No test places a junction against it and no study case judged by
+       Magic alone measures it, which is not yet covered
+       (otlibcheck:abutment_lvtn_3b in signoff/pending).
    * - R2
      - No LEF of ours had ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's
        check_antennas passes any route and repair_antennas never acts.
@@ -263,9 +309,10 @@ Review of the first landed cells
      - tests/test_lefwriter.py (inv_1 A against the count
        0.15 x (0.65 + 1.0) = 0.2475 um2, no gate area on conb_1's outputs).
        block/flow.tcl runs check_antennas on the routed block and fails on
-       any violation (0 in make block). tests/test_block_antennas.py repeats
-       it on the block's DEF and shows it failing once every gate area of
-       our LEF is cut to 1e-4 of itself, so the check reads our data.
+       any violation (0 in ``make block`` on commit f4fde29).
+       tests/test_block_antennas.py repeats it on the block's DEF and shows
+       it failing once every gate area of our LEF is cut to 1e-4 of itself,
+       so the check reads our data.
    * - R3
      - This table named the well_tie bench as the cover for DR1, but every
        run of that bench gave no value.
@@ -282,8 +329,10 @@ Review of the first landed cells
      - medium
      - The bars take a whole mcon at every track and half-track point
        along them, and the generator refuses a pin that does not.
-     - tests/test_builder.py (bar ends 5 nm either side of a track point);
-       every cell build. The pin-access study is not yet covered.
+     - tests/test_builder.py (bar ends 5 nm either side of a track point) and
+       every cell build. In the block that ``make block`` routed on commit
+       f4fde29, the DEF has the 118 mcon vias on li1 and no li1 wire, so the
+       router added no li1 inside a cell. No test checks this.
    * - R5
      - OpenROAD's ``tapcell -distance`` is a checkerboard distance.
        ``-distance 14`` left a row end 27.6 um from its first tap.
@@ -294,15 +343,16 @@ Review of the first landed cells
        with ``-distance`` half the template's pitch (14.26 um).
        tests/test_block_taps.py holds every row of the routed block to the
        pitch without its fill, and signoff routed runs Magic's full rules,
-       LU.2 and LU.3 among them, on the block (clean).
+       LU.2 and LU.3 among them, on the block (clean in ``signoff run
+       signoff/otl12t.toml --only routed`` on commit f4fde29).
 
 Review of the characteriser
 ---------------------------
 
 The characteriser replaced the plan's single transient of every table point
-with lanes and one transient for each point. One fresh reviewer read the
-specification, the plan and doc/characterisation.rst, and probed the
-characteriser with ngspice at every corner.
+with lanes and one transient for each point. It was reviewed against the
+specification, the plan and the Characterisation document, with ngspice probes
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +380,10 @@ characteriser with ngspice at every corner.
        (ss_100C_1v60), and 17.1% after 1 ns (ss_n40C_1v60), where the
        entering input moves it by 6 ps.
      - medium
-     - doc/characterisation.rst gives the worst figures. The spread of every
-       arc, at the shortest hold, is part of models:hold_spread.
+     - The Characterisation document, section Hold time, gives the worst
+       figures, which ``python3 -m library.char.hold`` repeats on commit
+       4b330d0 (12.1%, 17.1% and 6.0 ps). The spread of every arc, at the
+       shortest hold, is part of models:hold_spread.
      - Not yet covered (models:hold_spread in signoff/pending).
    * - C3
      - At ss_n40C_1v60 the DC point at the default gmin leaves the xor2_1
@@ -339,8 +391,8 @@ characteriser with ngspice at every corner.
        1.3 V. B rising with A = 0 is then 137.2 ps against 129.9 ps in the
        table, so the tables are not the slow bound there.
      - medium
-     - The tables stay matched to signoff's decks. The document no longer
-       calls them the slow side, and a long-hold lane joins
+     - The tables stay matched to signoff's decks. The Characterisation
+       document no longer calls them the slow side, and a long-hold lane joins
        models:hold_spread as the late derate.
      - Not yet covered (models:hold_spread in signoff/pending).
    * - C4
@@ -369,22 +421,28 @@ characteriser with ngspice at every corner.
      - tests/test_char.py::test_input_capacitance_is_largest_side_state;
        signoff arcs (capacitance items, passing at every corner).
 
-The reviewer also found that a 50 ps maximum step agrees with 1 to 2 ps
-within 0.12 ps at the fastest points and 3 ps at the slowest, that OpenSTA
-on an xor2_1 to inv_1 chain at ss_n40C_1v60 with 11 fF gives 1.7775 ns
-against 1.7780 ns in ngspice, and that the largest transitions in the tables
-(1.463 ns for xor2_1 and 1.436 ns for gt1_1 at ss_n40C_1v60) stay within
-max_transition.
+The same review compared the 50 ps maximum step with a step of 1 to 2 ps,
+checked the largest transitions against max_transition, and timed an xor2_1 to
+inv_1 chain in OpenSTA against ngspice. The first two have been rerun. With
+max_step_ps set to 2 in a copy of library/char/cells.toml, ``python3 -m
+library.char --cell otl12t__xor2_1 --cells-file COPY`` on commit f4fde29 moved
+no delay of xor2_1 by more than 0.28 ps at tt_025C_1v80 and 1.74 ps at
+ss_n40C_1v60 (on a delay of 2.31 ns), and no transition by more than 1.06 ps,
+while its deck took 67 s of ngspice at tt against 8.6 s. The largest
+transitions in the tables, 1.463 ns for xor2_1 and 1.436 ns for gt1_1 at
+ss_n40C_1v60 (``python3 -m library.char`` on commit f4fde29), stay within
+max_transition. The deck of the chain probe is not in the repository and was
+not rerun, so its figures are not given.
 
 Probe of the repaired audit
 ---------------------------
 
-After the audit repairs of issue 16 (difftap.9, licon.11, poly.7 and poly.8 at
-a junction, met1 strap landings, wrong-height cells, unreadable input, and
-n/a rows), one fresh prober hunted for faults in them with edited copies of
-our cells. Each claim about DRC rests on a run of Magic (drc style full) and
-the kit's KLayout deck on the abutted pair with tap_1 flanks. Every fault was
-fixed, and its case is a test.
+After the audit repairs (difftap.9, licon.11, poly.7 and poly.8 at a junction,
+met1 strap landings, wrong-height cells, unreadable input, and n/a rows), the
+repaired checks were probed for faults with edited copies of our cells. Each
+claim about DRC rests on a run of Magic (drc style full) and the kit's KLayout
+deck on the abutted pair with tap_1 flanks. Every fault was fixed, and its case
+is a test.
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +535,84 @@ fixed, and its case is a test.
        is held to the spacing rule against the other cell at every height
        within the rule.
      - tests/test_abutment.py::test_profile_stage_and_a_shape_deep_past_the_seam
+
+Review of the plan for the second group and the second release
+---------------------------------------------------------------
+
+The plan's parts for the second cell group and the second release were reviewed
+against the specification and the whole plan, with short ngspice probes on the
+signed-off xor2_1 netlist and a search over small pass trees. The plan now
+carries each fix. None of these parts is built, so every row is not yet covered
+and names the item of signoff/pending that the part will close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - Split on A1 and B1, gt2_1 needs A0 & !B0 at two of its leaves and eq2_1
+       needs A0 = B0, and neither is a single input that can drive a drain.
+       Over every pass tree whose drain inputs are constants or single inputs,
+       gt2, eq2 and xor4 each take three levels at least, so none fits in two.
+     - high
+     - gt2_1 and eq2_1 begin with a restored stage (gt1 for A0 & !B0, xnor2 for
+       A0 = B0) and end in two pass levels on A1 and B1, and xor4_1 joins two
+       restored xor2 stages by a third, so no chain from a drain input to an
+       inverter is longer than two devices. Each cell states the swing and
+       margin of every pass node that feeds an inverter.
+     - Not yet covered (release2:comparator_cells and
+       release2:parity_tree_cells in signoff/pending).
+   * - N2
+     - At tt and 1.0 V, xor2_1's pass node reached 0.53 V 28 ns after the edge,
+       against a 10% input level of 0.52 V, and Y never crossed VDD/2. The
+       plain variant took 15.7 ns at 1.2 V. A supply sweep that reads a missing
+       crossing as a run with no value would fail the study in every CI run.
+     - high
+     - A cell that does not switch is a measured result: Y stays on the wrong
+       side of VDD/2 for a stated window while the pass level at DC lies below
+       the trip point. The study reports the lowest supply at which each
+       variant still works, and a test requires the plain cell at 1.0 V to be
+       reported as not switching.
+     - Not yet covered (studies:threshold_comparison in signoff/pending).
+   * - N3
+     - At ss_n40C_1v60 a second lvt pass level left X at 0.795 V 1 ns after the
+       edge, against 0.835 V with one level, and the margin at 0.079 V. xor3_1
+       held to xor2_1's rows (swing at least 0.80 V, margin at least 0.08 V)
+       would fail both.
+     - medium
+     - xor3_1 and every other cell with two pass levels state their own swing
+       and margin rows, set from a run of the extracted cell, and the bench
+       drives every select edge of both levels. Wider second-level devices or
+       an lvt output nfet are the levers if the margin is too thin.
+     - Not yet covered (cells:xor3_1 in signoff/pending).
+   * - N4
+     - The regular-Vt input inverters keep leaking in sleep, 0.508 nW each at
+       tt. Against an AT xor2 that draws 2.20 nW awake on average, the sleep
+       ratio of one cell stays at 0.23 or more averaged over the input states
+       and 0.95 in state A = 1, B = 0. The 0.06 to 0.07 of Pass-transistor
+       Logic with Low Threshold Voltage NMOS (Table 3) holds for a 32-bit adder
+       whose drain-input circuits are shared.
+     - medium
+     - The bench states the leakage of the pass network and output inverter
+       apart from that of the input stage, for every input state awake and
+       asleep, and the rows limit the pass network's ratio, set from a run of
+       the extracted cell. The drain-input nfets take their sources from the
+       cell's own buffered inputs, so every input stays a plain gate load.
+     - Not yet covered (release2:sleep_mode_drain_input in signoff/pending).
+   * - N5
+     - The plan's stage times on 2 cores, with four more cells, the threshold
+       study and the kit audit, add up to about 76 minutes, past the
+       specification's 60 minutes for CI, although the runs measured so far are
+       far shorter than their estimates.
+     - medium
+     - The plan's table of stage times gains rows for the threshold study and
+       the kit audit, ``make kit-audit`` runs within ``make test``, and each
+       stage's measured time replaces its estimate when the stage lands.
+     - Not yet covered (studies:threshold_comparison,
+       release2:audit_sky130_fd_sc_hd and release2:audit_sky130_fd_sc_hdll in
+       signoff/pending). Each stage prints its time when it lands.

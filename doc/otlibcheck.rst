@@ -43,12 +43,19 @@ gds        build/gds/CELL.gds
 cells      the five cells
 =========  ===============================================================
 
-The checks read every dimension from the template: the manufacturing grid,
-the site, the tracks, the pin layer and landing size, the rail names and the
-GDS layers. A library on another site, height and tracks, such as
-sky130_fd_sc_hd on unithd (0.46 by 2.72 um), therefore needs only its own
-manifest and template. A template key that a check needs and the template
-lacks is an input error naming the file and the key.
+The checks read every dimension from the template: the manufacturing grid, the
+site, the tracks, the pin layer and landing size, the rail names and the GDS
+layers. A library on another site, height and tracks, such as sky130_fd_sc_hd
+on unithd (0.46 by 2.72 um), is described by its own manifest and template,
+with no change to the checks. A template key that a check needs and the
+template lacks is an input error naming the file and the key.
+
+library/sky130_fd_sc_hd.toml and template/sky130_fd_sc_hd.toml are not yet
+enough for that library. The audit of that manifest stops with an input error
+(exit 2) at sky130_fd_sc_hd__fill_1, because the kit's fills, taps and
+probec_p_8 have no boundary shape and the views refuse a cell without one, and
+the template lacks the wells, taps and pad_along_x_tracks keys. Both stand in
+signoff/pending as release2:audit_sky130_fd_sc_hd.
 
 The views
 ---------
@@ -64,10 +71,11 @@ belongs to the net whose label lies inside it.
 The checks
 ----------
 
-Five checks are built: grid, lef_gds, abutment, wells and pin_access. The
-whole audit of otl12t takes 2 s (``make audit`` on this machine). Every limit is exact, because a cell on a
-template is either on its grid or not, and every comparison is made in
-integer database units (a length of 1.15 um is 1150, never 1149.9999).
+Five checks are built: grid, lef_gds, abutment, wells and pin_access. The whole
+audit of otl12t took 1 s in ``make audit`` on commit f4fde29, which prints each
+stage's time in whole seconds. Every limit is exact, because a cell on a
+template is either on its grid or not, and every comparison is made in integer
+database units (a length of 1.15 um is 1150, never 1149.9999).
 
 ==================  ==================================================================
 rule                what it holds
@@ -119,7 +127,8 @@ on one line. Junctions across a shared rail are settled once per cell by the
 template's half-rule margins from the top and bottom edges, and a cell that
 breaks one is checked against every cell at every site offset. On
 sky130_fd_sc_hd the distance stage cleared all but 0.47% of 739,600 pairs
-(doc/agreement.rst).
+(Agreement of the abutment check with Magic and KLayout, section Benchmark on
+sky130_fd_sc_hd).
 
 The wells check holds each cell to the template's bands and ties: the nwell
 overhangs both side edges by the same 0.19 um and reaches the top, nsdm and

@@ -136,14 +136,14 @@ Pins
 A signal pin is li1, marked by the pin purpose over all of that net's li1.
 Its label is its landing. The label sits on a track crossing, and a square of
 0.17 um (one mcon) centred on it must lie inside the pin's li1. The generator
-refuses a pin that breaks either condition, and otlibcheck will check the
-label's centre against both tracks, so a pin moved 5 nm in x or in y leaves
-its crossing.
+refuses a pin that breaks either condition, and otlibcheck's grid check
+holds the label's centre to both tracks (grid.landing), so a pin moved 5 nm
+in x or in y leaves its crossing and is flagged.
 
 The router tries the track and half-track points first, so every such
 point that falls on a pin must take a whole mcon inside the pin. The points
 are x = 0.23 i and y = 0.17 k. A routed probe in the review of the first
-landed cells (Design review of the plan, "Review of the first landed cells")
+landed cells (the Design review, section Review of the first landed cells)
 found OpenROAD landing 15 of 154 cuts on inv_1's output bar at the
 half-track x = 0.92 um, 10 nm past a bar that was one mcon wide and centred at
 x = 0.91 um, and adding li1 of its own inside the cell to cover them. The

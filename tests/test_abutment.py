@@ -330,7 +330,7 @@ def test_gate_cells_alone_are_clean(tmp_path):
         assert not {"poly.7", "poly.8", "licon.11"} & set(kit_rules(abutment.junction(*pair, "N", "N", rules)))
 
 
-# shared rails (DR7)
+# shared rails
 def test_bottom_margin_break_is_checked_across_the_rail(tmp_path):
     # xor2_1's lvtn brought down to 0.1 um above the bottom edge, where its margin is 0.19 um
     edit = replace("lvtn", (2.155, 0.19, 3.105, 1.2), (2.155, 0.1, 3.105, 1.2))

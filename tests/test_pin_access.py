@@ -198,7 +198,7 @@ def test_each_pin_reports_its_own_best_in_either_order(tmp_path, ground, power, 
     assert "VGND rail" in found["A"].reason and "VPWR rail" in found["Y"].reason
 
 
-# off-track pins (DR6)
+# off-track pins
 def test_pin_off_track_in_x_lands_and_grid_flags_it(tmp_path):
     manifest = copied_manifest(tmp_path)
     move_pin(tmp_path, XOR2, "A", 0.005, 0.0)

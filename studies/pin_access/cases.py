@@ -459,7 +459,7 @@ class Generator:
             return None
         return self._case(family, name, intent, cell, pin, value, box, [], detail, [label])
 
-    # a landing column moved off its track (DR6)
+    # a landing column moved off its track
     def _draw_offtrack(self, family, rng, cell, pin, intent, name):
         value = self._value(family, intent)
         old = self._widest(cell, pin)

@@ -133,7 +133,7 @@ magic = ["mcon.2"]
 klayout = ["ct.2"]
 audit = ["ct.2", "mcon.2"]
 
-# DR4: npc against inv_1's poly contact, 0.245 um from its left edge
+# npc against inv_1's poly contact, 0.245 um from its left edge
 [[family]]
 name = "npc"
 kind = "spacing"
@@ -228,7 +228,7 @@ seed = 1113
 klayout = ["lvtn.2"]
 audit = ["lvtn.2"]
 
-# DR8: lvtn reaching toward the neighbour's regular gate. Magic measures this rule
+# lvtn reaching toward the neighbour's regular gate. Magic measures this rule
 # from gate to gate and the KLayout deck not at all.
 [[family]]
 name = "lvtn_gate"
@@ -285,7 +285,7 @@ seed = 1119
 magic = ["poly.7", "poly.8", "licon.11"]
 audit = ["poly.7", "poly.8", "licon.11"]
 
-# DR1: a tap's implant island butts the neighbour's opposite band; no DRC rule sees a gap or an overlap
+# a tap's implant island butts the neighbour's opposite band; no DRC rule sees a gap or an overlap
 [[family]]
 name = "implant_butt"
 kind = "implant_butt"
@@ -329,7 +329,7 @@ seed = 1117
 extraction = true
 audit = ["short"]
 
-# DR7: vertical pairs across a shared rail, the upper or lower row mirrored about the x axis
+# vertical pairs across a shared rail, the upper or lower row mirrored about the x axis
 
 [[family]]
 name = "rail_poly"

@@ -37,7 +37,7 @@ violating = 0.165
 count = 40
 seed = 3101
 
-# The landing column moved off its track by `offset` (DR6). At 0.17 um the
+# The landing column moved off its track by `offset`. At 0.17 um the
 # only landing is the column's centre, which is off track.
 [[family]]
 name = "offtrack"

@@ -7,8 +7,10 @@ reports, per cell and per rule, what failed and why. The library is the audit's
 first customer.
 
 The row is 4.08 um high (12 tracks of 0.34 um) on our own site, `unit12t`, of
-0.46 um. doc/template.rst explains the template, doc/cells.rst the cells and their
-benches, and doc/design_review.rst the review of the plan.
+0.46 um. The documents in doc/ explain the design: The otl12t row template,
+The first cells (the cells and their benches), Characterisation, The routed
+block, otlibcheck, Agreement of the abutment check with Magic and KLayout (with
+its part Pin access), and the Design review of the plan.
 
 ## What is built
 
@@ -22,7 +24,7 @@ benches, and doc/design_review.rst the review of the plan.
 
 Each cell but tap_1 is characterised at the three locked corners
 (tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60) by our own characteriser,
-library/char, and lib/ holds the Liberty files. doc/characterisation.rst
+library/char, and lib/ holds the Liberty files. The Characterisation document
 explains how. Everything the specification asks that is not built yet stands
 in signoff/pending, which CI prints.
 
@@ -54,16 +56,17 @@ installed as the `otlibcheck` command) on the views that `make cells` builds,
 and writes build/audit/otl12t.json and the KLayout marker database
 build/audit/otl12t.lyrdb, which opens in KLayout's marker browser. It exits 0
 when nothing was found, 1 on findings and 2 when an input could not be read.
-doc/otlibcheck.rst describes the manifest and the checks. `make library`
+The otlibcheck document describes the manifest and the checks. `make library`
 builds every view, copies LEF, Liberty and Verilog delays to lef/, lib/ and
 library/cells, routes the block and runs signoff.
 
 `make cells` builds build/gds and build/lef alone, and `make extract` writes
 the netlists that signoff extracts, build/extracted/CELL.spice, on which the
 pass_swing hand check runs. `make study-abutment` and `make study-pins` run the agreement studies against
-Magic, the kit's KLayout deck and OpenROAD (doc/agreement.rst).
+Magic, the kit's KLayout deck and OpenROAD (Agreement of the abutment check with
+Magic and KLayout).
 `make block` places and routes block/otl12t_block.v in OpenROAD, prints its
-figures and streams build/block/otl12t_block.gds (doc/block.rst).
+figures and streams build/block/otl12t_block.gds (The routed block).
 `make char` writes the Liberty files to build/lib and prints the
 ngspice time of each corner, and `make verilog` writes the models with their
 specify blocks to build/verilog. `make liberty` and `make models` copy them
@@ -91,4 +94,4 @@ rebuilt one.
 | studies/ | the abutment and pin-access agreement studies and the sky130_fd_sc_hd abutment benchmark |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest suites, and faults/ with the deliberate bugs that signoff's faults check plants |
-| doc/ | template, cells, characterisation, the routed block and design review |
+| doc/ | the documents named above |
