@@ -23,6 +23,8 @@ def test_state_missing_an_input_is_refused():
     (["--state", "A=1"], "leaves out B"),
     (["--moving", "C"], "C is not an input"),
     (["--hold", "0"], "longer than 0 ns"),
+    (["--hold", "inf"], "a finite time"),
+    (["--hold", "nan"], "a finite time"),
     (["--corner", "nokit_corner"], "no locked corner"),
 ])
 def test_cli_refuses_before_simulating(capsys, tmp_path, argv, message):

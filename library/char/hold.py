@@ -7,6 +7,7 @@ difference in delay.
 """
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -141,8 +142,8 @@ def main(argv=None):
         state = parse_state(options.state)
         if options.moving not in state:
             raise deck.DeckError(f"{options.moving} is not an input of {CELL}")
-        if not all(hold > 0 for hold in holds):
-            raise deck.DeckError("every hold must be longer than 0 ns")
+        if not all(0 < hold < math.inf for hold in holds):
+            raise deck.DeckError("every hold must be a finite time longer than 0 ns")
         netlist = (Path(options.netlists) / f"{CELL}.spice").read_text()
         found = study(corner, netlist, Path(options.work) / corner.name, state=state, moving=options.moving, holds=holds)
     except (OSError, deck.DeckError, runner.RunError) as error:
