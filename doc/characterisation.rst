@@ -145,7 +145,7 @@ Raising gmin from the default 1e-12 S to 1e-18 S in the transients moved the
 tables too, because each edge starts from the operating point. A state that
 holds a pass node high now starts with the node higher (xor2_1 !A&!B at
 ss_n40C_1v60: 1.3904 V against 1.1627 V), so an edge that pulls it low is
-slower. Between the committed Liberty files of f4fde29 and of this change,
+slower. Between the committed Liberty files of f4fde29 and of 918622b,
 cell_rise moved by up to 6.7% at tt (260.3 ps to 277.8 ps), 1.4% at
 ss_100C_1v60 and 9.5% at ss_n40C_1v60 (276.7 ps to 303.0 ps), and cell_fall
 by less than 0.1%.
@@ -163,8 +163,8 @@ ss_n40C_1v60 --cell otl12t__xor2_1 --cells-file COPY`` on commit f4fde29 stops
 on this limit, and reports the A to Y fall transition from a 10 ps input as
 2.708 ns at 30 fF and 1.517 ns at 12 fF. inv_1 reaches 60 fF, where its slowest
 transition is 0.862 ns at ss_n40C_1v60, and the SPL cells' slowest at 11 fF are
-1.463 ns (xor2_1) and 1.436 ns (gt1_1), all from ``python3 -m library.char`` on
-commit f4fde29, whose Liberty files equal the committed ones.
+1.463 ns (xor2_1) and 1.436 ns (gt1_1), from the committed Liberty files of
+5d9bd25 (moving to gmin 1e-18 S changed none of the three).
 
 ==============  ================  ==============================
 cell            max_capacitance   what limits it
@@ -189,14 +189,14 @@ that was entered a short time before the edge gives another delay.
 ``python3 -m library.char.hold`` measures one table point of xor2_1 (A falls
 from A = B = 1, 40 ps, 1.083 fF) from DC and 2 ns and 20 ns after the state
 was entered by either input. These are the figures that ``python3 -m
-library.char.hold --corner CORNER`` printed on commit f4fde29.
+library.char.hold --corner CORNER`` printed on commit 5d9bd25.
 
 ==============  =========  ===================  ====================
 corner          from DC    after 2 ns           after 20 ns
 ==============  =========  ===================  ====================
-tt_025C_1v80    160.27 ps  152.43 ps (-7.84)    154.57 ps (-5.69)
-ss_100C_1v60    235.87 ps  219.96 ps (-15.90)   225.04 ps (-10.83)
-ss_n40C_1v60    253.90 ps  242.57 ps (-11.32)   246.28 ps (-7.62)
+tt_025C_1v80    161.16 ps  152.41 ps (-8.75)    154.59 ps (-6.57)
+ss_100C_1v60    236.21 ps  219.95 ps (-16.26)   225.05 ps (-11.17)
+ss_n40C_1v60    261.21 ps  242.56 ps (-18.64)   246.28 ps (-14.93)
 ==============  =========  ===================  ====================
 
 Entering the state by A or by B changes these figures by less than 0.1 ps. This
@@ -206,31 +206,32 @@ study on each of them, with holds of 1, 2 and 20 ns, gave the largest
 shortening below, with the arc that gave it, taking the faster of the two
 entering inputs (``python3 -m library.char.hold --corner CORNER --state A=0,B=0
 --moving B --hold 1 --hold 2 --hold 20``, and likewise for the other three
-arcs, on commit 4b330d0).
+arcs, on commit 5d9bd25).
 
 ==============  ==================  ==================  ==================
 corner          after 1 ns          after 2 ns          after 20 ns
 ==============  ==================  ==================  ==================
-tt_025C_1v80    10.3% (B rise)      9.5% (B rise)       6.9% (B rise)
-ss_100C_1v60    13.5% (B rise)      12.1% (B rise)      8.3% (B rise)
-ss_n40C_1v60    17.1% (B fall)      8.0% (B rise)       5.6% (B rise)
+tt_025C_1v80    11.3% (B rise)      10.4% (B rise)      7.9% (B rise)
+ss_100C_1v60    13.8% (B rise)      12.4% (B rise)      8.6% (B rise)
+ss_n40C_1v60    20.5% (B fall)      12.9% (B rise)      10.6% (B rise)
 ==============  ==================  ==================  ==================
 
-B rising from A = B = 0 at ss_100C_1v60 takes 125.71 ps from DC and 110.45 ps
-after 2 ns. B falling from A = B = 1 at ss_n40C_1v60 takes 181.74 ps from DC
-and 150.75 ps 1 ns after A entered the state, but 156.73 ps when B entered
+B rising from A = B = 0 at ss_100C_1v60 takes 126.04 ps from DC and 110.47 ps
+after 2 ns. B falling from A = B = 1 at ss_n40C_1v60 takes 189.69 ps from DC
+and 150.74 ps 1 ns after A entered the state, but 156.72 ps when B entered
 it, so at the shortest hold the entering input moves the delay by 6.0 ps.
 
-The tables are not the slow bound either. A probe in the review of the
-characteriser found that at ss_n40C_1v60 the DC point at the default gmin
-leaves xor2_1's pass node at 1.163 V, that a node left alone for milliseconds
-climbs to about 1.3 V, and that the next edge is then up to 5.6% slower than
-the table. The hold study has no long-hold lane, and that probe's deck is not
-in the repository, so these three figures are not traced to a run that can
-be repeated. The tables therefore match signoff's decks but are neither the
-fast nor the slow bound, and the spread of every SPL arc stays open as its own
-item (models:hold_spread in signoff/pending), to be published as early and
-late derates.
+Since the tables start from the operating point at gmin 1e-18 S, a pass node
+held high starts where it would settle after an indefinitely long hold, and
+every finite hold in the study gives a shorter delay. The tables are therefore
+the slow side of the spread. Holds longer than 1 us cannot be measured this
+way yet: after 1 us the A fall at ss_n40C_1v60 takes 253.08 ps, but after
+10 us it takes 250.52 ps and after 100 us 152.54 ps (``python3 -m
+library.char.hold --corner ss_n40C_1v60 --hold 1000 --hold 10000`` and
+``--hold 2 --hold 1000 --hold 100000`` on commit 5d9bd25), which does not
+approach the DC figure as the node should. That is not understood, and the
+spread of every SPL arc stays open as its own item (models:hold_spread in
+signoff/pending), to be published as early and late derates.
 
 tests/test_char_checks.py runs the study at tt, prints it, and requires that
 the DC lane equals the Liberty entry within 1% and that the characteriser's
@@ -242,7 +243,7 @@ Checks against a second simulation
 
 These run in tests/test_char_checks.py at tt on the committed Liberty file.
 The figures are those that ``python3 -m pytest -s tests/test_char_checks.py``
-printed on commit 4b330d0.
+printed on commit 5d9bd25.
 
 =======================================  ==============  ==============  =========
 figure                                   Liberty         second figure   bound
@@ -263,7 +264,7 @@ the drain side doubled, because the output swings against the input, and the
 extracted wiring, with the capacitance to Y doubled for the same reason.
 
 The A&B state of xor2_1 does not settle in 10 us. Its pass node is high and
-still creeping, and the same kind of transient gives 6.445 nW against 2.453 nW
+still creeping, and the same kind of transient gives 6.445 nW against 2.451 nW
 at DC in the same run, 2.6 times as much. The Liberty figure is therefore the
 floor that the cell reaches after a long hold, as the header states.
 
@@ -335,10 +336,9 @@ The specification asks that CI ends within 60 minutes. Of that, we gave
 characterisation 12 minutes on 2 cores for twelve cells at three corners, a
 share that the project chose, which is about 5 minutes for these five. On this
 machine, ``taskset -c 0,1 python3 -m library.char --jobs 2`` on commit
-f4fde29 characterised the 12 decks (tap_1 has none) in 32.2 s, with 18.0 to
-19.2 s of ngspice per corner, while other work kept about 1.5 cores of the
-machine busy. xor2_1 is the longest deck, at 10.0 to 11.5 s. CI prints the
-ngspice time of each corner in the char stage.
+5d9bd25 characterised the 12 decks (tap_1 has none) in 25.8 s, with 13.1 to
+17.2 s of ngspice per corner. xor2_1 is the longest deck, at 7.2 to 8.8 s. CI
+prints the ngspice time of each corner in the char stage.
 
 Verilog delays
 --------------
@@ -348,7 +348,7 @@ the typical Liberty file, lib/otl12t__tt_025C_1v80.lib, and the block says
 so. Each timing group gives one path, with the cell_rise and cell_fall entries
 at the centre of the table (0.15 ns and the middle load). A group with a
 ``when`` becomes a state-dependent path, for example
-``if (B) (A => Y) = (0.2197, 0.1817);`` in xor2_1. The generated models are
+``if (B) (A => Y) = (0.2206, 0.1817);`` in xor2_1. The generated models are
 committed in library/cells, and signoff's rebuilt check holds them equal to
 build/verilog.
 

@@ -91,9 +91,10 @@ First review
        state is held from its DC operating point, as signoff's arcs decks
        hold a combinational cell's states. tests/test_char_checks.py shows
        the characteriser's deck doing so, runs one xor2_1 point from DC and
-       after 2 ns and 20 ns holds (160.27, 152.43 and 154.57 ps at tt), and
-       compares the A&!B leakage with a 10 us transient (0.5082 nW both).
-       A&B still creeps at 10 us (6.445 nW against 2.453 nW at DC), which
+       after 2 ns and 20 ns holds (161.16, 152.41 and 154.59 ps at tt on
+       commit 5d9bd25), and compares the A&!B leakage with a 10 us transient
+       (0.5082 nW both). A&B still creeps at 10 us (6.445 nW against
+       2.451 nW at DC), which
        the Characterisation document records in its section Checks against
        a second simulation. signoff arcs passes at all three
        corners. The spread over hold times is open as models:hold_spread.
@@ -385,9 +386,11 @@ at every corner.
        entering input moves it by 6 ps.
      - medium
      - The Characterisation document, section Hold time, gives the worst
-       figures, which ``python3 -m library.char.hold`` repeats on commit
-       4b330d0 (12.1%, 17.1% and 6.0 ps). The spread of every arc, at the
-       shortest hold, is part of models:hold_spread.
+       figures of every corner. ``python3 -m library.char.hold`` repeated the
+       three on commit 4b330d0 (12.1%, 17.1% and 6.0 ps). Since the move to
+       gmin 1e-18 the tables start from a higher pass node, and on commit
+       5d9bd25 the same runs give 12.4%, 20.5% and 6.0 ps. The spread of
+       every arc, at the shortest hold, is part of models:hold_spread.
      - Not yet covered (models:hold_spread in signoff/pending).
    * - C3
      - At ss_n40C_1v60 the DC point at the default gmin leaves the xor2_1
@@ -395,10 +398,15 @@ at every corner.
        1.3 V. B rising with A = 0 is then 137.2 ps against 129.9 ps in the
        table, so the tables are not the slow bound there.
      - medium
-     - The tables stay matched to signoff's decks. The Characterisation
-       document no longer calls them the slow side, and a long-hold lane joins
-       models:hold_spread as the late derate.
-     - Not yet covered (models:hold_spread in signoff/pending).
+     - Every operating point now runs at gmin 1e-18 in the characteriser and
+       in signoff's decks, so the tables start where a node held indefinitely
+       would settle (xor2_1's at 1.3904 V in the !A&!B state), and stay
+       matched to signoff's decks. A long-hold lane joins models:hold_spread.
+     - Partly. Every hold of 1 ns to 1 us in ``python3 -m
+       library.char.hold`` on commit 5d9bd25 gives a shorter delay than the
+       table. Its lanes past 1 us do not approach the DC figure (10 us and
+       100 us at ss_n40C_1v60), which is not understood, so the late bound
+       stays open in models:hold_spread.
    * - C4
      - A stand-in xor3 of two xor2_1 with 24 lanes in one transient took
        290 s at tt, against 17 s for xor2_1 with 8, which would take the
