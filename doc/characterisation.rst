@@ -308,11 +308,11 @@ It is more than half of the 47.68 fJ that the Liberty gives for a rise and
 fall of A at the same point, so a block that toggles an SPL cell slowly draws
 well above its Liberty power.
 
-tests/test_pass_tail.py runs the bench at tt and integrates the same current
-by hand: the current above DC is read at the window's end and at 20, 50, 100,
-200, 500 and 1000 ns after the edge and taken as a power law of time between
-those points. That gives 29.41 fJ against the bench's 29.66 fJ for A rising
-with B = 1. tests/test_char_checks.py toggles A with B = 1, each level held
+tests/test_pass_tail.py runs the bench at tt and compares it with a hand
+integration of the same current. The current above DC is read at the window's
+end and at 20, 50, 100, 200, 500 and 1000 ns after the edge, taken as a power
+law of time between those points and integrated in closed form. That gives
+29.41 fJ against the bench's 29.66 fJ for A rising with B = 1. tests/test_char_checks.py toggles A with B = 1, each level held
 1 us, and ngspice gives 81.85 fJ a period. The Liberty's internal energy, CV2
 and DC leakage give 52.76 fJ, 1.55 times too little (test_toggling_power, kept
 as a listed miss), and the same plus the bench's tail gives 82.42 fJ, within

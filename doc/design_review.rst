@@ -7,9 +7,10 @@ kit's numbers and short ngspice and KLayout probes. A second set of cases came
 later from a reading of the plan and the specification alone, with nothing
 simulated. The specification, the plan and the first three landed cells were
 then read again, with short Magic, KLayout and OpenROAD probes. The
-characteriser was reviewed when it landed, the audit was probed for faults
-after its repairs, and the plan's parts for the second cell group and the
-second release were reviewed before any of them was built.
+characteriser was probed with ngspice at every corner when it landed, the
+audit was probed for faults after its repairs, and the plan's review record
+gives cases for the second cell group and the second release, found before
+any of them was built.
 
 Each finding that held is listed here with its severity, the fix, and the test
 or run that covers it. "Not yet covered" means the part is not built, and the
@@ -351,9 +352,9 @@ Review of the characteriser
 ---------------------------
 
 The characteriser replaced the plan's single transient of every table point
-with lanes and one transient for each point. It was reviewed against the
-specification, the plan and the Characterisation document, with ngspice probes
-at every corner.
+with lanes and one transient for each point. It was read against the
+specification, the plan and the Characterisation document, and probed with
+ngspice at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -558,9 +559,10 @@ is a test.
 Review of the plan for the second group and the second release
 ---------------------------------------------------------------
 
-The plan's parts for the second cell group and the second release were reviewed
-against the specification and the whole plan, with short ngspice probes on the
-signed-off xor2_1 netlist and a search over small pass trees. The plan now
+The plan's review record holds five cases for the parts of the second cell
+group and the second release, found by reading them against the specification
+and the whole plan, with short ngspice probes on the signed-off xor2_1 netlist
+and a search over small pass trees. The plan now
 carries each fix. None of these parts is built, so every row is not yet covered
 and names the item of signoff/pending that the part will close.
 

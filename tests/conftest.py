@@ -16,6 +16,12 @@ CELLS = ("inv_1", "tap_1", "conb_1", "xor2_1", "gt1_1")
 
 
 @pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed; this test simulates")
+
+
+@pytest.fixture
 def template():
     return load_template(TEMPLATE)
 

@@ -46,12 +46,6 @@ def liberty():
     return LIBERTY.read_text()
 
 
-@pytest.fixture
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed; this test simulates")
-
-
 def netlist(cell):
     path = NETLISTS / f"{cell}.spice"
     if not path.is_file():

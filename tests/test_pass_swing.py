@@ -164,12 +164,6 @@ def printed_figures(text):
     return dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
 
 
-@pytest.fixture
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed; this test simulates")
-
-
 def test_missing_netlist(tmp_path, capsys):
     header = tmp_path / "header.spice"
     header.write_text("* empty\n")

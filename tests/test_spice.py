@@ -19,12 +19,6 @@ leak0_0 = 1.7043221443e-10
 """
 
 
-@pytest.fixture
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed; this test simulates")
-
-
 def test_each_run_has_one_thread(tmp_path, ngspice):
     deck_file = tmp_path / "threads.sp"
     deck_file.write_text("* threads\nv1 a 0 1\nr1 a 0 1k\n.control\necho threads=$num_threads\nquit\n.endc\n.end\n")

@@ -285,19 +285,24 @@ def measure(cell, environ):
     return figures(levels, sweep["v(xs)"], sweep["v(ys)"], vdd)
 
 
-def main(argv=None, environ=None):
+def run_command(name, measure, errors, argv=None, environ=None):
+    """A signoff command bench: one cell named on the command line, figures printed as name = value."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: pass_swing.py CELL", file=sys.stderr)
+        print(f"usage: python3 -m library.benches.{name} CELL", file=sys.stderr)
         return 2
     try:
         values = measure(argv[0], os.environ if environ is None else environ)
-    except (BenchError, OSError) as error:
-        print(f"pass_swing: {argv[0]}: {error}", file=sys.stderr)
+    except errors as error:
+        print(f"{name}: {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    for figure, value in values.items():
+        print(f"{figure} = {value:.4f}")
     return 0
+
+
+def main(argv=None, environ=None):
+    return run_command("pass_swing", measure, (BenchError, OSError), argv, environ)
 
 
 if __name__ == "__main__":

@@ -156,18 +156,7 @@ def largest(figures):
 
 
 def main(argv=None, environ=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m library.benches.pass_tail CELL", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(argv[0], os.environ if environ is None else environ)
-    except TailError as error:
-        print(f"pass_tail: {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return pass_swing.run_command("pass_tail", measure, TailError, argv, environ)
 
 
 if __name__ == "__main__":
