@@ -2,6 +2,8 @@
 
 import math
 
+from . import deck
+
 LIBRARY = "otl12t"
 SLEW_TEMPLATE = "delay_template_5x5"
 POWER_TEMPLATE = "power_template_5x5"
@@ -41,13 +43,15 @@ def comment(corner, source):
         " * Delay is taken at 50% of the input and output swings, transition from 20% to 80%.",
         " * The driver is a straight ramp, so a ramp of slew / 0.6 rail to rail, and",
         " * slew_derate_from_library is 1.",
-        " * Each input state is held from its DC operating point up to the edge, as signoff's",
-        " * arcs decks hold the states of a combinational cell.",
+        f" * Every operating point and transient runs at gmin {deck.GMIN:g} S. Each input state is held from its",
+        " * DC operating point up to the edge, as signoff's arcs decks hold the states of a combinational cell.",
         " * A delay is that of the slowest side state that its when allows, with that state's transition.",
         " * Leakage is the power that all sources deliver at the DC operating point of each input state.",
         " * Internal energy is what VPWR and VPB deliver past their standing current, less CV2/2 of the load,",
         " * averaged over the side states. Pin capacitance is the input charge over the swing of a 50 ps edge",
         " * at the lightest load, the largest over the side states, and capacitance is the larger of rise and fall.",
+        " * Internal energy leaves out an SPL cell's pass-node tail, the supply current that flows for microseconds",
+        " * after an edge that takes the pass node high; the pass_tail bench states it for each corner.",
         " */",
     ]
 
