@@ -676,6 +676,8 @@ def test_library_states_its_method(xor2_text):
     assert "The driver is a straight ramp" in header
     assert "DC operating point of each input state" in header
     assert "held from its DC operating point up to the edge" in header
+    assert f"runs at gmin {deck.GMIN:g} S" in header
+    assert "leaves out an SPL cell's pass-node tail" in header
 
 
 def test_library_whens_carry_sdf_conditions(xor2_text):
