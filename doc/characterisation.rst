@@ -144,7 +144,7 @@ order. conb_1, which has no current path, reads -9.4e-18 W at tt.
 Raising gmin from the default 1e-12 S to 1e-18 S in the transients moved the
 tables too, because each edge starts from the operating point. A state that
 holds a pass node high now starts with the node higher (xor2_1 !A&!B at
-ss_n40C_1v60: 1.3904 V against 1.1627 V), so an edge that pulls it low is
+ss_n40C_1v60: 1.3904 V against 1.1627 V in the gmin test above), so an edge that pulls it low is
 slower. Between the committed Liberty files of f4fde29 and of 918622b,
 cell_rise moved by up to 6.7% at tt (260.3 ps to 277.8 ps), 1.4% at
 ss_100C_1v60 and 9.5% at ss_n40C_1v60 (276.7 ps to 303.0 ps), and cell_fall
@@ -302,10 +302,12 @@ otl12t__xor2_1  29.66 fJ       51.07 fJ       2.80 fJ
 otl12t__gt1_1   30.48 fJ       55.26 fJ       2.76 fJ
 ==============  =============  =============  =============
 
-The window's share is 1.59 fJ of xor2_1's 29.66 fJ at tt. The tail is largest
+The window's share is 1.59 fJ of xor2_1's 29.66 fJ at tt (the bench's
+window_high_a_rise_b1 in the same signoff run). The tail is largest
 hot, where the pfet conducts most, and small cold, where it barely conducts.
 It is more than half of the 47.68 fJ that the Liberty gives for a rise and
-fall of A at the same point, so a block that toggles an SPL cell slowly draws
+fall of A at the same point (signoff's arcs item otl12t__xor2_1/tt_025C_1v80/
+energy/Y in that run), so a block that toggles an SPL cell slowly draws
 well above its Liberty power.
 
 tests/test_pass_tail.py runs the bench at tt and compares it with a hand

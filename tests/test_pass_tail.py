@@ -162,3 +162,10 @@ def test_tail_against_a_hand_integration(typical_run):
           "above DC " + ", ".join(f"{current * 1e9:.3g} nA at {moment * 1e9:.0f} ns" for moment, current in samples))
     assert figures[f"tail_{name}"] == pytest.approx(by_hand * 1e15, rel=0.1)
     assert figures["tail"] == max(value for key, value in figures.items() if key.startswith("tail_"))
+
+
+def test_unwritable_run_folder_fails(tmp_path, capsys):
+    (tmp_path / "blocked").write_text("a file where the run folder should be\n")
+    environ = environment(tmp_path, NETLIST) | {"SIGNOFF_DIR": str(tmp_path / "blocked" / "run")}
+    assert pass_tail.main([CELL], environ) == 1
+    assert "pass_tail" in capsys.readouterr().err

@@ -156,7 +156,7 @@ def largest(figures):
 
 
 def main(argv=None, environ=None):
-    return pass_swing.run_command("pass_tail", measure, TailError, argv, environ)
+    return pass_swing.run_command("pass_tail", measure, (TailError, OSError), argv, environ)
 
 
 if __name__ == "__main__":
