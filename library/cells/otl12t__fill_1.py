@@ -1,0 +1,16 @@
+"""otl12t__fill_1: rails, nwell and implant bands over one site, no devices."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from library.builder import CellBuilder  # noqa: E402
+
+
+def build():
+    return CellBuilder("fill_1", sites=1, cell_class="CORE SPACER").write()
+
+
+if __name__ == "__main__":
+    for path in build():
+        print(path)
