@@ -1,8 +1,11 @@
 # otl12t library and otlibcheck
 
 PYTHON ?= python3
-CELLS := inv_1 tap_1 conb_1 xor2_1 gt1_1
-CELL_NAMES := $(addprefix otl12t__,$(CELLS))
+REGISTRY ?= library/cells.toml
+CELL_NAMES := $(shell $(PYTHON) -m library.registry --file $(REGISTRY) names)
+ifeq ($(strip $(CELL_NAMES)),)
+$(error no cells read from $(REGISTRY))
+endif
 SIGNOFF_CONFIG := signoff/otl12t.toml
 
 # routed block: the kit's technology LEF and layer map, our template's tap pitch

@@ -40,8 +40,13 @@ template   template/otl12t.toml, the row template
 tech_lef   the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), for layers
 lef        build/lef/unit12t.lef and build/lef/CELL.lef
 gds        build/gds/CELL.gds
-cells      the five cells
+cells      library/cells.toml, the cell registry
 =========  ===============================================================
+
+The cells key is either a list of cell names or the path of a cell registry,
+a TOML file whose ``[[cell]]`` tables each give a ``name``. Ours is the
+registry that the Makefile, the characteriser and the benches also read, so a
+new cell reaches the audit with no edit to the manifest.
 
 The checks read every dimension from the template: the manufacturing grid, the
 site, the tracks, the pin layer and landing size, the rail names and the GDS

@@ -12,6 +12,7 @@ from otlibcheck.template import load_template  # noqa: E402
 from library import pcells  # noqa: E402
 from library.pcells import devices  # noqa: E402
 from library import lefwriter  # noqa: E402
+from library import registry  # noqa: E402
 
 TEMPLATE = ROOT / "template" / "otl12t.toml"
 DBU = 0.001
@@ -30,9 +31,19 @@ class LayoutError(Exception):
 
 
 class CellBuilder:
-    def __init__(self, name, sites, profile="logic", cell_class="CORE", template_path=TEMPLATE):
+    def __init__(self, name, sites=None, profile=None, cell_class=None, template_path=TEMPLATE,
+                 registry_path=registry.REGISTRY):
         self.template = load_template(template_path)
         self.name = self.template["cell_prefix"] + name
+
+        # with no sites given, the frame comes from the cell's registry entry
+        if sites is None:
+            try:
+                entry = registry.find(self.name, registry_path)
+            except registry.RegistryError as error:
+                raise LayoutError(str(error)) from None
+            sites, profile, cell_class = entry.sites, profile or entry.profile, cell_class or entry.cell_class
+        profile, cell_class = profile or "logic", cell_class or "CORE"
         self.sites = sites
         self.width = round(sites * self.template.site_width, 6)
         self.height = self.template.row_height

@@ -123,6 +123,23 @@ def _files(patterns, cells, where, base, kind):
     return list(dict.fromkeys(found))
 
 
+def _registry_cells(registry, where):
+    """The names of a cell registry's [[cell]] tables, in its order."""
+    try:
+        data = tomllib.loads(registry.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(where, f"cannot read the cell registry {registry} ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(where, f"the cell registry {registry} is not TOML ({error})") from None
+    entries = data.get("cell")
+    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+        raise InputError(where, f"the cell registry {registry} has no [[cell]] tables")
+    names = [entry.get("name") for entry in entries]
+    if not all(isinstance(name, str) and name for name in names):
+        raise InputError(where, f"a [[cell]] of {registry} has no name")
+    return names
+
+
 def load_manifest(path):
     path = Path(path)
     try:
@@ -141,11 +158,15 @@ def load_manifest(path):
     if unknown or missing:
         raise InputError(path, f"[library] {'lacks ' + ', '.join(missing) if missing else ''}"
                                f"{'; ' if unknown and missing else ''}{'has unknown ' + ', '.join(unknown) if unknown else ''}")
-    cells = library["cells"]
-    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
-        raise InputError(path, "cells must be a list of cell names")
-
     base = path.resolve().parent
+    cells = library["cells"]
+    if isinstance(cells, str):
+        cells = _registry_cells(_expand(cells, path, base), path)
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
+        raise InputError(path, "cells must be a list of cell names, or a cell registry file")
+    if len(set(cells)) != len(cells):
+        raise InputError(path, "cells lists a cell twice")
+
     template_path = _expand(library["template"], path, base)
     if not template_path.is_file():
         raise InputError(path, f"template {template_path} does not exist")

@@ -10,9 +10,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from otlibcheck.template import load_template  # noqa: E402
+from library import registry  # noqa: E402
 
 TEMPLATE = ROOT / "template" / "otl12t.toml"
-CELLS = ("inv_1", "tap_1", "conb_1", "xor2_1", "gt1_1")
+
+
+def registered(path=registry.REGISTRY):
+    """Short names of the registry's cells, which the cell tests run over."""
+    return tuple(cell.short for cell in registry.load(path))
+
+
+CELLS = registered()
 
 
 @pytest.fixture

@@ -1,7 +1,6 @@
 """The abutment check on the built library and on edited copies of its cells."""
 
 import re
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +12,7 @@ from otlibcheck.rules import load_rules
 from otlibcheck.views import load_library
 
 from conftest import copied_manifest
+from library import registry
 
 ROOT = Path(__file__).resolve().parents[1]
 MANIFEST = ROOT / "library" / "otl12t.toml"
@@ -77,10 +77,11 @@ def of_rule(found, name):
 def test_built_library_is_clean():
     found = abutment.run(load_library(MANIFEST))
     assert found == []
-    # five cells, each in two flips on either side: (5 x 2) ** 2 ordered pairs
-    assert abutment.statistics["pairs"] == 100
+    # every cell in two flips on either side: (cells x 2) ** 2 ordered pairs
+    pairs = (2 * len(registry.load())) ** 2
+    assert abutment.statistics["pairs"] == pairs
     assert abutment.statistics["rail_cells"] == 0 and abutment.statistics["rail_pairs"] == 0
-    assert 0 <= abutment.statistics["region_pairs"] <= 100
+    assert 0 <= abutment.statistics["region_pairs"] <= pairs
 
 
 def test_rule_set_names_the_kit_rules():
@@ -342,9 +343,11 @@ def test_bottom_margin_break_is_checked_across_the_rail(tmp_path):
     assert margin.extra["edge"] == "bottom"
 
     # offsets run from -floor((w + 1.27) / 0.46) to floor((5.98 + 1.27) / 0.46) = 15 sites: inv_1 21,
-    # tap_1 19, conb_1 22, xor2_1 and gt1_1 31 each, 124 in all, in two flips
+    # tap_1 19, conb_1 22, xor2_1 and gt1_1 31 each, in two flips
+    offsets = {cell.name: int((cell.sites * 0.46 + 1.27) / 0.46 + 1e-9) + 15 + 1 for cell in registry.load()}
+    assert (offsets["otl12t__inv_1"], offsets["otl12t__tap_1"], offsets[XOR2]) == (21, 19, 31)
     assert abutment.statistics["rail_cells"] == 1
-    assert abutment.statistics["rail_pairs"] == 248
+    assert abutment.statistics["rail_pairs"] == 2 * sum(offsets.values())
 
     rail = [finding for finding in found if finding.extra.get("junction") == "rail"]
     assert {finding.extra["kit_rule"] for finding in rail} == {"lvtn.2"}
@@ -468,12 +471,12 @@ def test_profile_stage_holds_each_new_rule(edited_cells, tmp_path, rule, left, r
 
 
 def test_stage_two_count(tmp_path):
-    # A sloped li1 shape on tap_1's right edge can only be judged by the Region stage. That edge meets
-    # the seam in 10 pairs as the left cell in N and in 10 as the right cell in FN; tap_1 N | tap_1 FN
-    # is one of each, so 19 pairs in all.
+    # A sloped li1 shape on tap_1's right edge can only be judged by the Region stage. With n cells in
+    # two flips, that edge meets the seam in 2n pairs as the left cell in N and in 2n as the right cell
+    # in FN; tap_1 N | tap_1 FN is one of each, so 4n - 1 pairs in all (19 for five cells).
     edit = add(("li1", [(0.2, 1.3), (0.46, 1.3), (0.46, 1.56)]))
     abutment.run(load_library(copy_library(tmp_path, [(TAP, edit)])))
-    assert abutment.statistics["region_pairs"] == 19
+    assert abutment.statistics["region_pairs"] == 4 * len(registry.load()) - 1
 
 
 # inputs that cannot be read
@@ -532,7 +535,7 @@ def taller(layout, cell):
 
 
 def test_every_cell_off_the_row_height(tmp_path):
-    cells = tomllib.loads(MANIFEST.read_text())["library"]["cells"]
+    cells = [cell.name for cell in registry.load()]
     library = load_library(copy_library(tmp_path, [(cell, taller) for cell in cells]))
     found = abutment.run(library)
     assert sorted(finding.cell for finding in found) == sorted(cells)

@@ -12,10 +12,11 @@ from otlibcheck.__main__ import main
 from otlibcheck.checks import CHECKS
 from otlibcheck.findings import Finding, NotApplicable
 from otlibcheck.manifest import load_manifest
+from library import registry
 
 ROOT = Path(__file__).resolve().parents[1]
 MANIFEST = ROOT / "library" / "otl12t.toml"
-CELLS = ["otl12t__inv_1", "otl12t__tap_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"]
+CELLS = [cell.name for cell in registry.load()]
 
 
 @pytest.fixture
@@ -56,7 +57,7 @@ def test_our_library_is_clean(capsys):
     out = capsys.readouterr().out
     rows = [line.split()[0] for line in out.splitlines() if line.startswith("otl12t__")]
     assert set(rows) == set(CELLS)
-    assert out.splitlines()[-1] == "otlibcheck: no findings in 5 cells"
+    assert out.splitlines()[-1] == f"otlibcheck: no findings in {len(CELLS)} cells"
 
 
 def test_findings_exit_1(views, monkeypatch, capsys, tmp_path):
@@ -68,7 +69,7 @@ def test_findings_exit_1(views, monkeypatch, capsys, tmp_path):
 
     out = capsys.readouterr().out
     assert re.search(r"^otl12t__xor2_1\s+probe\.edge\s+1\s+0\.185 um\s+0\.19 um$", out, re.M)
-    assert out.splitlines()[-1] == "otlibcheck: 1 finding in 1 of 5 cells"
+    assert out.splitlines()[-1] == f"otlibcheck: 1 finding in 1 of {len(CELLS)} cells"
     assert json_path.is_file() and markers.is_file()
 
 
@@ -183,7 +184,7 @@ def test_rules_that_do_not_apply_read_n_a(tmp_path, capsys):
     database = rdb.ReportDatabase()
     database.load(str(markers))
     cells = {database.cell_by_id(item.cell_id()).name() for item in database.category_by_path("wells.tie").each_item()}
-    assert cells == {"otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"}
+    assert cells == set(CELLS) - {"otl12t__tap_1"}
 
 
 def boundary_height(gds, cell, height):

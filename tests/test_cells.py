@@ -2,9 +2,9 @@ import klayout.db as db
 import pytest
 
 from conftest import CELLS
+from library import registry
 
-SIGNAL_PINS = {"inv_1": {"A", "Y"}, "tap_1": set(), "conb_1": {"HI", "LO"}, "xor2_1": {"A", "B", "Y"},
-               "gt1_1": {"A", "B", "Y"}}
+SIGNAL_PINS = {cell.short: set(cell.pins) for cell in registry.load()}
 
 
 @pytest.fixture(params=CELLS)

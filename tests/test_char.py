@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from library.char import arcs, corners, deck, expr, liberty, tables
-from library.char.__main__ import CharError, loads, main, read_cells
+from library.char.__main__ import CharError, loads, main, read_cells, read_settings
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build" / "extracted"
@@ -693,7 +693,7 @@ def test_library_refuses_mixed_slews():
         liberty.library(corners.Corner(TYPICAL, "tt", VDD, 25.0), [xor2_tables(), other], "x")
 
 
-# __main__: loads and cells.toml
+# __main__: loads, settings and the registry
 def test_loads_rise_from_lightest_to_heaviest():
     found = loads(0.5e-15, 60e-15)
     assert len(found) == 5
@@ -719,59 +719,63 @@ SHARED = {"slews_ns": "[0.01, 0.04, 0.15, 0.5, 1.5]", "max_transition_ns": "1.5"
           "settle_ns": "8", "max_step_ps": "50"}
 
 
-def cells_file(tmp_path, shared=SHARED, library=True):
-    lines = ["[library]", *(f"{key} = {value}" for key, value in shared.items())] if library else []
-    lines += ["", f"[{INV}]", 'functions = { Y = "!A" }', "max_capacitance = 0.060", ""]
-    path = tmp_path / "cells.toml"
-    path.write_text("\n".join(lines))
+def settings_file(tmp_path, shared=SHARED):
+    path = tmp_path / "settings.toml"
+    path.write_text("\n".join(f"{key} = {value}" for key, value in shared.items()) + "\n")
     return path
 
 
 def test_read_cells_of_the_library():
     settings, found = read_cells()
     assert max(settings.slews) <= settings.max_transition
-    assert INV in found and "library" not in found
+    assert INV in found and "otl12t__tap_1" not in found
 
 
-def test_read_cells_from_file(tmp_path):
-    settings, found = read_cells(cells_file(tmp_path))
+def test_read_settings_from_file(tmp_path):
+    settings = read_settings(settings_file(tmp_path))
     assert settings.slews[-1] == pytest.approx(1.5e-9, rel=1e-9, abs=0)
     assert settings.lightest_load == pytest.approx(0.5e-15, rel=1e-9, abs=0)
-    assert list(found) == [INV]
 
 
 @pytest.mark.parametrize("key", list(SHARED))
-def test_read_cells_refuses_missing_key(tmp_path, key):
+def test_read_settings_refuses_missing_key(tmp_path, key):
     shared = {name: value for name, value in SHARED.items() if name != key}
     with pytest.raises(CharError, match=key):
-        read_cells(cells_file(tmp_path, shared))
+        read_settings(settings_file(tmp_path, shared))
 
 
-def test_read_cells_refuses_missing_library(tmp_path):
-    with pytest.raises(CharError, match="library"):
-        read_cells(cells_file(tmp_path, library=False))
+def test_read_settings_refuses_unknown_key(tmp_path):
+    with pytest.raises(CharError, match="unknown key slew_ns"):
+        read_settings(settings_file(tmp_path, SHARED | {"slew_ns": "[0.1]"}))
 
 
 @pytest.mark.parametrize("limit, refused", [("1.4999", True), ("1.5", False), ("1.5001", False)])
-def test_read_cells_slews_against_max_transition(tmp_path, limit, refused):
-    path = cells_file(tmp_path, SHARED | {"max_transition_ns": limit})
+def test_read_settings_slews_against_max_transition(tmp_path, limit, refused):
+    path = settings_file(tmp_path, SHARED | {"max_transition_ns": limit})
     if refused:
         with pytest.raises(CharError, match="pass max_transition"):
-            read_cells(path)
+            read_settings(path)
     else:
-        assert read_cells(path)[0].max_transition == pytest.approx(float(limit) * 1e-9, rel=1e-9, abs=0)
+        assert read_settings(path).max_transition == pytest.approx(float(limit) * 1e-9, rel=1e-9, abs=0)
 
 
-def test_read_cells_refuses_garbled_toml(tmp_path):
-    path = tmp_path / "cells.toml"
-    path.write_text("[library\nslews_ns = \n")
+def test_read_settings_refuses_garbled_toml(tmp_path):
+    path = tmp_path / "settings.toml"
+    path.write_text("slews_ns = \n")
     with pytest.raises(CharError, match="can't read"):
-        read_cells(path)
+        read_settings(path)
 
 
-def test_read_cells_refuses_empty_slews(tmp_path):
+def test_read_settings_refuses_empty_slews(tmp_path):
     with pytest.raises(CharError):
-        read_cells(cells_file(tmp_path, SHARED | {"slews_ns": "[]"}))
+        read_settings(settings_file(tmp_path, SHARED | {"slews_ns": "[]"}))
+
+
+def test_read_cells_refuses_garbled_registry(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text("[[cell]\nname = \n")
+    with pytest.raises(CharError, match="can't read the cell registry"):
+        read_cells(path)
 
 
 # CLI

@@ -6,6 +6,7 @@ import pytest
 from otlibcheck.findings import InputError
 from otlibcheck.manifest import load_manifest, load_template
 from otlibcheck.views import load_library, macro_facts
+from library import registry
 
 ROOT = Path(__file__).resolve().parents[1]
 MANIFEST = ROOT / "library" / "otl12t.toml"
@@ -33,8 +34,9 @@ def write(tmp_path, text):
 def test_our_manifest_loads():
     manifest = load_manifest(MANIFEST)
     assert manifest.name == "otl12t"
-    assert len(manifest.gds) == len(manifest.cells) == 5
-    assert manifest.lef[0].name == "unit12t.lef" and len(manifest.lef) == 6
+    assert manifest.cells == [cell.name for cell in registry.load()]
+    assert len(manifest.gds) == len(manifest.cells)
+    assert manifest.lef[0].name == "unit12t.lef" and len(manifest.lef) == len(manifest.cells) + 1
     assert manifest.template.number("site.height") == 4.08
 
 
@@ -64,6 +66,27 @@ def test_bad_manifest(tmp_path, changes, message):
     with pytest.raises(InputError, match=message.replace("$", r"\$")) as error:
         load_manifest(write(tmp_path, manifest_text(**changes)))
     assert error.value.path.endswith("probe.toml")
+
+
+# cells from a registry file
+def test_cells_from_a_registry(tmp_path):
+    (tmp_path / "cells.toml").write_text('[[cell]]\nname = "otl12t__xor2_1"\nsites = 13\n\n[[cell]]\nname = "otl12t__inv_1"\n')
+    manifest = load_manifest(write(tmp_path, manifest_text(cells='"cells.toml"')))
+    assert manifest.cells == ["otl12t__xor2_1", "otl12t__inv_1"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the cell registry"),
+    ("[[cell]\nname = ", "is not TOML"),
+    ("[library]\nname = 'x'\n", "has no \\[\\[cell\\]\\] tables"),
+    ("[[cell]]\nsites = 3\n", "has no name"),
+    ('[[cell]]\nname = "otl12t__inv_1"\n[[cell]]\nname = "otl12t__inv_1"\n', "lists a cell twice"),
+])
+def test_bad_registry(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "cells.toml").write_text(text)
+    with pytest.raises(InputError, match=message):
+        load_manifest(write(tmp_path, manifest_text(cells='"cells.toml"')))
 
 
 def test_manifest_not_toml(tmp_path):

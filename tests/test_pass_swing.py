@@ -134,7 +134,7 @@ def expected_transitions(table):
     ("otl12t__gt1_1", GT1_Y, 2),
 ])
 def test_transitions(cell, table, count):
-    inputs, function = pass_swing.PASS_NODES[cell]
+    inputs, function = pass_swing.pass_node(cell)
     assert {vector: int(not function(*map(bool, vector))) for vector in table} == table
     found = pass_swing.rising_transitions(inputs, function)
     assert len(found) == count
@@ -142,7 +142,7 @@ def test_transitions(cell, table, count):
 
 
 def test_gt1_transitions():
-    inputs, function = pass_swing.PASS_NODES["otl12t__gt1_1"]
+    inputs, function = pass_swing.pass_node("otl12t__gt1_1")
     assert pass_swing.rising_transitions(inputs, function) == [
         Transition("A", False, (("B", False),)),
         Transition("B", True, (("A", True),)),

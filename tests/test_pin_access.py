@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from library import registry
+
 from otlibcheck.checks import CHECKS, grid, pin_access
 from otlibcheck.findings import InputError
 from otlibcheck.manifest import load_manifest
@@ -120,10 +122,10 @@ def test_rules_and_registration():
 def test_every_pin_of_the_built_library_lands():
     found = pin_access.verdicts(load_library(MANIFEST))
     cells = load_manifest(MANIFEST).cells
-    expected = {("inv_1", "A"), ("inv_1", "Y"), ("conb_1", "HI"), ("conb_1", "LO"),
-                ("xor2_1", "A"), ("xor2_1", "B"), ("xor2_1", "Y"), ("gt1_1", "A"), ("gt1_1", "B"), ("gt1_1", "Y")}
-    assert set(found) == {(f"otl12t__{cell}", pin) for cell, pin in expected}
-    assert {cell for cell, pin in found} | {"otl12t__tap_1"} == set(cells)
+    expected = {(cell.name, pin) for cell in registry.load() for pin in cell.pins}
+    assert {("otl12t__inv_1", "A"), ("otl12t__xor2_1", "B"), ("otl12t__conb_1", "HI")} <= expected
+    assert set(found) == expected
+    assert {cell for cell, pin in found} | {cell.name for cell in registry.load() if not cell.pins} == set(cells)
     assert [finding for finding in found.values() if finding is not None] == []
 
 
@@ -584,7 +586,8 @@ def test_cell_without_signal_pins_is_not_applicable():
     library = load_library(MANIFEST)
     skipped = pin_access.not_applicable(library)
     assert [(record.cell, record.rule, record.reason) for record in skipped] == [
-        ("otl12t__tap_1", "landing", "the cell has no signal pin")]
+        (cell.name, "landing", "the cell has no signal pin") for cell in registry.load() if not cell.pins]
+    assert "otl12t__tap_1" in [record.cell for record in skipped]
 
 
 def tech_lef_copy(tmp_path, manifest, old, new):

@@ -17,13 +17,14 @@ from otlibcheck.__main__ import main
 from otlibcheck.checks import CHECKS, wells
 from otlibcheck.findings import InputError
 from otlibcheck.views import load_library
+from library import registry
 
 ROOT = Path(__file__).resolve().parents[1]
 MANIFEST = ROOT / "library" / "otl12t.toml"
 TEMPLATE = ROOT / "template" / "otl12t.toml"
 FAULT = ROOT / "tests" / "faults" / "well_edge.patch"
-CELLS = tomllib.loads(MANIFEST.read_text())["library"]["cells"]
-INV, TAP, CONB, XOR2, GT1 = CELLS
+CELLS = [cell.name for cell in registry.load()]
+INV, TAP, CONB, XOR2, GT1 = "otl12t__inv_1", "otl12t__tap_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "li1": (67, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44)}
 

@@ -8,13 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from library import spice
-
-# inputs and pass node X of each SPL cell
-PASS_NODES = {
-    "otl12t__xor2_1": (("A", "B"), lambda a, b: a if b else not a),
-    "otl12t__gt1_1": (("A", "B"), lambda a, b: True if b else not a),
-}
+from library import registry, spice
+from library.char import expr
 
 NODE = "X"
 OUTPUT = "Y"
@@ -48,6 +43,19 @@ class Transition:
     def name(self):
         held = "".join(f"_{pin.lower()}{int(level)}" for pin, level in self.others)
         return f"high_{self.pin.lower()}_{'rise' if self.rising else 'fall'}{held}"
+
+
+def pass_node(cell, path=registry.REGISTRY):
+    """The inputs of an SPL cell and its pass node X as a function of their levels, from the registry."""
+    try:
+        entry = registry.find(cell, path)
+    except registry.RegistryError as error:
+        raise BenchError(str(error)) from None
+    if NODE not in entry.pass_nodes:
+        raise BenchError(f"{cell} is not an SPL cell: the registry gives it no pass node {NODE}")
+    tree = expr.parse(entry.pass_nodes[NODE])
+    inputs = entry.inputs
+    return inputs, lambda *levels: bool(expr.evaluate(tree, dict(zip(inputs, levels))))
 
 
 def rising_transitions(inputs, function):
@@ -243,9 +251,7 @@ def run_ngspice(deck_file, log_file, folder, environ):
 
 
 def measure(cell, environ):
-    if cell not in PASS_NODES:
-        raise BenchError(f"{cell} is not an SPL cell of this bench ({', '.join(PASS_NODES)})")
-    inputs, function = PASS_NODES[cell]
+    inputs, function = pass_node(cell)
     header = Path(setting(environ, "SIGNOFF_HEADER")).resolve()
     source = Path(setting(environ, "SIGNOFF_NETLIST"))
     folder = Path(setting(environ, "SIGNOFF_DIR")).resolve()

@@ -8,7 +8,7 @@ from pathlib import Path
 from library import spice
 from library.benches import pass_swing
 from library.char import deck as char_deck
-from library.char.__main__ import CharError, read_cells
+from library.char.__main__ import CharError, read_settings
 
 # the characteriser's first table point, where signoff checks the energy
 SLEW = 10e-12
@@ -99,16 +99,14 @@ def standing_currents(log, count):
 
 
 def measure(cell, environ):
-    if cell not in pass_swing.PASS_NODES:
-        raise TailError(f"{cell} is not an SPL cell of this bench ({', '.join(pass_swing.PASS_NODES)})")
-    inputs, function = pass_swing.PASS_NODES[cell]
     try:
+        inputs, function = pass_swing.pass_node(cell)
         header = Path(pass_swing.setting(environ, "SIGNOFF_HEADER")).resolve()
         source = Path(pass_swing.setting(environ, "SIGNOFF_NETLIST"))
         folder = Path(pass_swing.setting(environ, "SIGNOFF_DIR")).resolve()
         vdd = float(pass_swing.setting(environ, "SIGNOFF_VDD"))
         netlist, ports = pass_swing.with_node_port(source.read_text(), cell)
-        settings, _ = read_cells()
+        settings = read_settings()
     except (pass_swing.BenchError, CharError, OSError, UnicodeDecodeError) as error:
         raise TailError(str(error)) from None
     except ValueError:

@@ -8,7 +8,7 @@ from library.builder import CellBuilder  # noqa: E402
 
 
 def build():
-    cell = CellBuilder("conb_1", sites=4)
+    cell = CellBuilder("conb_1")
     rail_top = cell.height
 
     # NMOS on the left, PMOS offset right so that neither gate crosses the other diffusion

@@ -8,7 +8,7 @@ from library.builder import CellBuilder  # noqa: E402
 
 
 def build():
-    return CellBuilder("fill_1", sites=1, cell_class="CORE SPACER").write()
+    return CellBuilder("fill_1").write()
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from library.builder import CellBuilder  # noqa: E402
 
 
 def build():
-    return CellBuilder("fill_2", sites=2, cell_class="CORE SPACER").write()
+    return CellBuilder("fill_2").write()
 
 
 if __name__ == "__main__":

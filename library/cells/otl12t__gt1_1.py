@@ -9,7 +9,7 @@ from library.cells import spl  # noqa: E402
 
 
 def build():
-    cell = CellBuilder("gt1_1", sites=13)
+    cell = CellBuilder("gt1_1")
     top = cell.height
 
     # nfet strip: IB, IA, pass pair; the B pass device's drain is VPWR

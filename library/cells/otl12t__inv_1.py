@@ -10,7 +10,7 @@ GATE_X = 0.69
 
 
 def build():
-    cell = CellBuilder("inv_1", sites=3)
+    cell = CellBuilder("inv_1")
     rail_top = cell.height
 
     # inverter pair, gate on the middle track

@@ -8,7 +8,7 @@ from library.builder import CellBuilder  # noqa: E402
 
 
 def build():
-    cell = CellBuilder("tap_1", sites=1, profile="tap", cell_class="CORE WELLTAP")
+    cell = CellBuilder("tap_1")
     taps = cell.place("tap", 0.145, 0.0, ptap_bottom=0.505, ptap_top=1.015, ntap_bottom=3.065, ntap_top=3.575)
 
     # tie contacts to the rails

@@ -9,7 +9,7 @@ from library.cells import spl  # noqa: E402
 
 
 def build():
-    cell = CellBuilder("xor2_1", sites=13)
+    cell = CellBuilder("xor2_1")
     top = cell.height
 
     # nfet strip: IB, IA, pass pair, IA2, two output fingers

@@ -10,10 +10,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from library import registry
 from . import corners, deck, liberty, runner, tables
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = Path(__file__).with_name("cells.toml")
+SETTINGS = Path(__file__).with_name("settings.toml")
 
 
 class CharError(RuntimeError):
@@ -50,24 +51,38 @@ def loads(lightest, heaviest, count=5):
     return steps
 
 
-def read_cells(path=CELLS):
+def read_settings(path=SETTINGS):
     try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        shared = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"can't read {path}: {error}") from None
+    unknown = sorted(set(shared) - {"slews_ns", "max_transition_ns", "lightest_load_pf", "settle_ns", "max_step_ps"})
+    if unknown:
+        raise CharError(f"{path}: unknown key {', '.join(unknown)}")
     try:
-        shared = table.pop("library")
         settings = Settings(tuple(slew * 1e-9 for slew in shared["slews_ns"]), shared["max_transition_ns"] * 1e-9,
                             shared["lightest_load_pf"] * 1e-12, shared["settle_ns"] * 1e-9, shared["max_step_ps"] * 1e-12)
     except (KeyError, TypeError) as error:
-        raise CharError(f"{path}: [library] needs slews_ns, max_transition_ns, lightest_load_pf, settle_ns and max_step_ps ({error})") from None
+        raise CharError(f"{path} needs slews_ns, max_transition_ns, lightest_load_pf, settle_ns and max_step_ps ({error})") from None
     if not settings.slews:
         raise CharError(f"{path}: slews_ns is empty")
     if max(settings.slews) > settings.max_transition:
         raise CharError(f"{path}: the slews pass max_transition")
-    for name, entry in table.items():
-        if not isinstance(entry.get("functions"), dict) or not entry["functions"]:
-            raise CharError(f"{path}: {name} has no functions")
+    return settings
+
+
+def read_cells(registry_path=registry.REGISTRY, settings_path=SETTINGS):
+    """The shared settings, and each registry cell with functions: {name: {functions, max_capacitance}}."""
+    settings = read_settings(settings_path)
+    try:
+        cells = registry.load(registry_path)
+    except registry.RegistryError as error:
+        raise CharError(str(error)) from None
+    table = {cell.name: {"functions": cell.functions} | ({"max_capacitance": cell.max_capacitance}
+                                                          if cell.max_capacitance else {})
+             for cell in cells if cell.functions}
+    if not table:
+        raise CharError(f"{registry_path} has no cell with functions")
     return settings, table
 
 
@@ -156,13 +171,14 @@ def characterise(chosen_corners, cell_table, settings, netlists, lef, work, jobs
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m library.char", description=__doc__)
     parser.add_argument("--corner", action="append", help="a locked corner (default: every one)")
-    parser.add_argument("--cell", action="append", help="a cell of library/char/cells.toml (default: every one)")
+    parser.add_argument("--cell", action="append", help="a cell of the registry with functions (default: every one)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="lef", help="folder of CELL.lef, for the area")
     parser.add_argument("--out", default="build/lib", help="folder for otl12t__CORNER.lib")
     parser.add_argument("--work", default="build/char", help="run folders")
-    parser.add_argument("--cells-file", default=str(CELLS), help=argparse.SUPPRESS)
+    parser.add_argument("--registry", default=str(registry.REGISTRY), help=argparse.SUPPRESS)
+    parser.add_argument("--settings", default=str(SETTINGS), help=argparse.SUPPRESS)
     parser.add_argument("--limits", default=str(corners.LIMITS), help=argparse.SUPPRESS)
     options = parser.parse_args(argv)
 
@@ -175,11 +191,11 @@ def main(argv=None):
         unknown = set(options.corner or []) - {corner.name for corner in every_corner}
         if unknown or not chosen:
             raise CharError(f"no locked corner {', '.join(sorted(unknown)) or 'chosen'}")
-        settings, cell_table = read_cells(options.cells_file)
+        settings, cell_table = read_cells(options.registry, options.settings)
         if options.cell:
             absent = set(options.cell) - set(cell_table)
             if absent:
-                raise CharError(f"{', '.join(sorted(absent))} is not in {options.cells_file}")
+                raise CharError(f"{', '.join(sorted(absent))} is not a cell with functions in {options.registry}")
             cell_table = {name: entry for name, entry in cell_table.items() if name in options.cell}
         if options.jobs < 1:
             raise CharError("--jobs must be 1 or more")
