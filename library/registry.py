@@ -14,7 +14,8 @@ REGISTRY = ROOT / "library" / "cells.toml"
 PREFIX = "otl12t__"
 
 KEYS = {"name", "sites", "class", "profile", "pins", "functions", "pass_nodes", "max_capacitance", "benches",
-        "bench", "reason", "spec"}
+        "bench", "reason", "spec", "kit"}
+KIT_PREFIX = "sky130_fd_sc_hd__"
 CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER", "CORE TIEHIGH", "CORE TIELOW")
 PROFILES = ("logic", "tap")
 DIRECTIONS = ("INPUT", "OUTPUT")
@@ -38,6 +39,7 @@ class Cell:
     bench: str | None
     reason: str | None
     spec: tuple
+    kit: str | None
 
     @property
     def short(self):
@@ -131,8 +133,11 @@ def _cell(entry, where):
         raise RegistryError(f"{name}: a cell with functions takes no bench in place of its logic")
     if not functions and bench is None:
         raise RegistryError(f"{name}: a cell with no functions needs a bench and reason in place of its logic")
+    kit = entry.get("kit")
+    if kit is not None and not (isinstance(kit, str) and kit.startswith(KIT_PREFIX) and kit != KIT_PREFIX):
+        raise RegistryError(f"{name}: kit must name a {KIT_PREFIX} cell ({kit!r})")
     return Cell(name, sites, cell_class, profile, dict(pins), functions, pass_nodes,
-                float(capacitance) if capacitance is not None else None, tuple(benches), bench, reason, tuple(spec))
+                float(capacitance) if capacitance is not None else None, tuple(benches), bench, reason, tuple(spec), kit)
 
 
 def load(path=REGISTRY):
