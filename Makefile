@@ -3,6 +3,9 @@
 PYTHON ?= python3
 REGISTRY ?= library/cells.toml
 CELL_NAMES := $(shell $(PYTHON) -m library.registry --file $(REGISTRY) names)
+ifneq ($(.SHELLSTATUS),0)
+$(error no cells read from $(REGISTRY))
+endif
 ifeq ($(strip $(CELL_NAMES)),)
 $(error no cells read from $(REGISTRY))
 endif

@@ -111,6 +111,14 @@ def test_signoff_spec_rows_are_the_registry():
             assert rows[row].split(".")[0] in bench_names(cell, benches), f"{row} is judged by a bench not of {cell.name}"
 
 
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell.bench], ids=lambda cell: cell.short)
+def test_every_stand_in_bench_judges_its_own_cell(cell):
+    # signoff passes a stand-in bench on any binding row of that bench, so each cell owns its rows
+    rows = {entry["name"]: entry["figure"] for entry in CONFIG["spec"]}
+    assert cell.bench in cell.benches
+    assert [row for row in cell.spec if rows[row].split(".")[0] == cell.bench] != []
+
+
 # a cell added to a copy of the registry reaches every reader
 @pytest.fixture
 def probe_registry(tmp_path):
@@ -126,12 +134,15 @@ def test_probe_reaches_the_makefile(probe_registry):
     assert re.search(r"for cell in [^;]*\botl12t__probe_1\b", run.stdout)
 
 
-def test_makefile_refuses_an_unreadable_registry(tmp_path):
-    (tmp_path / "cells.toml").write_text("[[cell]\n")
+@pytest.mark.parametrize("text", ["[[cell]\n", registry.REGISTRY.read_text() + '[[cell]]\nname = "otl12t__x_1"\nsites = "three"\n'],
+                         ids=["garbled", "garbled last entry"])
+def test_makefile_refuses_an_unreadable_registry(tmp_path, text):
+    (tmp_path / "cells.toml").write_text(text)
     run = subprocess.run(["make", "-n", "cells", f"REGISTRY={tmp_path / 'cells.toml'}"], cwd=ROOT, capture_output=True,
                          text=True)
     assert run.returncode != 0
     assert "no cells read from" in run.stderr
+    assert "otl12t__inv_1" not in run.stdout
 
 
 def test_probe_reaches_the_manifest(probe_registry, tmp_path):
