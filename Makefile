@@ -1,7 +1,7 @@
 # otl12t library and otlibcheck
 
 PYTHON ?= python3
-CELLS := inv_1 tap_1 conb_1 xor2_1 gt1_1
+CELLS := inv_1 tap_1 conb_1 xor2_1 gt1_1 buf_2 fill_1 fill_2
 CELL_NAMES := $(addprefix otl12t__,$(CELLS))
 SIGNOFF_CONFIG := signoff/otl12t.toml
 

@@ -77,10 +77,10 @@ def of_rule(found, name):
 def test_built_library_is_clean():
     found = abutment.run(load_library(MANIFEST))
     assert found == []
-    # five cells, each in two flips on either side: (5 x 2) ** 2 ordered pairs
-    assert abutment.statistics["pairs"] == 100
+    # eight cells, each in two flips on either side: (8 x 2) ** 2 ordered pairs
+    assert abutment.statistics["pairs"] == 256
     assert abutment.statistics["rail_cells"] == 0 and abutment.statistics["rail_pairs"] == 0
-    assert 0 <= abutment.statistics["region_pairs"] <= 100
+    assert 0 <= abutment.statistics["region_pairs"] <= 256
 
 
 def test_rule_set_names_the_kit_rules():
@@ -342,9 +342,9 @@ def test_bottom_margin_break_is_checked_across_the_rail(tmp_path):
     assert margin.extra["edge"] == "bottom"
 
     # offsets run from -floor((w + 1.27) / 0.46) to floor((5.98 + 1.27) / 0.46) = 15 sites: inv_1 21,
-    # tap_1 19, conb_1 22, xor2_1 and gt1_1 31 each, 124 in all, in two flips
+    # tap_1 19, conb_1 22, xor2_1 and gt1_1 31 each, buf_2 22, fill_1 19, fill_2 20, 185 in all, in two flips
     assert abutment.statistics["rail_cells"] == 1
-    assert abutment.statistics["rail_pairs"] == 248
+    assert abutment.statistics["rail_pairs"] == 370
 
     rail = [finding for finding in found if finding.extra.get("junction") == "rail"]
     assert {finding.extra["kit_rule"] for finding in rail} == {"lvtn.2"}
@@ -469,11 +469,11 @@ def test_profile_stage_holds_each_new_rule(edited_cells, tmp_path, rule, left, r
 
 def test_stage_two_count(tmp_path):
     # A sloped li1 shape on tap_1's right edge can only be judged by the Region stage. That edge meets
-    # the seam in 10 pairs as the left cell in N and in 10 as the right cell in FN; tap_1 N | tap_1 FN
-    # is one of each, so 19 pairs in all.
+    # the seam in 16 pairs as the left cell in N and in 16 as the right cell in FN; tap_1 N | tap_1 FN
+    # is one of each, so 31 pairs in all.
     edit = add(("li1", [(0.2, 1.3), (0.46, 1.3), (0.46, 1.56)]))
     abutment.run(load_library(copy_library(tmp_path, [(TAP, edit)])))
-    assert abutment.statistics["region_pairs"] == 19
+    assert abutment.statistics["region_pairs"] == 31
 
 
 # inputs that cannot be read

@@ -55,8 +55,9 @@ def test_our_library_is_clean(capsys):
     assert main(["audit", str(MANIFEST)]) == 0
     out = capsys.readouterr().out
     rows = [line.split()[0] for line in out.splitlines() if line.startswith("otl12t__")]
-    assert set(rows) == set(CELLS)
-    assert out.splitlines()[-1] == "otlibcheck: no findings in 5 cells"
+    built = load_manifest(MANIFEST).cells
+    assert set(rows) == set(built)
+    assert out.splitlines()[-1] == f"otlibcheck: no findings in {len(built)} cells"
 
 
 def test_findings_exit_1(views, monkeypatch, capsys, tmp_path):
@@ -183,7 +184,7 @@ def test_rules_that_do_not_apply_read_n_a(tmp_path, capsys):
     database = rdb.ReportDatabase()
     database.load(str(markers))
     cells = {database.cell_by_id(item.cell_id()).name() for item in database.category_by_path("wells.tie").each_item()}
-    assert cells == {"otl12t__inv_1", "otl12t__conb_1", "otl12t__xor2_1", "otl12t__gt1_1"}
+    assert cells == set(load_manifest(MANIFEST).cells) - {"otl12t__tap_1"}
 
 
 def boundary_height(gds, cell, height):

@@ -4,7 +4,7 @@ import pytest
 from conftest import CELLS
 
 SIGNAL_PINS = {"inv_1": {"A", "Y"}, "tap_1": set(), "conb_1": {"HI", "LO"}, "xor2_1": {"A", "B", "Y"},
-               "gt1_1": {"A", "B", "Y"}}
+               "gt1_1": {"A", "B", "Y"}, "buf_2": {"A", "Y"}, "fill_1": set(), "fill_2": set()}
 
 
 @pytest.fixture(params=CELLS)

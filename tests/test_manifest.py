@@ -33,8 +33,8 @@ def write(tmp_path, text):
 def test_our_manifest_loads():
     manifest = load_manifest(MANIFEST)
     assert manifest.name == "otl12t"
-    assert len(manifest.gds) == len(manifest.cells) == 5
-    assert manifest.lef[0].name == "unit12t.lef" and len(manifest.lef) == 6
+    assert len(manifest.gds) == len(manifest.cells) == 8
+    assert manifest.lef[0].name == "unit12t.lef" and len(manifest.lef) == 9
     assert manifest.template.number("site.height") == 4.08
 
 

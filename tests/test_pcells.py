@@ -193,3 +193,30 @@ def test_licon_side_of_widened_region(side, gap_left):
     column = strip.anchors["sd1"]
     assert round(column.left - strip.anchors["g0"].right, 6) == gap_left
     assert round(strip.anchors["g1"].left - column.right, 6) == round(0.67 - 0.17 - gap_left, 6)
+
+
+# dense strips
+def test_dense_strip_at_least_regions():
+    strip = mos_strip(0.65, [0.15] * 3, [True] * 4, dense=True)
+    anchors = strip.anchors
+    assert round(anchors["diff"].right - anchors["diff"].left, 6) == 1.54
+    assert round(anchors["sd0"].left - anchors["diff"].left, 6) == 0.04
+    assert round(anchors["diff"].right - anchors["sd3"].right, 6) == 0.04
+    for index in range(3):
+        assert round(anchors[f"g{index}"].left - anchors[f"sd{index}"].right, 6) == 0.055
+        assert round(anchors[f"sd{index + 1}"].left - anchors[f"g{index}"].right, 6) == 0.055
+
+
+def test_dense_region_under_least_refused():
+    with pytest.raises(DeviceError, match="under its least 0.28 um"):
+        mos_strip(0.65, [0.15, 0.15], [True] * 3, regions=[None, 0.275, None], dense=True)
+    with pytest.raises(DeviceError, match="under its least 0.265 um"):
+        mos_strip(0.65, [0.15], [True] * 2, regions=[0.26, None], dense=True)
+
+
+def test_dense_pcell_matches_function(layout, template):
+    cell = layout.create_cell("mos_strip", pcells.LIBRARY_NAME,
+                              {"flavour": "pfet_01v8", "w": 1.0, "fingers": 3, "contacts": "cccc", "dense": True})
+    assert errors(layout, cell) == []
+    assert region(layout, cell, template, "diff").bbox().width() == nm(1.54)
+    assert region(layout, cell, template, "licon").count() == 12

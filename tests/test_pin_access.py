@@ -121,9 +121,10 @@ def test_every_pin_of_the_built_library_lands():
     found = pin_access.verdicts(load_library(MANIFEST))
     cells = load_manifest(MANIFEST).cells
     expected = {("inv_1", "A"), ("inv_1", "Y"), ("conb_1", "HI"), ("conb_1", "LO"),
-                ("xor2_1", "A"), ("xor2_1", "B"), ("xor2_1", "Y"), ("gt1_1", "A"), ("gt1_1", "B"), ("gt1_1", "Y")}
+                ("xor2_1", "A"), ("xor2_1", "B"), ("xor2_1", "Y"), ("gt1_1", "A"), ("gt1_1", "B"), ("gt1_1", "Y"),
+                ("buf_2", "A"), ("buf_2", "Y")}
     assert set(found) == {(f"otl12t__{cell}", pin) for cell, pin in expected}
-    assert {cell for cell, pin in found} | {"otl12t__tap_1"} == set(cells)
+    assert {cell for cell, pin in found} | {"otl12t__tap_1", "otl12t__fill_1", "otl12t__fill_2"} == set(cells)
     assert [finding for finding in found.values() if finding is not None] == []
 
 
@@ -584,7 +585,9 @@ def test_cell_without_signal_pins_is_not_applicable():
     library = load_library(MANIFEST)
     skipped = pin_access.not_applicable(library)
     assert [(record.cell, record.rule, record.reason) for record in skipped] == [
-        ("otl12t__tap_1", "landing", "the cell has no signal pin")]
+        ("otl12t__tap_1", "landing", "the cell has no signal pin"),
+        ("otl12t__fill_1", "landing", "the cell has no signal pin"),
+        ("otl12t__fill_2", "landing", "the cell has no signal pin")]
 
 
 def tech_lef_copy(tmp_path, manifest, old, new):

@@ -23,7 +23,8 @@ MANIFEST = ROOT / "library" / "otl12t.toml"
 TEMPLATE = ROOT / "template" / "otl12t.toml"
 FAULT = ROOT / "tests" / "faults" / "well_edge.patch"
 CELLS = tomllib.loads(MANIFEST.read_text())["library"]["cells"]
-INV, TAP, CONB, XOR2, GT1 = CELLS
+INV, TAP, CONB, XOR2, GT1, BUF = (f"otl12t__{name}" for name in
+                                  ("inv_1", "tap_1", "conb_1", "xor2_1", "gt1_1", "buf_2"))
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "li1": (67, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44)}
 
@@ -416,7 +417,7 @@ def test_tie_without_licon(views, licon, kind):
     tie = only(found, "tie")
     assert (tie.cell, tie.reason) == (TAP, f"the {kind}-tap has no licon")
     reach = [finding for finding in found if finding.rule == "reach"]
-    assert sorted(finding.cell for finding in reach) == sorted([INV, CONB, XOR2, GT1])
+    assert sorted(finding.cell for finding in reach) == sorted([INV, CONB, XOR2, GT1, BUF])
     assert all(f"has no {kind}-tap tied to its rail" in finding.reason for finding in reach)
 
 
@@ -471,7 +472,7 @@ def test_reach_limit(views, reach, flagged):
     if not flagged:
         assert found == []
         return
-    assert rules_of(found) == [(cell, "reach") for cell in sorted([INV, CONB, XOR2, GT1])]
+    assert rules_of(found) == [(cell, "reach") for cell in sorted([INV, CONB, XOR2, GT1, BUF])]
     finding = only([f for f in found if f.cell == INV], "reach")
     assert (finding.measured, finding.limit) == (pytest.approx(math.hypot(14.175, 0.575), abs=1e-6), 14.186)
     assert finding.place[1] == 2.66 and 0.325 <= finding.place[0] <= 1.055
@@ -479,10 +480,10 @@ def test_reach_limit(views, reach, flagged):
 
 
 def test_cell_wider_than_the_room_between_taps(views):
-    # taps every 1.84 um leave 1.38 um: inv_1 fits exactly, conb_1, xor2_1 and gt1_1 do not
+    # taps every 1.84 um leave 1.38 um: inv_1 fits exactly, conb_1, xor2_1, gt1_1 and buf_2 do not
     views.edit_template("pitch = 28.52", "pitch = 1.84")
     found = views.audit()
-    assert rules_of(found) == [(cell, "reach") for cell in sorted([CONB, GT1, XOR2])]
+    assert rules_of(found) == [(cell, "reach") for cell in sorted([CONB, GT1, XOR2, BUF])]
     conb = only([f for f in found if f.cell == CONB], "reach")
     assert (conb.measured, conb.limit) == (pytest.approx(1.84), pytest.approx(1.38))
 

@@ -47,6 +47,7 @@ class MosStrip(_DevicePCell):
         self.param("regions", self.TypeString, "Region lengths (um)", default="")
         # one character per region, 'l' or 'r': the end of a widened region that takes the licons
         self.param("sides", self.TypeString, "Licon sides", default="")
+        self.param("dense", self.TypeBoolean, "Least licon spacings", default=False)
 
     def display_text_impl(self):
         return f"{self.flavours or self.flavour} w={self.w} l={self.l} x{self.fingers}"
@@ -58,7 +59,7 @@ class MosStrip(_DevicePCell):
         if self.regions:
             regions = [None if value.strip() == "-" else float(value) for value in self.regions.split(",")]
         return mos_strip(self.w, [self.l] * self.fingers, [c == "c" for c in contacts], self.flavour,
-                         flavours, regions, list(self.sides) or None)
+                         flavours, regions, list(self.sides) or None, self.dense)
 
 
 class PassStack(MosStrip):

@@ -10,6 +10,10 @@ LICON = 0.17
 LICON_SPACE = 0.17
 DIFF_LICON_ENCLOSURE = 0.06
 LICON_TO_GATE = 0.06
+# dense strips: licon.11 to a gate and licon.5a at a strip end, where licon.5c's
+# 0.06 holds above and below the licons
+DENSE_LICON_TO_GATE = 0.055
+DENSE_END_ENCLOSURE = 0.04
 POLY_ENDCAP = 0.13
 POLY_LICON_ENCLOSURE = 0.05
 POLY_LICON_ENCLOSURE_END = 0.08
@@ -82,7 +86,7 @@ def contact_rows(height):
     return count, snap((height - span) / 2)
 
 
-def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, regions=None, sides=None):
+def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, regions=None, sides=None, dense=False):
     """One diffusion strip with vertical gates.
 
     gates is a list of gate lengths from left to right, contacts a list of
@@ -91,6 +95,8 @@ def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, region
     a regular inverter NMOS), and regions widens chosen source/drain regions
     past their least length (None keeps the least). sides puts a widened
     region's licon column at its left ('l', the default) or right ('r') end.
+    dense draws contacted regions at the kit's least spacings (0.265 um at a
+    strip end, 0.28 um between gates) instead of 0.29 um.
     The strip's lower-left corner is at the origin.
     """
     flavours = list(flavours) if flavours is not None else [flavour] * len(gates)
@@ -124,14 +130,20 @@ def mos_strip(width, gates, contacts, flavour="nfet_01v8", flavours=None, region
     x = 0.0
     count, offset = contact_rows(width) if any(contacts) else (0, 0.0)
     spans = []
+    last = len(contacts) - 1
     for index, contacted in enumerate(contacts):
-        least = CONTACT_REGION if contacted else PLAIN_REGION
+        if dense:
+            # a licon's gap on each side: the strip end or a gate
+            gap_left = DENSE_END_ENCLOSURE if index == 0 else DENSE_LICON_TO_GATE
+            gap_right = DENSE_END_ENCLOSURE if index == last else DENSE_LICON_TO_GATE
+        else:
+            gap_left = gap_right = LICON_TO_GATE
+        least = round(gap_left + LICON + gap_right, 6) if contacted else PLAIN_REGION
         region = least if regions[index] is None else snap(regions[index])
         if region < least - 1e-9:
             raise DeviceError(f"source/drain region {index} is {region} um, under its least {least} um")
-        # the licon keeps the same 0.06 um from a gate and from a strip end
         if contacted:
-            licon_left = x + LICON_TO_GATE if sides[index] == "l" else x + region - LICON_TO_GATE - LICON
+            licon_left = x + gap_left if sides[index] == "l" else x + region - gap_right - LICON
             for row in range(count):
                 bottom = offset + row * (LICON + LICON_SPACE)
                 drawing.add("licon", licon_left, bottom, licon_left + LICON, bottom + LICON)
