@@ -41,8 +41,9 @@ cells: setup
 lef: cells
 	cp build/lef/unit12t.lef $(addprefix build/lef/,$(addsuffix .lef,$(CELL_NAMES))) lef/
 
+# signoff's extraction of every cell, and ours of the cells whose wells it leaves off their ports
 extract: cells
-	@$(call stage,signoff extract $(SIGNOFF_CONFIG) $(CELL_NAMES),extract)
+	@$(call stage,signoff extract $(SIGNOFF_CONFIG) $(CELL_NAMES) && $(PYTHON) -m library.extract_wells,extract)
 
 # Liberty of every locked corner into build/lib; each corner's ngspice time is printed
 char: extract

@@ -14,7 +14,7 @@ REGISTRY = ROOT / "library" / "cells.toml"
 PREFIX = "otl12t__"
 
 KEYS = {"name", "sites", "class", "profile", "pins", "functions", "pass_nodes", "max_capacitance", "benches",
-        "bench", "reason", "spec", "kit"}
+        "bench", "reason", "spec", "kit", "extracted"}
 KIT_PREFIX = "sky130_fd_sc_hd__"
 CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER", "CORE TIEHIGH", "CORE TIELOW")
 PROFILES = ("logic", "tap")
@@ -40,6 +40,7 @@ class Cell:
     reason: str | None
     spec: tuple
     kit: str | None
+    extracted: str | None
 
     @property
     def short(self):
@@ -136,8 +137,12 @@ def _cell(entry, where):
     kit = entry.get("kit")
     if kit is not None and not (isinstance(kit, str) and kit.startswith(KIT_PREFIX) and kit != KIT_PREFIX):
         raise RegistryError(f"{name}: kit must name a {KIT_PREFIX} cell ({kit!r})")
+    extracted = entry.get("extracted")
+    if extracted not in (None, "own"):
+        raise RegistryError(f"{name}: extracted is \"own\" or left out ({extracted!r})")
     return Cell(name, sites, cell_class, profile, dict(pins), functions, pass_nodes,
-                float(capacitance) if capacitance is not None else None, tuple(benches), bench, reason, tuple(spec), kit)
+                float(capacitance) if capacitance is not None else None, tuple(benches), bench, reason, tuple(spec), kit,
+                extracted)
 
 
 def load(path=REGISTRY):

@@ -71,6 +71,11 @@ def test_signoff_tap_is_the_welltap():
     assert [cell.name for cell in CELLS if cell.cell_class == "CORE WELLTAP"] == [CONFIG["library"]["tap"]]
 
 
+def test_signoff_own_extractions_are_the_registry():
+    stated = {entry["name"]: entry["extracted"] for entry in CONFIG.get("cell", []) if "extracted" in entry}
+    assert stated == {cell.name: f"build/extracted_own/{cell.name}.spice" for cell in CELLS if cell.extracted == "own"}
+
+
 def test_signoff_stand_in_benches_are_the_registry():
     stated = {entry["name"]: (entry["bench"], entry["reason"]) for entry in CONFIG.get("cell", [])}
     assert stated == {cell.name: (cell.bench, cell.reason) for cell in CELLS if cell.bench}
