@@ -29,49 +29,32 @@ class FillError(Exception):
 # Magic's .ext
 def parse_ext(text, source="ext"):
     """Ports, node classes and capacitors (pairs of class names, aF) of a flat .ext file."""
-    parent = {}
+    try:
+        find, ports, names = tap_ties.parse_ext(text, source)
+    except tap_ties.TieError as error:
+        raise FillError(str(error)) from None
 
-    def find(name):
-        parent.setdefault(name, name)
-        while parent[name] != name:
-            parent[name] = parent[parent[name]]
-            name = parent[name]
-        return name
-
-    ports, devices, to_substrate, coupling = set(), [], [], []
+    devices, to_substrate, coupling = [], [], []
     substrate = None
     for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0]
-        where = f"{source}:{number}"
-        if keyword not in tap_ties.KNOWN:
-            raise FillError(f"{where}: unparsed line: {line.strip()}")
-        names = [word.strip('"') for word in words[1:]]
+        words = [word.strip('"') for word in line.split()]
         try:
-            if keyword == "port":
-                ports.add(names[0])
-                find(names[0])
-            elif keyword == "node":
-                find(names[0])
-                to_substrate.append((names[0], float(names[2])))
-            elif keyword == "substrate":
-                substrate = names[0]
-                find(substrate)
-            elif keyword in ("equiv", "merge"):
-                parent[find(names[0])] = find(names[1])
-            elif keyword == "cap":
-                coupling.append((names[0], names[1], float(names[2])))
-            elif keyword in ("fet", "device"):
+            if words and words[0] == "node":
+                to_substrate.append((words[1], float(words[3])))
+            elif words and words[0] == "substrate":
+                substrate = words[1]
+            elif words and words[0] == "cap":
+                coupling.append((words[1], words[2], float(words[3])))
+                names |= {words[1], words[2]}
+            elif words and words[0] in ("fet", "device"):
                 devices.append(line.strip())
         except (IndexError, ValueError):
-            raise FillError(f"{where}: garbled {keyword} line: {line.strip()}") from None
+            raise FillError(f"{source}:{number}: garbled {words[0]} line: {line.strip()}") from None
 
     capacitors = [(first, substrate, value) for first, value in to_substrate if substrate and value]
     capacitors += coupling
     classes = {}
-    for name in list(parent):
+    for name in names:
         classes.setdefault(find(name), set()).add(name)
     return {"ports": ports, "devices": devices, "substrate": substrate, "classes": classes,
             "capacitors": [(find(first), find(second), value) for first, second, value in capacitors]}

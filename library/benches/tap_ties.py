@@ -27,7 +27,7 @@ class TieError(Exception):
 
 
 def parse_ext(text, source="ext"):
-    """Union of the node names that Magic joined, and the ports it found."""
+    """Union of the node names that Magic joined, the ports it found, and every name it gave."""
     parent = {}
 
     def find(name):
@@ -60,11 +60,11 @@ def parse_ext(text, source="ext"):
             if len(words) < 3:
                 raise TieError(f"{source}:{number}: {keyword} line needs two names")
             join(name, words[2].strip('"'))
-    return find, ports
+    return find, ports, set(parent)
 
 
 def judge(text, power="VPWR", ground="VGND", nwell="VPB", substrate="VNB", source="ext"):
-    find, _ = parse_ext(text, source)
+    find, _, _ = parse_ext(text, source)
     faults = []
     for well, rail in ((nwell, power), (substrate, ground)):
         if find(well) != find(rail):
