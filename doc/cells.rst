@@ -1,10 +1,20 @@
-The first cells
-===============
+The cells
+=========
 
-Five cells are drawn so far. Each has a generator (library/cells/NAME.py)
+Eight cells are drawn so far. Each has a generator (library/cells/NAME.py)
 that places our PCells on the template and draws the li1 wiring, a schematic
 written from the circuit (NAME.spice) and a Verilog model (NAME.v). Every
 device is 0.15 um long.
+
+Each cell also has one entry in the cell registry, library/cells.toml. It
+gives the cell's sites and LEF class, its signal pins, the function of each
+output, the pass node of an SPL cell, the heaviest load of its tables, the
+benches that run on it, its signoff spec rows and the nearest
+sky130_fd_sc_hd cell. The Makefile, the audit manifest, the characteriser,
+the SPL benches, the generators and the tests all read it, and
+tests/test_registry.py holds the lists in signoff/otl12t.toml equal to it.
+To add a cell, we write its entry, generator, schematic and model, and add it
+to signoff's lists.
 
 =================  =====  =================================================  =============================
 cell               sites  devices                                            pins (x track, y track)
@@ -14,6 +24,9 @@ otl12t__tap_1      1      none                                               non
 otl12t__conb_1     4      nfet_01v8 0.65, pfet_01v8 1.0                      LO (0, 2), HI (3, 8)
 otl12t__xor2_1     13     2 nfet_01v8_lvt 0.65, 5 nfet_01v8 0.65, 4 pfet     B (1, 5), A (2, 6), Y (11, 4)
 otl12t__gt1_1      13     2 nfet_01v8_lvt 0.65, 4 nfet_01v8 0.65, 3 pfet     B (1, 5), A (2, 6), Y (10, 4)
+otl12t__buf_2      4      3 nfet_01v8 0.65, 3 pfet_01v8 1.0                  A (0, 5), Y (2, 2)
+otl12t__fill_1     1      none                                               none
+otl12t__fill_2     2      none                                               none
 =================  =====  =================================================  =============================
 
 inv_1
@@ -78,6 +91,72 @@ LO settling, opposite       <= 2 ns     0.035 ns      0.055 ns      0.045 ns
 
 Levels are fractions of VDD. Started already tied, both outputs stay inside
 their band for the whole run at every corner.
+
+buf_2
+-----
+
+An inverter of inv_1's size (nfet 0.65 um, pfet 1.0 um) drives an inverter
+of two such fingers, so Y has twice inv_1's drive. Each device row is one
+strip of three gates, which reads AN, the A gate, the rail region that both
+stages share, an output finger, Y, the other finger and the rail again. The
+strips use the kit's least contact spacings (0.055 um from a licon to a gate
+by licon.11, 0.04 um to a strip end by licon.5a) through the MOS strip
+PCell's dense option. The shared rail region is widened to 0.31 um so that
+the output gates' poly contact keeps 0.21 um from the A gate. AN runs round
+the A contact in li1 to a wall that carries that contact, and Y steps right
+past the wall between the strips. The cell is four sites wide, the same count
+as sky130_fd_sc_hd__buf_2.
+
+Its max_capacitance of 0.220 pF is set by the rising output at
+ss_n40C_1v60, the slowest corner, because the pfets are weaker than the nfets.
+At that load the committed Liberty of commit 4b14952 gives a rise transition
+of 1.447 ns against the 1.5 ns max_transition, and a fall transition of
+0.590 ns.
+
+fill_1 and fill_2
+-----------------
+
+A fill carries the rails, the nwell and the implant bands over one or two
+sites and nothing else, so that a row stays continuous where no logic cell
+sits. The block places them in every gap left after routing (The routed
+block). Each rail has one mcon a site, as in every other cell.
+
+A fill has no logic, so signoff's logic check takes its own bench instead
+(fill_1 and fill_2, in library/benches). Each ties VPB to VPWR and VNB to
+VGND as a row does, and reports the DC current from VPWR and the capacitance
+from VPWR to VGND at 1 MHz. signoff's own extraction of a fill leaves the
+well nets as inner nets (vnb\_ and vpb\_, each held by a 1e15 ohm resistor)
+that the VNB and VPB ports never reach, so on that netlist the ties do
+nothing and fill_1 reads 0.0697 fF with its wells floating. We therefore hand
+signoff our own extraction through the ``extracted`` key.
+library/extract_wells.py runs Magic on the built fill, where the labels name
+the nwell node VPB and the substrate VNB, and writes Magic's capacitors with
+those nodes as the ports. signoff's lvs check matches it to the schematic like
+any other netlist.
+
+The rows' limits are ours. The least capacitance is the junction of the tied
+nwell that a fill must carry (188.5 aF for one site and 291.7 aF for two in
+Magic's extraction), rounded down, and a fill_1 with its nwell removed reads
+0.132 fF against the 0.18 fF least (tests/test_extract_wells.py). The
+greatest is about 30% over the first run. No extraction carries the well
+junction's leakage, so the current reads 0, and its 1 fA band only catches a
+device or a resistive path between the rails. These figures are from
+``signoff run signoff/otl12t.toml --only spec`` on commit 4b14952, and they
+do not move with the corner because the netlist holds only capacitors.
+
+==================  ================  ============  ============  ============
+row                 limit             tt_025C_1v80  ss_100C_1v60  ss_n40C_1v60
+==================  ================  ============  ============  ============
+fill_1 leakage      -1 to 1 fA        0             0             0
+fill_1 capacitance  0.18 to 0.40 fF   0.3022        0.3022        0.3022
+fill_2 leakage      -1 to 1 fA        0             0             0
+fill_2 capacitance  0.28 to 0.60 fF   0.4682        0.4682        0.4682
+==================  ================  ============  ============  ============
+
+The fill_1 capacitance is the sum of the extracted capacitors between the two
+tied sides, 8.25 + 6.15 + 99.32 + 188.50 aF = 0.3022 fF (VPWR to VGND, VGND
+to the nwell, VPWR to the substrate and the nwell to the substrate), and
+tests/test_extract_wells.py holds ngspice to that sum within 2%.
 
 The SPL cells
 -------------
@@ -222,6 +301,42 @@ equal saturation currents at 0.747 V against 0.768 V. Both are held to 10%,
 which rejects a factor of 2 and a trip with kn and kp swapped (1.06 V). These
 are the figures that ``python3 -m pytest -s tests/test_pass_swing.py`` printed
 on commit b2d81b4.
+
+Area against the kit
+--------------------
+
+Every cell is measured beside its nearest sky130_fd_sc_hd cell, which the
+registry names. The areas come from the LEF SIZE of each, ours from lef/ and
+the kit's from its merged LEF, and the transistor counts from the schematics
+(the kit's conb_1 ties its outputs through poly resistors, which are not
+counted). ``python3 -m library.area --rst`` writes the table below, and
+tests/test_area.py requires the document to hold exactly what it writes.
+
+.. area table: generated by python3 -m library.area --rst; do not edit
+
+======  =====  ===========  ========  =============  =====  ===========  ========  =====
+cell    sites  transistors  area um2  kit cell       sites  transistors  area um2  ratio
+======  =====  ===========  ========  =============  =====  ===========  ========  =====
+inv_1   3      2            5.6304    inv_1          3      2            3.7536    1.50
+tap_1   1      0            1.8768    tapvpwrvgnd_1  1      0            1.2512    1.50
+conb_1  4      2            7.5072    conb_1         3      0            3.7536    2.00
+xor2_1  13     11           24.3984   xor2_1         7      10           8.7584    2.79
+gt1_1   13     9            24.3984   nor2b_1        5      6            6.2560    3.90
+buf_2   4      6            7.5072    buf_2          4      6            5.0048    1.50
+fill_1  1      0            1.8768    fill_1         1      0            1.2512    1.50
+fill_2  2      0            3.7536    fill_2         2      0            2.5024    1.50
+======  =====  ===========  ========  =============  =====  ===========  ========  =====
+
+.. end of area table
+
+Our row is 4.08 um high against the kit's 2.72 um, so a cell with the kit's
+site count costs 1.5 times its area, as inv_1, buf_2, the tap and the fills
+do. conb_1 takes one site more than the kit's. gt1_1 is set beside
+sky130_fd_sc_hd__nor2b_1, whose Y = !(A | !B_N) is our A & !B with B_N = A
+and A = B. The two SPL cells are 2.8 and 3.9 times the kit's area, because
+they buffer their drain inputs and keep every nfet on one strip, so a denser
+arrangement is the next step. Their goals (9 and 8 sites) stand in
+signoff/pending until then.
 
 LEF views
 ---------

@@ -172,12 +172,17 @@ cell            max_capacitance   what limits it
 otl12t__inv_1   0.060 pF          chosen, 0.86 ns at ss_n40C_1v60
 otl12t__xor2_1  0.011 pF          Y fall at ss_n40C_1v60
 otl12t__gt1_1   0.011 pF          Y fall at ss_n40C_1v60
+otl12t__buf_2   0.220 pF          Y rise at ss_n40C_1v60
 ==============  ================  ==============================
 
+buf_2's rise transition at 0.220 pF and ss_n40C_1v60 is 1.447 ns in the
+committed Liberty of commit 4b14952.
+
 otl12t__conb_1 has no arcs, so its outputs have no max_capacitance and only
-its leakage is simulated. otl12t__tap_1 has no signal pin and stays out of the
-Liberty files, as the kit's taps do. signoff notes it as a cell without
-outputs and no Liberty.
+its leakage is simulated. otl12t__tap_1, otl12t__fill_1 and otl12t__fill_2
+have no signal pin and stay out of the Liberty files, as the kit's taps and
+fills do. The characteriser takes the cells that have functions in the cell
+registry, and the table settings from library/char/settings.toml.
 
 Hold time
 ---------

@@ -29,7 +29,7 @@ Y_STEP_LEFT = 1.155
 
 
 def build():
-    cell = CellBuilder("buf_2", sites=4)
+    cell = CellBuilder("buf_2")
     top = cell.height
 
     n = cell.place("mos_strip", X0, YN, flavour="nfet_01v8", w=0.65, l=0.15, fingers=3, contacts="cccc",

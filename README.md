@@ -8,7 +8,7 @@ first customer.
 
 The row is 4.08 um high (12 tracks of 0.34 um) on our own site, `unit12t`, of
 0.46 um. The documents in doc/ explain the design: The otl12t row template,
-The first cells (the cells and their benches), Characterisation, The routed
+The cells (the cells and their benches), Characterisation, The routed
 block, otlibcheck, Agreement of the abutment check with Magic and KLayout (with
 its part Pin access), and the Design review of the plan.
 
@@ -21,8 +21,16 @@ its part Pin access), and the Design review of the plan.
 | otl12t__conb_1 | HI = 1, LO = 0, no feedback loop | nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15 |
 | otl12t__xor2_1 | Y = A ^ B, MT SPL | nfet_01v8_lvt pass pair, nfet_01v8 and pfet_01v8 inverters |
 | otl12t__gt1_1 | Y = A & !B, MT SPL | nfet_01v8_lvt pass pair, nfet_01v8 and pfet_01v8 inverters |
+| otl12t__buf_2 | Y = A, twice inv_1's drive | inverter of 0.65/1.0 into one of two such fingers |
+| otl12t__fill_1 | fill, one site | none |
+| otl12t__fill_2 | fill, two sites | none |
 
-Each cell but tap_1 is characterised at the three locked corners
+Every cell stands in library/cells.toml, the cell registry, with its sites,
+pins, function, benches and spec rows. The Makefile, the audit manifest, the
+characteriser, the SPL benches and the tests read it, so a new cell is one
+entry there with its generator, schematic and model.
+
+Each cell with logic is characterised at the three locked corners
 (tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60) by our own characteriser,
 library/char, and lib/ holds the Liberty files. The Characterisation document
 explains how. Everything the specification asks that is not built yet stands
@@ -62,7 +70,8 @@ library/cells, routes the block and runs signoff.
 
 `make cells` builds build/gds and build/lef alone, and `make extract` writes
 the netlists that signoff extracts, build/extracted/CELL.spice, on which the
-pass_swing hand check runs. `make study-abutment` and `make study-pins` run the agreement studies against
+pass_swing hand check runs, and our own extraction of the fill cells,
+build/extracted_own/CELL.spice, whose wells are ports. `make study-abutment` and `make study-pins` run the agreement studies against
 Magic, the kit's KLayout deck and OpenROAD (Agreement of the abutment check with
 Magic and KLayout).
 `make block` places and routes block/otl12t_block.v in OpenROAD, prints its
@@ -88,7 +97,8 @@ rebuilt one.
 | library/otl12t.toml | the audit manifest of our library (library/sky130_fd_sc_hd.toml describes the kit's) |
 | library/char/ | the characteriser, the hold-time study and the specify generator |
 | lib/ | generated Liberty, one file for each corner, committed |
-| library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, pass_swing, pass_tail) |
+| library/cells.toml | the cell registry |
+| library/benches/ | our own ngspice benches, run by signoff's spec check (tie_start, well_tie, fill_1, fill_2, pass_swing, pass_tail) |
 | lef/ | generated LEF, committed |
 | otlibcheck/ | the audit package: command line, manifest, views, rule set, checks (grid, lef_gds, abutment, wells, pin_access) and reports |
 | studies/ | the abutment and pin-access agreement studies and the sky130_fd_sc_hd abutment benchmark |
