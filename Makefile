@@ -1,7 +1,7 @@
 # otl12t library and otlibcheck
 
 PYTHON ?= python3
-CELLS := inv_1 tap_1 conb_1 xor2_1 gt1_1
+CELLS := inv_1 tap_1 conb_1 xor2_1 gt1_1 fill_1 fill_2
 CELL_NAMES := $(addprefix otl12t__,$(CELLS))
 SIGNOFF_CONFIG := signoff/otl12t.toml
 
@@ -72,7 +72,7 @@ block: char
 	  TECH_LEF=$(TECH_LEF) SITE_LEF=build/lef/unit12t.lef \
 	  CELL_LEFS="$(addprefix build/lef/,$(addsuffix .lef,$(CELL_NAMES)))" \
 	  LIBERTY=build/lib/otl12t__tt_025C_1v80.lib NETLIST=block/otl12t_block.v TOP=otl12t_block OUT=build/block \
-	  TAP_CELL=otl12t__tap_1 TAP_PITCH=$(TAP_PITCH) CORE_WIDTH=$(BLOCK_WIDTH) CORE_ROWS=$(BLOCK_ROWS) \
+	  TAP_CELL=otl12t__tap_1 FILL_CELLS="otl12t__fill_2 otl12t__fill_1" TAP_PITCH=$(TAP_PITCH) CORE_WIDTH=$(BLOCK_WIDTH) CORE_ROWS=$(BLOCK_ROWS) \
 	  openroad -exit -no_init block/flow.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; exit 1; }; \
 	  grep '^block:' build/block/openroad.log; \
 	  $(PYTHON) block/stream.py --def build/block/6_final.def --top otl12t_block --map $(LAYER_MAP) \

@@ -1,7 +1,7 @@
-# otl12t_block: floorplan, taps, power grid, placement and routing with otl12t cells only
+# otl12t_block: floorplan, taps, power grid, placement, routing and fill with otl12t cells only
 # Run by make block: openroad -exit -no_init block/flow.tcl, with the variables below in the environment.
 
-foreach name {TECH_LEF SITE_LEF CELL_LEFS LIBERTY NETLIST TOP OUT TAP_CELL TAP_PITCH CORE_WIDTH CORE_ROWS} {
+foreach name {TECH_LEF SITE_LEF CELL_LEFS LIBERTY NETLIST TOP OUT TAP_CELL FILL_CELLS TAP_PITCH CORE_WIDTH CORE_ROWS} {
     if {![info exists ::env($name)]} {
         puts stderr "flow: $name is not set"
         exit 1
@@ -10,6 +10,7 @@ foreach name {TECH_LEF SITE_LEF CELL_LEFS LIBERTY NETLIST TOP OUT TAP_CELL TAP_P
 set out $::env(OUT)
 file mkdir $out
 source [file join [file dirname [info script]] grid.tcl]
+source [file join [file dirname [info script]] figures.tcl]
 
 # views
 read_lef $::env(TECH_LEF)
@@ -69,29 +70,75 @@ global_route -allow_congestion -verbose
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
 set violations [detailed_route_num_drvs]
 
-# fill every gap with taps, which carry full bands and rails
-filler_placement $::env(TAP_CELL)
+# fill every gap with the fill cells, widest first
+filler_placement $::env(FILL_CELLS)
 check_placement -verbose
+
+# the rows must be covered end to end, and fill must add no tap
+set shortfalls [row_shortfalls $block]
+if {[llength $shortfalls] != 0} {
+    puts stderr "flow: rows not fully covered after fill: [join $shortfalls {; }]"
+    exit 1
+}
+
+set fill_counts [count_masters $block $::env(FILL_CELLS)]
+set fill [expr {[llength [$block getInsts]] - $netlist_cells - $taps}]
+set fill_placed [tcl::mathop::+ {*}[dict values $fill_counts]]
+set taps_after [dict get [count_masters $block [list $::env(TAP_CELL)]] $::env(TAP_CELL)]
+if {$fill_placed != $fill || $taps_after != $taps} {
+    puts stderr "flow: fill added $fill cells, $fill_placed of them fill cells, and the taps went from $taps to $taps_after"
+    exit 1
+}
 
 # antenna check on the LEF antenna areas
 set antennas [check_antennas -verbose]
 
 # figures for CI
+# A figure that cannot be read stops the flow, so that CI never prints a zero in its place.
+proc unread {name} {
+    puts stderr "flow: the $name could not be read"
+    exit 1
+}
+
 report_wire_length -net * -detailed_route -file $out/wire_length.csv
 set wire 0.0
 set lengths [open $out/wire_length.csv]
 gets $lengths
 while {[gets $lengths line] >= 0} {
+    if {[llength $line] != 4 || ![string is double -strict [lindex $line 2]]} {
+        unread "wire length ($line)"
+    }
     set wire [expr {$wire + [lindex $line 2]}]
 }
 close $lengths
-set fill [expr {[llength [$block getInsts]] - $netlist_cells - $taps}]
+if {$wire <= 0} {
+    unread "wire length"
+}
+if {![string is integer -strict $violations]} {
+    unread "detail-route violation count"
+}
+if {![string is integer -strict $antennas]} {
+    unread "antenna violation count"
+}
+set signal_cuts [via_cuts $block 0]
+set power_cuts [via_cuts $block 1]
+if {[dict size $signal_cuts] == 0 || [dict size $power_cuts] == 0} {
+    unread "via count"
+}
+
+set fill_fields {}
+dict for {master count} $fill_counts {
+    lappend fill_fields "$count $master"
+}
 puts "block: cells $netlist_cells from the netlist, $taps taps, $fill fill"
-puts "block: rows [llength [$block getRows]]"
+puts "block: fill [join $fill_fields {, }]"
+puts "block: rows [llength [$block getRows]], each covered end to end"
 puts "block: utilisation [format %.1f $utilisation]% of the core before fill"
 puts "block: wire length [format %.1f $wire] um"
 puts "block: detail-route violations $violations"
 puts "block: antenna violations $antennas"
+puts "block: via cuts on signal nets: [format_cuts $signal_cuts]"
+puts "block: via cuts on the power grid: [format_cuts $power_cuts]"
 
 write_db $out/6_final.odb
 write_def $out/6_final.def

@@ -108,7 +108,9 @@ def read_netlist(path):
 LIBRARY = tomllib.loads(CONFIG.read_text())["library"]
 CELLS = LIBRARY["cells"]
 TAP = LIBRARY["tap"]
-LOGIC_CELLS = [cell for cell in CELLS if cell != TAP]
+FILL = [cell for cell in CELLS if re.fullmatch(r"otl12t__fill_\d+", cell)]
+INSERTED = [TAP, *FILL]
+LOGIC_CELLS = [cell for cell in CELLS if cell not in INSERTED]
 
 
 def model(cell):
@@ -121,13 +123,14 @@ def netlist():
 
 
 # cell coverage
-def test_tap_is_a_row_cell():
+def test_tap_and_fill_are_row_cells():
     assert TAP in CELLS
+    assert len(FILL) >= 1
 
 
 def test_netlist_uses_every_row_cell(netlist):
     assert netlist.name == TOP
-    assert cell_problems(netlist.instances, CELLS, [TAP]) == []
+    assert cell_problems(netlist.instances, CELLS, INSERTED) == []
 
 
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
@@ -135,19 +138,20 @@ def test_removed_cell_is_reported(cell):
     text, count = re.subn(rf"^[ \t]*{re.escape(cell)}\s.*\n", "", NETLIST.read_text(), flags=re.M)
     assert count > 0
     instances = parse_netlist(text).instances
-    assert cell_problems(instances, CELLS, [TAP]) == [f"{cell} is not instantiated"]
+    assert cell_problems(instances, CELLS, INSERTED) == [f"{cell} is not instantiated"]
 
 
 def test_unknown_cell_is_reported():
     text = NETLIST.read_text().replace("otl12t__inv_1 u_e3 ", "sky130_fd_sc_hd__inv_1 u_e3 ")
     instances = parse_netlist(text).instances
-    assert cell_problems(instances, CELLS, [TAP]) == ["sky130_fd_sc_hd__inv_1 is not a library cell"]
+    assert cell_problems(instances, CELLS, INSERTED) == ["sky130_fd_sc_hd__inv_1 is not a library cell"]
 
 
-def test_instantiated_tap_is_reported():
-    text = NETLIST.read_text().replace("endmodule", f"  {TAP} u_tap ();\nendmodule")
+@pytest.mark.parametrize("cell", INSERTED)
+def test_instantiated_flow_cell_is_reported(cell):
+    text = NETLIST.read_text().replace("endmodule", f"  {cell} u_inserted ();\nendmodule")
     instances = parse_netlist(text).instances
-    assert cell_problems(instances, CELLS, [TAP]) == [f"{TAP} is inserted by the flow and must not be instantiated"]
+    assert cell_problems(instances, CELLS, INSERTED) == [f"{cell} is inserted by the flow and must not be instantiated"]
 
 
 # unreadable netlists
