@@ -1,10 +1,10 @@
 The routed block
 ================
 
-otl12t_block proves the first five cells in a real block. It is a 4-bit
-magnitude comparator of a and b with outputs gt, lt and eq, an even-parity
-output par over all eight inputs, and two constants, tie_hi and tie_lo, from
-one conb_1. block/otl12t_block.v is the structural netlist. It instantiates
+otl12t_block proves the first five cells, and the fill cells with them, in a
+real block. It is a 4-bit magnitude comparator of a and b with outputs gt, lt
+and eq, an even-parity output par over all eight inputs, and two constants,
+tie_hi and tie_lo, from one conb_1. block/otl12t_block.v is the structural netlist. It instantiates
 our cells directly, with no synthesis step.
 
 ==============  =========  =============================================
@@ -14,14 +14,17 @@ otl12t__gt1_1   23         a & !b and b & !a per bit, the AND and NOR chains
 otl12t__xor2_1  11         a ^ b per bit, the parity tree
 otl12t__inv_1   7          inverted terms and the chain outputs
 otl12t__conb_1  1          tie_hi and tie_lo
-otl12t__tap_1   flow       taps, end caps and fill
+otl12t__tap_1   flow       taps and end caps
+otl12t__fill_2  flow       fill, two sites at a time
+otl12t__fill_1  flow       fill of the odd site left over
 ==============  =========  =============================================
 
 AND is gt1_1 with an inverted B (x & !(!y)), and NOR is gt1_1 with an inverted
 A (!x & !y). Each of gt and lt is four terms joined by a NOR chain and a final
 inverter. tests/test_block_netlist.py requires every row cell of
-signoff/otl12t.toml in the netlist, except tap_1, which the flow inserts, and
-simulates all 256 input pairs with Icarus against a behavioural reference.
+signoff/otl12t.toml in the netlist, except tap_1, fill_1 and fill_2, which the
+flow inserts, and simulates all 256 input pairs with Icarus against a
+behavioural reference.
 
 The flow
 --------
@@ -43,10 +46,16 @@ KLayout. Everything lands in build/block, which is never committed.
 5. Pins go on met2 and met3. Global placement at a density of 0.6 is followed
    by detailed placement and mirroring, global routing on met1 to met4 and
    detailed routing.
-6. The gaps are filled with tap_1, which carries full bands and rails, until
-   fill_1 and fill_2 exist.
+6. filler_placement fills every gap that is left with fill_2 and fill_1,
+   widest first. The flow then runs check_placement, requires each row's cells
+   to add up to the row's full width, and requires the number of taps to be
+   what tapcell placed. Any shortfall stops the flow.
 7. check_antennas runs on the LEF antenna areas, and the flow fails on any
    detail-route or antenna violation. The database, DEF and Verilog are written.
+
+The Makefile passes the tap and the fill masters to the flow as ``TAP_CELL``
+and ``FILL_CELLS``. filler_placement refuses a gap that its masters cannot
+fill exactly, so fill_1 must stay in the list for the odd sites.
 
 block/stream.py reads the DEF with KLayout's LEF/DEF reader and the kit's
 layer map (sky130A.map), puts our real cell layouts in place of the LEF
@@ -56,36 +65,83 @@ cells, as the DEF places. KLayout's reader passes over an unknown via, an
 unmapped layer or a macro with no layout with a warning only, so the script
 parses the DEF itself and treats any warning of the reader as an error.
 
+Fill
+----
+
+fill_1 and fill_2 carry the rails, the nwell and the implant bands over one and
+two sites, with no devices and no ties. Fill is placed after detailed routing,
+so it cannot move a signal wire, and it carries the nwell, the implant bands
+and the met1 rails across every gap. The only ties in the block are the taps
+that tapcell placed.
+
 Results
 -------
 
-These are the figures that ``make block`` printed on commit f4fde29. CI prints
-the same lines in every run.
+These are the figures that ``make -o char block`` printed on commit 07d9cd7,
+with the Liberty from ``python3 -m library.char --jobs 2`` on the same commit
+(``-o char`` keeps make from running the characteriser again). CI prints
+the same lines in every run, and the flow stops rather than print a figure
+that it could not read.
 
 =============================  ==========================
 figure                         value
 =============================  ==========================
 cells from the netlist         42
 taps and end caps              28
-fill (tap_1)                   285
-rows                           6
+fill_2                         133
+fill_1                         19
+rows                           6, each covered end to end
 utilisation before fill        63.5%
 wire length                    841.4 um
 detail-route violations        0
 antenna violations             0
-vias mcon, via, via2, via3     118, 264, 128, 128
 =============================  ==========================
+
+The fill takes 285 sites (133 of two sites and 19 of one). The same command on
+commit 98609e5, which still filled with tap_1, with fill_1 and fill_2 added to
+the Makefile's cell list, placed 285 tap_1 as fill and printed the same
+figures for everything before fill.
+
+The flow counts the vias of the routed block per cut layer. The signal nets'
+vias come from walking each net's wire with odb's dbWireDecoder, and the power
+grid's from the via boxes of the special wires. Each via counts as many cuts
+as it holds.
+
+=========  ===========  ==========  =====
+cut layer  signal nets  power grid  total
+=========  ===========  ==========  =====
+mcon       118          0           118
+via        104          160         264
+via2       0            128         128
+via3       0            128         128
+via4       0            0           0
+=========  ===========  ==========  =====
+
+block/stream.py finds the same totals as cut shapes outside the cells in the
+streamed GDS, and tests/test_block_fill.py requires them to equal what
+block/stream.py counts in the DEF.
 
 OpenROAD found an access point for every pin, so no cell needed a change.
 signoff's routed check passes on the streamed GDS (``signoff run
-signoff/otl12t.toml --only routed`` on commit f4fde29): the block uses every
-row cell as now drawn, the kit's KLayout deck and Magic's full rules find no
-violation, and LVS matches 344 devices.
+signoff/otl12t.toml --only routed`` on commit 07d9cd7): the block uses every
+row cell as now drawn, fill_1 and fill_2 among them, the kit's KLayout deck and
+Magic's full rules find no violation, and LVS matches 344 devices. The fill
+cells hold no device.
 
-The fill is tap_1 as well, so the routed GDS has ties in every gap and its DRC
-does not test the tap pitch. tests/test_block_taps.py does that from the DEF.
-It takes only the taps that tapcell placed and requires that no stretch of a
-row is longer than the gap between two taps one pitch apart.
+tests/test_block_fill.py reads the routed DEF. It requires every fill cell to
+be fill_1 or fill_2, every tap_1 to carry a name that tapcell gives, and each
+row's cells to add up to the row's width, and it compares the printed figures
+with the DEF. It also runs the flow with fill_2 alone and with tap_1 among the
+fill masters, and both runs must fail.
+
+The fill holds no tie, so the latch-up rules now see tapcell's taps alone.
+The routed check runs Magic in its drc(full) style, whose LU.2 and LU.3 require
+every n diffusion to lie within 15 um of a p tap and every p diffusion within
+15 um of an n tap, and it finds no violation (the same run on commit 07d9cd7).
+tests/test_block_taps.py checks the template's pitch from the DEF as well. It
+takes only the taps that tapcell placed and requires that no stretch of a row
+is longer than the gap between two taps one pitch apart.
+
 tests/test_block_antennas.py repeats check_antennas on the DEF and shows that
-it fails once our gate areas are cut to 1e-4 of themselves, so the check
-reads our LEF data and does not pass for want of it.
+it fails once our gate areas are cut to 1e-4 of themselves, so the check reads
+our LEF data and does not pass for want of it.
