@@ -10,6 +10,7 @@ module otl12t_block (a, b, gt, lt, eq, par, tie_hi, tie_lo);
   output tie_lo;
 
   wire [3:0] diff;
+  wire diff3_xor;
   wire [3:0] gt_bit;
   wire [3:0] lt_bit;
   wire eq3, eq32, eq321, ne32, ne321;
@@ -18,7 +19,10 @@ module otl12t_block (a, b, gt, lt, eq, par, tie_hi, tie_lo);
   wire par_a01, par_a23, par_b01, par_b23, par_a, par_b;
 
   // per-bit compare
-  otl12t__xor2_1 u_d3 (.A(a[3]), .B(b[3]), .Y(diff[3]));
+  // diff[3] feeds three gates, which with their wire load xor2_1 past its 11 fF
+  // max_capacitance, so a buf_2 drives them and the xor2_1 sees one input.
+  otl12t__xor2_1 u_d3 (.A(a[3]), .B(b[3]), .Y(diff3_xor));
+  otl12t__buf_2 u_b3 (.A(diff3_xor), .Y(diff[3]));
   otl12t__xor2_1 u_d2 (.A(a[2]), .B(b[2]), .Y(diff[2]));
   otl12t__xor2_1 u_d1 (.A(a[1]), .B(b[1]), .Y(diff[1]));
   otl12t__xor2_1 u_d0 (.A(a[0]), .B(b[0]), .Y(diff[0]));
