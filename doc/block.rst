@@ -1,11 +1,11 @@
 The routed block
 ================
 
-otl12t_block proves the first five cells, and the fill cells with them, in a
-real block. It is a 4-bit magnitude comparator of a and b with outputs gt, lt
-and eq, an even-parity output par over all eight inputs, and two constants,
-tie_hi and tie_lo, from one conb_1. block/otl12t_block.v is the structural netlist. It instantiates
-our cells directly, with no synthesis step.
+otl12t_block proves the library's row cells in a real block: the first five,
+buf_2, and the fill cells. It is a 4-bit magnitude comparator of a and b with
+outputs gt, lt and eq, an even-parity output par over all eight inputs, and two
+constants, tie_hi and tie_lo, from one conb_1. block/otl12t_block.v is the
+structural netlist. It instantiates our cells directly, with no synthesis step.
 
 ==============  =========  =============================================
 cell            instances  use
@@ -14,6 +14,7 @@ otl12t__gt1_1   23         a & !b and b & !a per bit, the AND and NOR chains
 otl12t__xor2_1  11         a ^ b per bit, the parity tree
 otl12t__inv_1   7          inverted terms and the chain outputs
 otl12t__conb_1  1          tie_hi and tie_lo
+otl12t__buf_2   1          drives diff[3] to its three gates
 otl12t__tap_1   flow       taps and end caps
 otl12t__fill_2  flow       fill, two sites at a time
 otl12t__fill_1  flow       fill of the odd site left over
@@ -25,6 +26,27 @@ inverter. tests/test_block_netlist.py requires every row cell of
 signoff/otl12t.toml in the netlist, except tap_1, fill_1 and fill_2, which the
 flow inserts, and simulates all 256 input pairs with Icarus against a
 behavioural reference.
+
+diff[3] feeds three gates (u_e3, u_gt2 and u_lt2), whose input pins hold
+9.71 fF at ss_n40C_1v60. With its wire, that is more than the 11 fF
+max_capacitance of the xor2_1 that makes it, so u_b3, a buf_2, drives the
+three gates and the xor2_1 drives only the buffer. The check behind this was
+OpenSTA in OpenROAD on the routed database, with the wire RC estimated from
+the placement on met2's resistance and capacitance:
+
+.. code-block:: tcl
+
+   read_db build/block/6_final.odb
+   read_liberty build/lib/otl12t__ss_n40C_1v60.lib
+   set_wire_rc -signal -layer met2
+   estimate_parasitics -placement
+   report_check_types -max_capacitance -max_slew -violators
+   report_net -digits 5 diff\[3\]
+
+On the block of commit 07d9cd7, without the buffer, it put 11.92 fF on diff[3]
+and a falling slew of 1.519 ns at the three gates, past the Liberty's 1.5 ns
+max_transition. On commit 7411ff3 the xor2_1 drives 3.52 fF, the buf_2
+drives 11.88 fF against its own 220 fF, and the check finds no violation.
 
 The flow
 --------
@@ -77,30 +99,27 @@ that tapcell placed.
 Results
 -------
 
-These are the figures that ``make -o char block`` printed on commit 07d9cd7,
+These are the figures that ``make -o char block`` printed on commit 7411ff3,
 with the Liberty from ``python3 -m library.char --jobs 2`` on the same commit
-(``-o char`` keeps make from running the characteriser again). CI prints
-the same lines in every run, and the flow stops rather than print a figure
-that it could not read.
+(``-o char`` keeps make from running the characteriser again). CI prints the
+same lines in every run, and the flow stops rather than print a figure that it
+could not read.
 
 =============================  ==========================
 figure                         value
 =============================  ==========================
-cells from the netlist         42
+cells from the netlist         43
 taps and end caps              28
-fill_2                         133
+fill_2                         131
 fill_1                         19
 rows                           6, each covered end to end
-utilisation before fill        63.5%
-wire length                    841.4 um
+utilisation before fill        64.0%
+wire length                    865.2 um
 detail-route violations        0
 antenna violations             0
 =============================  ==========================
 
-The fill takes 285 sites (133 of two sites and 19 of one). The same command on
-commit 98609e5, which still filled with tap_1, with fill_1 and fill_2 added to
-the Makefile's cell list, placed 285 tap_1 as fill and printed the same
-figures for everything before fill.
+The fill takes 281 of the 780 sites (131 of two sites and 19 of one).
 
 The flow counts the vias of the routed block per cut layer. The signal nets'
 vias come from walking each net's wire with odb's dbWireDecoder, and the power
@@ -110,7 +129,7 @@ as it holds.
 =========  ===========  ==========  =====
 cut layer  signal nets  power grid  total
 =========  ===========  ==========  =====
-mcon       118          0           118
+mcon       121          0           121
 via        104          160         264
 via2       0            128         128
 via3       0            128         128
@@ -123,10 +142,10 @@ block/stream.py counts in the DEF.
 
 OpenROAD found an access point for every pin, so no cell needed a change.
 signoff's routed check passes on the streamed GDS (``signoff run
-signoff/otl12t.toml --only routed`` on commit 07d9cd7): the block uses every
-row cell as now drawn, fill_1 and fill_2 among them, the kit's KLayout deck and
-Magic's full rules find no violation, and LVS matches 344 devices. The fill
-cells hold no device.
+signoff/otl12t.toml --only routed`` on commit 7411ff3): the block uses every
+row cell as now drawn, buf_2, fill_1 and fill_2 among them, the kit's KLayout
+deck and Magic's full rules find no violation, and LVS matches 350 devices.
+The fill cells hold no device.
 
 tests/test_block_fill.py reads the routed DEF. It requires every fill cell to
 be fill_1 or fill_2, every tap_1 to carry a name that tapcell gives, and each
@@ -137,7 +156,7 @@ fill masters, and both runs must fail.
 The fill holds no tie, so the latch-up rules now see tapcell's taps alone.
 The routed check runs Magic in its drc(full) style, whose LU.2 and LU.3 require
 every n diffusion to lie within 15 um of a p tap and every p diffusion within
-15 um of an n tap, and it finds no violation (the same run on commit 07d9cd7).
+15 um of an n tap, and it finds no violation (the same run on commit 7411ff3).
 tests/test_block_taps.py checks the template's pitch from the DEF as well. It
 takes only the taps that tapcell placed and requires that no stretch of a row
 is longer than the gap between two taps one pitch apart.
