@@ -9,6 +9,14 @@ endif
 ifeq ($(strip $(CELL_NAMES)),)
 $(error no cells read from $(REGISTRY))
 endif
+TAP_CELL := $(shell $(PYTHON) -m library.registry --file $(REGISTRY) --class "CORE WELLTAP" names)
+FILL_CELLS := $(shell $(PYTHON) -m library.registry --file $(REGISTRY) --class "CORE SPACER" names)
+ifneq ($(words $(TAP_CELL)),1)
+$(error the registry must hold one tap cell)
+endif
+ifeq ($(strip $(FILL_CELLS)),)
+$(error the registry holds no fill cell)
+endif
 SIGNOFF_CONFIG := signoff/otl12t.toml
 
 # routed block: the kit's technology LEF and layer map, our template's tap pitch
@@ -79,7 +87,7 @@ block: char
 	  TECH_LEF=$(TECH_LEF) SITE_LEF=build/lef/unit12t.lef \
 	  CELL_LEFS="$(addprefix build/lef/,$(addsuffix .lef,$(CELL_NAMES)))" \
 	  LIBERTY=build/lib/otl12t__tt_025C_1v80.lib NETLIST=block/otl12t_block.v TOP=otl12t_block OUT=build/block \
-	  TAP_CELL=otl12t__tap_1 FILL_CELLS="otl12t__fill_2 otl12t__fill_1" TAP_PITCH=$(TAP_PITCH) CORE_WIDTH=$(BLOCK_WIDTH) CORE_ROWS=$(BLOCK_ROWS) \
+	  TAP_CELL=$(TAP_CELL) FILL_CELLS="$(FILL_CELLS)" TAP_PITCH=$(TAP_PITCH) CORE_WIDTH=$(BLOCK_WIDTH) CORE_ROWS=$(BLOCK_ROWS) \
 	  openroad -exit -no_init block/flow.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; exit 1; }; \
 	  grep '^block:' build/block/openroad.log; \
 	  $(PYTHON) block/stream.py --def build/block/6_final.def --top otl12t_block --map $(LAYER_MAP) \

@@ -20,6 +20,19 @@ proc row_shortfalls {block} {
 }
 
 # instances of each master named
+# supply pins of every instance that are on no net
+proc floating_supplies {block} {
+    set floating 0
+    foreach inst [$block getInsts] {
+        foreach iterm [$inst getITerms] {
+            if {[[$iterm getMTerm] getSigType] in {POWER GROUND} && [$iterm getNet] eq "NULL"} {
+                incr floating
+            }
+        }
+    }
+    return $floating
+}
+
 proc count_masters {block masters} {
     set counts [dict create]
     foreach master $masters {

@@ -74,6 +74,15 @@ set violations [detailed_route_num_drvs]
 filler_placement $::env(FILL_CELLS)
 check_placement -verbose
 
+# Fill placed after the power grid has its supply pins on no net until the
+# global connections are applied again.
+global_connect
+set floating [floating_supplies $block]
+if {$floating != 0} {
+    puts stderr "flow: $floating supply pins are on no net after fill"
+    exit 1
+}
+
 # the rows must be covered end to end, and fill must add no tap
 set shortfalls [row_shortfalls $block]
 if {[llength $shortfalls] != 0} {
@@ -133,6 +142,7 @@ dict for {master count} $fill_counts {
 puts "block: cells $netlist_cells from the netlist, $taps taps, $fill fill"
 puts "block: fill [join $fill_fields {, }]"
 puts "block: rows [llength [$block getRows]], each covered end to end"
+puts "block: supply pins on no net $floating"
 puts "block: utilisation [format %.1f $utilisation]% of the core before fill"
 puts "block: wire length [format %.1f $wire] um"
 puts "block: detail-route violations $violations"

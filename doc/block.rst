@@ -69,14 +69,18 @@ KLayout. Everything lands in build/block, which is never committed.
    by detailed placement and mirroring, global routing on met1 to met4 and
    detailed routing.
 6. filler_placement fills every gap that is left with fill_2 and fill_1,
-   widest first. The flow then runs check_placement, requires each row's cells
-   to add up to the row's full width, and requires the number of taps to be
-   what tapcell placed. Any shortfall stops the flow.
+   widest first. The global connections are then applied again, because fill
+   placed after the power grid has its supply pins on no net until they are
+   (600 such pins in a run without it). The flow then runs check_placement,
+   requires each row's cells to add up to the row's full width, requires the
+   number of taps to be what tapcell placed, and requires no supply pin on no
+   net. Any shortfall stops the flow.
 7. check_antennas runs on the LEF antenna areas, and the flow fails on any
    detail-route or antenna violation. The database, DEF and Verilog are written.
 
-The Makefile passes the tap and the fill masters to the flow as ``TAP_CELL``
-and ``FILL_CELLS``. filler_placement refuses a gap that its masters cannot
+The Makefile takes the tap and the fill masters from the cell registry, by
+their LEF classes CORE WELLTAP and CORE SPACER, and passes them to the flow
+as ``TAP_CELL`` and ``FILL_CELLS``. filler_placement refuses a gap that its masters cannot
 fill exactly, so fill_1 must stay in the list for the odd sites.
 
 block/stream.py reads the DEF with KLayout's LEF/DEF reader and the kit's
@@ -101,9 +105,10 @@ Results
 
 These are the figures that ``make -o char block`` printed on commit 7411ff3,
 with the Liberty from ``python3 -m library.char --jobs 2`` on the same commit
-(``-o char`` keeps make from running the characteriser again). CI prints the
-same lines in every run, and the flow stops rather than print a figure that it
-could not read.
+(``-o char`` keeps make from running the characteriser again). A later commit
+added the reconnection after fill and its line, "supply pins on no net 0",
+and left every other figure as it was. CI prints the same lines in every
+run, and the flow stops rather than print a figure that it could not read.
 
 =============================  ==========================
 figure                         value
@@ -113,6 +118,7 @@ taps and end caps              28
 fill_2                         131
 fill_1                         19
 rows                           6, each covered end to end
+supply pins on no net          0
 utilisation before fill        64.0%
 wire length                    865.2 um
 detail-route violations        0

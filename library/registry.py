@@ -177,6 +177,7 @@ def find(name, path=REGISTRY):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m library.registry")
     parser.add_argument("--file", default=str(REGISTRY), help="the registry (default: library/cells.toml)")
+    parser.add_argument("--class", dest="cell_class", choices=CLASSES, help="only the cells of this LEF class, widest first")
     parser.add_argument("what", choices=["names"], help="names: every cell's full name, one a line")
     options = parser.parse_args(argv)
     try:
@@ -184,6 +185,11 @@ def main(argv=None):
     except RegistryError as error:
         print(f"registry: {error}", file=sys.stderr)
         return 1
+    if options.cell_class:
+        cells = sorted((cell for cell in cells if cell.cell_class == options.cell_class), key=lambda cell: -cell.sites)
+        if not cells:
+            print(f"registry: no cell of class {options.cell_class} in {options.file}", file=sys.stderr)
+            return 1
     for cell in cells:
         print(cell.name)
     return 0

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from library import registry
+
 from otlibcheck.views import lef_text, macro_facts
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +23,7 @@ NETLIST = ROOT / "block" / "otl12t_block.v"
 LEFS = ROOT / "build" / "lef"
 LIBRARY = tomllib.loads((ROOT / "signoff" / "otl12t.toml").read_text())["library"]
 TAP = LIBRARY["tap"]
-FILL = [cell for cell in LIBRARY["cells"] if re.fullmatch(r"otl12t__fill_\d+", cell)]
+FILL = [cell.name for cell in registry.load() if cell.cell_class == "CORE SPACER"]
 
 # tapcell names its taps and end caps so, and filler_placement its fill FILLER_
 TAPCELL_PREFIXES = ("TAP_", "PHY_EDGE_")
@@ -241,6 +243,7 @@ LINES = {
     "cells": rf"cells {COUNT} from the netlist, {COUNT} taps, {COUNT} fill",
     "fill": r"fill ((?:\d+ \w+)(?:, \d+ \w+)*)",
     "rows": rf"rows {COUNT}, each covered end to end",
+    "floating": rf"supply pins on no net {COUNT}",
     "utilisation": rf"utilisation {NUMBER}% of the core before fill",
     "wire": rf"wire length {NUMBER} um",
     "violations": rf"detail-route violations {COUNT}",
@@ -273,7 +276,7 @@ def read_figures(text):
 
     return {
         "cells": cells, "taps": taps, "fill": fill, "fill_masters": fill_masters,
-        "rows": int(figures["rows"][0]), "utilisation": float(figures["utilisation"][0]),
+        "rows": int(figures["rows"][0]), "floating": int(figures["floating"][0]), "utilisation": float(figures["utilisation"][0]),
         "wire": float(figures["wire"][0]), "violations": int(figures["violations"][0]),
         "antennas": int(figures["antennas"][0]),
         "signal_cuts": cuts(figures["signal_cuts"][0]), "power_cuts": cuts(figures["power_cuts"][0]),
@@ -306,6 +309,7 @@ def test_via_cuts_match_the_def(printed):
 
 
 def test_block_is_clean(printed):
+    assert printed["floating"] == 0
     assert printed["violations"] == 0
     assert printed["antennas"] == 0
     assert 0 < printed["utilisation"] < 100
@@ -317,6 +321,7 @@ LOG_TEXT = """\
 block: cells 42 from the netlist, 28 taps, 152 fill
 block: fill 133 otl12t__fill_2, 19 otl12t__fill_1
 block: rows 6, each covered end to end
+block: supply pins on no net 0
 block: utilisation 63.5% of the core before fill
 block: wire length 841.4 um
 block: detail-route violations 0
@@ -339,7 +344,8 @@ def test_figures_read():
     ("antenna violations 0", "antenna violations unknown", "antennas figure"),
     ("19 otl12t__fill_1", "18 otl12t__fill_1", "add up to 151"),
     ("block: rows 6", "block: rows 6, each covered end to end\nblock: rows 6", "rows figure"),
-    ("[INFO", "block: something else\n[INFO", "10 'block:' lines"),
+    ("[INFO", "block: something else\n[INFO", "11 'block:' lines"),
+    ("supply pins on no net 0", "supply pins on no net", "floating figure"),
 ])
 def test_garbled_figures_refused(old, new, message):
     assert old in LOG_TEXT

@@ -193,6 +193,23 @@ def test_names_command(capsys):
     assert capsys.readouterr().out.split() == [cell.name for cell in CELLS]
 
 
+def test_names_of_a_class_widest_first(capsys):
+    assert registry.main(["--class", "CORE SPACER", "names"]) == 0
+    assert capsys.readouterr().out.split() == ["otl12t__fill_2", "otl12t__fill_1"]
+
+
+def test_names_of_an_absent_class_fail(tmp_path, capsys):
+    path = write(tmp_path, INV)
+    assert registry.main(["--file", str(path), "--class", "CORE WELLTAP", "names"]) == 1
+    assert "no cell of class CORE WELLTAP" in capsys.readouterr().err
+
+
+def test_block_takes_its_tap_and_fill_from_the_registry():
+    run = subprocess.run(["make", "-n", "-o", "char", "block"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert 'TAP_CELL=otl12t__tap_1 FILL_CELLS="otl12t__fill_2 otl12t__fill_1"' in run.stdout
+
+
 def test_names_command_fails_on_a_missing_registry(tmp_path, capsys):
     assert registry.main(["--file", str(tmp_path / "absent.toml"), "names"]) == 1
     assert "can't read the cell registry" in capsys.readouterr().err
