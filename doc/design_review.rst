@@ -637,3 +637,99 @@ and names the item of signoff/pending that the part will close.
      - Not yet covered (studies:threshold_comparison,
        release2:audit_sky130_fd_sc_hd and release2:audit_sky130_fd_sc_hdll in
        signoff/pending). Each stage prints its time when it lands.
+
+Review of the cell registry, buf_2, the fill cells and the filled block
+------------------------------------------------------------------------
+
+The design of the cell registry, buf_2, fill_1 and fill_2 and the block filled
+with them was reviewed before it was built, with only the specification, the
+plan and the design in hand. Each case below was shown by a probe in a scratch
+project of its own (fills drawn from the description, Magic's own extraction,
+ngspice at the three locked corners, OpenROAD on a small block and a make
+probe). Cases 3 and 4 were probed on cells drawn from the description, not on
+ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - signoff's extraction of fill_1 leaves the wells as inner nets that the
+       VNB and VPB ports never reach. On it the fill bench reads 0.0697 fF with
+       the wells floating, against 0.302 fF tied, and a fill with no nwell reads
+       0.0701 fF, so no limit can tell the two apart. The leakage reads 0 on
+       every netlist, so rows written as 'tool:' rows would pass and be stale.
+     - high
+     - signoff takes our own extraction of each fill through its ``extracted``
+       key. library/extract_wells.py writes Magic's capacitors with the
+       labelled well nodes as the VPB and VNB ports. The capacitance rows have
+       a least value that a fill without nwell fails (0.132 fF against 0.18
+       fF), and the leakage row says that it catches only a device or a
+       resistive path between the rails.
+     - signoff's spec and lvs checks on the fills, and
+       tests/test_extract_wells.py::test_fill_without_nwell_falls_below_its_row
+       and test_tied_capacitance_by_ngspice
+   * - R2
+     - With one fill bench for both fills, fill_1's rows removed from both
+       lists still passed fill_1's logic item on fill_2's rows, and a test
+       that holds the two lists equal cannot see it.
+     - medium
+     - One deck and one bench a fill, each instantiating only its own cell,
+       and a test that every stand-in bench has rows of its own cell.
+     - tests/test_registry.py::test_every_stand_in_bench_judges_its_own_cell
+   * - R3
+     - The 0.19 um nwell overhang at each side edge buys nothing in signoff's
+       checks and adds 38% to fill_1's tied capacitance.
+     - medium
+     - No change. The template draws every cell's nwell 0.19 um past both side
+       edges so that a one-site cell keeps the 0.84 um nwell width, the audit's
+       wells check reads that overhang from the template, and the planted
+       well_edge fault (one edge moved 5 nm) is still caught. The fill's
+       capacitance rows are set from the cell as drawn.
+     - tests/test_wells.py and signoff's faults check (well_edge)
+   * - R4
+     - A fill with li1 rails and no mcon failed signoff's lef check (a wire
+       outside SIZE).
+     - medium
+     - Our builder draws one mcon a site on each rail of every cell, the fills
+       included.
+     - signoff's lef check on fill_1 and fill_2
+   * - R5
+     - With an inv_1-sized first stage, buf_2 reaches a 1.5 ns transition at
+       0.229 pF at ss_n40C_1v60 against 0.365 pF at tt, so a max_capacitance
+       taken at tt gives a 2.35 ns rise at the cold slow corner.
+     - medium
+     - buf_2's max_capacitance is 0.220 pF, set at ss_n40C_1v60. The
+       characteriser stops when any table transition passes max_transition at
+       any corner, so a larger value cannot reach a Liberty file.
+     - ``make char`` at every corner (the committed Liberty gives 1.447 ns at
+       0.220 pF, ss_n40C_1v60)
+   * - R6
+     - A registry command that printed names and then failed on a garbled
+       entry left make with a partial cell list and exit 0.
+     - low
+     - The registry reads and checks the whole file before it prints, and the
+       Makefile stops on the command's exit status as well as on an empty
+       list.
+     - tests/test_registry.py::test_makefile_refuses_an_unreadable_registry
+   * - R7
+     - Fill placed after the power grid had all 600 of its supply pins on no
+       net in the database and DEF (872 in the probe's block).
+     - low
+     - The flow applies the global connections again after fill, prints the
+       count of supply pins on no net and stops unless it is 0.
+     - tests/test_block_fill.py::test_block_is_clean
+   * - R8
+     - Routed with no lowest routing layer, OpenROAD put signal wires on li1,
+       and an li1 wire on track 0 in a gap would touch the li1 rail of the fill
+       placed there later.
+     - low
+     - No change needed. The flow routes signals on met1 to met4 only
+       (set_routing_layers), and signoff's routed check runs DRC and LVS on
+       the filled block.
+     - signoff's routed check
