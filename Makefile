@@ -49,9 +49,10 @@ cells: setup
 lef: cells
 	cp build/lef/unit12t.lef $(addprefix build/lef/,$(addsuffix .lef,$(CELL_NAMES))) lef/
 
-# signoff's extraction of every cell, and ours of the cells whose wells it leaves off their ports
+# ours of the cells whose wells signoff leaves off their ports, which signoff's configuration
+# names and so must exist first, then signoff's extraction of every cell
 extract: cells
-	@$(call stage,signoff extract $(SIGNOFF_CONFIG) $(CELL_NAMES) && $(PYTHON) -m library.extract_wells,extract)
+	@$(call stage,$(PYTHON) -m library.extract_wells && signoff extract $(SIGNOFF_CONFIG) $(CELL_NAMES),extract)
 
 # Liberty of every locked corner into build/lib; each corner's ngspice time is printed
 char: extract
