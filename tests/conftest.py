@@ -1,7 +1,9 @@
 import importlib
 import json
+import re
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -101,3 +103,41 @@ def edit_lef(folder, cell, edit):
     changed = edit(text)
     assert changed != text, f"the edit left {path.name} as it was"
     path.write_text(changed)
+
+
+# placed components and rows of a routed DEF
+PLACEMENT = re.compile(r"\+\s*(?:PLACED|FIXED)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)")
+ROW = re.compile(r"^ROW\s+(\S+)\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+\d+\s*;", re.M)
+
+
+@dataclass
+class Component:
+    name: str
+    master: str
+    x: int
+    y: int
+
+
+def read_def(text):
+    """(units, [Component], {row: (x, y, width)}), all in DEF units; ValueError on anything unplaced or missing."""
+    units = re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    section = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END\s+COMPONENTS", text, re.M | re.S)
+    if not units or not section:
+        raise ValueError("the DEF has no UNITS or no COMPONENTS section")
+
+    components = []
+    for statement in section[2].split(";"):
+        if not statement.strip():
+            continue
+        words = statement.split()
+        placed = PLACEMENT.search(statement)
+        if words[0] != "-" or len(words) < 3 or not placed:
+            raise ValueError(f"component not placed or not readable: {statement.strip()[:80]!r}")
+        components.append(Component(words[1], words[2], int(placed[1]), int(placed[2])))
+    if len(components) != int(section[1]):
+        raise ValueError(f"COMPONENTS says {section[1]}, {len(components)} read")
+
+    rows = {name: (int(x), int(y), int(count) * int(step)) for name, x, y, count, step in ROW.findall(text)}
+    if not rows:
+        raise ValueError("the DEF has no ROW")
+    return int(units[1]), components, rows

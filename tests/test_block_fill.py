@@ -7,11 +7,11 @@ import shutil
 import subprocess
 import tomllib
 from collections import Counter, defaultdict
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
+from conftest import Component, read_def
 from library import registry
 
 from otlibcheck.views import lef_text, macro_facts
@@ -32,43 +32,6 @@ FILL_PREFIX = "FILLER_"
 spec = importlib.util.spec_from_file_location("stream", ROOT / "block" / "stream.py")
 stream = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(stream)
-
-PLACEMENT = re.compile(r"\+\s*(?:PLACED|FIXED)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)")
-ROW = re.compile(r"^ROW\s+(\S+)\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+\d+\s*;", re.M)
-
-
-@dataclass
-class Component:
-    name: str
-    master: str
-    x: int
-    y: int
-
-
-def read_def(text):
-    """(units, [Component], {row: (x, y, width)}), all in DEF units; ValueError on anything unplaced or missing."""
-    units = re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
-    section = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END\s+COMPONENTS", text, re.M | re.S)
-    if not units or not section:
-        raise ValueError("the DEF has no UNITS or no COMPONENTS section")
-
-    components = []
-    for statement in section[2].split(";"):
-        if not statement.strip():
-            continue
-        words = statement.split()
-        placed = PLACEMENT.search(statement)
-        if words[0] != "-" or len(words) < 3 or not placed:
-            raise ValueError(f"component not placed or not readable: {statement.strip()[:80]!r}")
-        components.append(Component(words[1], words[2], int(placed[1]), int(placed[2])))
-    if len(components) != int(section[1]):
-        raise ValueError(f"COMPONENTS says {section[1]}, {len(components)} read")
-
-    rows = {name: (int(x), int(y), int(count) * int(step)) for name, x, y, count, step in ROW.findall(text)}
-    if not rows:
-        raise ValueError("the DEF has no ROW")
-    return int(units[1]), components, rows
-
 
 def instance_names(text):
     return set(re.findall(r"^\s*otl12t__\w+\s+(\w+)\s*\(", text, re.M))

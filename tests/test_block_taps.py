@@ -1,36 +1,31 @@
 """The taps that tapcell placed in the routed block keep the template's pitch without the fill."""
 
 import collections
-import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import read_def
+
 ROOT = Path(__file__).resolve().parents[1]
 DEF = ROOT / "build" / "block" / "6_final.def"
 TEMPLATE = ROOT / "template" / "otl12t.toml"
-COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s+(?:\+\s+SOURCE\s+\S+\s+)?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", re.M)
 
 
 def placed_taps(text, tap):
     """{row y: [x]} of the taps that the flow placed on purpose; fill is named FILLER by OpenROAD."""
-    units = re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text)
-    if not units or "END COMPONENTS" not in text:
-        raise ValueError("the DEF has no UNITS or no COMPONENTS section")
+    units, components, _ = read_def(text)
     rows = collections.defaultdict(list)
-    for name, master, x, y in COMPONENT.findall(text):
-        if master == tap and not name.startswith("FILLER"):
-            rows[int(y) / int(units[1])].append(int(x) / int(units[1]))
+    for component in components:
+        if component.master == tap and not component.name.startswith("FILLER"):
+            rows[component.y / units].append(component.x / units)
     return {y: sorted(xs) for y, xs in rows.items()}
 
 
 def row_extents(text):
-    units = int(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text)[1])
-    found = {}
-    for x, y, count, step in re.findall(r"^ROW\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)", text, re.M):
-        found[int(y) / units] = (int(x) / units, (int(x) + int(count) * int(step)) / units)
-    return found
+    units, _, rows = read_def(text)
+    return {y / units: (x / units, (x + width) / units) for x, y, width in rows.values()}
 
 
 def widest_gap(taps, extent, width):
