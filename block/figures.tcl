@@ -19,7 +19,6 @@ proc row_shortfalls {block} {
     return $found
 }
 
-# instances of each master named
 # supply pins of every instance that are on no net
 proc floating_supplies {block} {
     set floating 0
@@ -33,6 +32,7 @@ proc floating_supplies {block} {
     return $floating
 }
 
+# instances of each master named
 proc count_masters {block masters} {
     set counts [dict create]
     foreach master $masters {

@@ -71,7 +71,8 @@ KLayout. Everything lands in build/block, which is never committed.
 6. filler_placement fills every gap that is left with fill_2 and fill_1,
    widest first. The global connections are then applied again, because fill
    placed after the power grid has its supply pins on no net until they are
-   (600 such pins in a run without it). The flow then runs check_placement,
+   (600 such pins when block/flow.tcl of commit 36370c8 ran with that
+   global_connect line removed). The flow then runs check_placement,
    requires each row's cells to add up to the row's full width, requires the
    number of taps to be what tapcell placed, and requires no supply pin on no
    net. Any shortfall stops the flow.

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from library import area, registry
+from otlibcheck.views import macro_facts
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc" / "cells.rst"
@@ -24,20 +25,30 @@ XR0 Y VGND sky130_fd_pr__res_generic_po w=0.48 l=0.045
 
 
 def test_macro_reads_size_and_sites():
-    assert area.macro(LEF, "probe_2", "probe.lef") == (0.92, 4.08, 2)
+    assert area.macro(macro_facts(LEF), "probe_2", "probe.lef", area.site_widths()) == (0.92, 4.08, 2)
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "has no MACRO probe_2"),
-    (LEF.replace("  SIZE 0.920 BY 4.080 ;\n", ""), "has no SIZE"),
+    (LEF.replace("  SIZE 0.920 BY 4.080 ;\n", ""), "has no readable SIZE"),
     (LEF.replace("  SITE unit12t ;\n", ""), "has no SITE"),
-    (LEF.replace("0.920", "0.92a"), "SIZE 0.92a BY 4.080"),
+    (LEF.replace("0.920", "0.92a"), "has no readable SIZE"),
     (LEF.replace("0.920", "0.925"), "not whole unit12t sites"),
     (LEF.replace("unit12t", "nokit"), "site nokit"),
 ])
 def test_macro_refuses(text, message):
     with pytest.raises(area.AreaError, match=message):
-        area.macro(text, "probe_2", "probe.lef")
+        area.macro(macro_facts(text), "probe_2", "probe.lef", area.site_widths())
+
+
+def test_site_widths_of_both_templates():
+    assert area.site_widths() == {"unit12t": 0.46, "unithd": 0.46}
+
+
+def test_garbled_template_fails(tmp_path):
+    (tmp_path / "template.toml").write_text("[site]\nname = \"unit12t\"\n")
+    with pytest.raises(area.AreaError, match="can't read the site"):
+        area.site_widths([tmp_path / "template.toml"])
 
 
 def test_devices_counts_multipliers_and_passes_over_resistors():
