@@ -247,9 +247,13 @@ a port, and finds the output inverter's trip point (Y = X) and the X level
 that takes Y to 10% of VDD. The margin is the swing less that level, because
 signoff's logic check asks for outputs within 10% of a rail.
 
-The cold slow corner is the hardest, since the threshold rises as the
-temperature falls. The output inverter is therefore skewed, with two nfet
-fingers of 0.65 um against a pfet of 0.42 um. The size was chosen from a sweep
+Of the three characterised corners, the cold slow corner is the hardest,
+since the threshold rises as the temperature falls. At the kit's fs corner
+(slow nfet, fast pfet), cold at 1.6 V, which is not characterised, the margin
+is negative. There X stays below the level that takes Y to 10% of VDD 1 ns
+after the edge, and the cells' paths are slower than at ss_n40C_1v60. The
+output inverter is skewed for the cold slow corner, with two nfet fingers of
+0.65 um against a pfet of 0.42 um. The size was chosen from a sweep
 of xor2_1's schematic at ss_n40C_1v60, which is not part of CI. Each row is a
 copy of library/cells/otl12t__xor2_1.spice with every nfet (all of them sit on
 one strip) and the output pfet set to the widths given. Swing, trip and margin

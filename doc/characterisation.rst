@@ -228,9 +228,13 @@ it, so at the shortest hold the entering input moves the delay by 6.0 ps.
 
 Since the tables start from the operating point at gmin 1e-18 S, a pass node
 held high starts where it would settle after an indefinitely long hold, and
-every finite hold in the study gives a shorter delay. The tables are therefore
-the slow side of the spread. Holds longer than 1 us cannot be measured this
-way yet: after 1 us the A fall at ss_n40C_1v60 takes 253.08 ps, but after
+every finite hold in the study gives a shorter delay. Under their
+straight-ramp driver the tables are therefore the slow side of the hold
+spread. They do not bound a path. Driven by a real cell, whose edge nears the
+rail more slowly than the ramp, an arc in which B rises and takes X high (B to
+Y fall in xor2_1 and gt1_1) is slower than its table entry. Holds longer than
+1 us cannot be measured this way yet: after 1 us the A fall at ss_n40C_1v60
+takes 253.08 ps, but after
 10 us it takes 250.52 ps and after 100 us 152.54 ps (``python3 -m
 library.char.hold --corner ss_n40C_1v60 --hold 1000 --hold 10000`` and
 ``--hold 2 --hold 1000 --hold 100000`` on commit 5d9bd25), which does not
