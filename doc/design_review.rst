@@ -442,10 +442,10 @@ ngspice at every corner.
        signoff arcs (capacitance items, passing at every corner).
    * - C7
      - Found later. Driven by a cell, B to Y fall (xor2_1, gt1_1) is slower
-       than its table entry. Cold fs at 1.6 V has negative margin.
+       than its table entry. Cold fs at 1.6 V has negative swing margin.
      - low
-     - Both claims narrowed.
-     - Not covered by any bench.
+     - Sections Hold time and Pass-node swing narrowed.
+     - Not covered.
 
 The same review compared the 50 ps maximum step with a step of 1 to 2 ps,
 checked the largest transitions against max_transition, and timed an xor2_1 to
